@@ -1,0 +1,29 @@
+Kalvi step: code 0 to 255, then a long hold with the clock stopped low
+.include $ROOT/build/logic/kalvi_logic.spice
+.include $ROOT/spice/kalvi_dac.spice
+.include $ROOT/spice/kalvi_core.spice
+.include $ROOT/spice/dac_array.spice
+.include $ROOT/benches/include/environment.inc
+.include $ROOT/benches/stimuli/step.inc
+
+* Code 255 reaches the switches at the falling edge at 65 ns. The clock then
+* stays low and 255 is held for more than five bias-line time constants, so
+* the final value is taken where VBP has recovered from the switching kick.
+vclk clksource 0 pwl(0 0 20n 0 20.1n {vddd} 25n {vddd} 25.1n 0 30n 0 30.1n {vddd} 35n {vddd} 35.1n 0
++ 40n 0 40.1n {vddd} 45n {vddd} 45.1n 0 50n 0 50.1n {vddd} 55n {vddd} 55.1n 0
++ 60n 0 60.1n {vddd} 65n {vddd} 65.1n 0)
+rclk clksource clk 100
+vrst rstsource 0 pwl(0 0 12n 0 12.1n {vddd})
+rrst rstsource rst_n 100
+
+xdut vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref iout kalvi_dac
+
+.tran 20p 700n 0 100p
+.control
+set wr_singlescale
+set wr_vecnames
+save v(iout) v(clk)
+run
+wrdata step.dat v(iout) v(clk)
+.endc
+.end

@@ -1,0 +1,788 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import kalvi_measure as km  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "measure"
+SCRIPT = ROOT / "tools" / "kalvi_measure.py"
+
+PERIOD = 10e-9
+START = 5e-9
+STEP = 20e-12
+EDGE = 50e-12
+LOGIC = 1.2
+LSB = 0.7 / 255
+TAU = 0.25e-9
+BAND = 1.4e-3
+
+
+# Synthetic converter
+
+def converter_record(codes, levels=None, tau=TAU, extra_cycles=2, tail=PERIOD,
+                     switch_on="falling", delay=1):
+    """Waveforms of an ideal converter fed CODES, one per rising CLK edge."""
+    codes = np.asarray(codes)
+    count = len(codes)
+    levels = codes * LSB if levels is None else np.asarray(levels, dtype=float)
+    rising = START + PERIOD * np.arange(count + extra_cycles)
+    falling = rising + PERIOD / 2
+    switch = (falling if switch_on == "falling" else rising)[delay:count + delay]
+    stop = switch[-1] + tail
+    time = np.arange(int(round(stop / STEP)) + 1) * STEP
+
+    corners = [(0.0, 0.0)]
+    for up, down in zip(rising, falling):
+        corners += [(up - EDGE / 2, 0.0), (up + EDGE / 2, LOGIC),
+                    (down - EDGE / 2, LOGIC), (down + EDGE / 2, 0.0)]
+    corners.append((max(stop, corners[-1][0]) + PERIOD, 0.0))
+    clk = np.interp(time, *zip(*corners))
+
+    # data changes 0.3 ns after the falling edge ahead of its rising edge
+    changes = np.concatenate(([0.0], falling[:count - 1] + 0.3e-9))
+    held = codes[np.clip(np.searchsorted(changes, time, side="right") - 1, 0, count - 1)]
+    bits = [np.where((held >> bit) & 1, LOGIC, 0.0) for bit in range(8)]
+
+    iout = np.zeros_like(time)
+    start_value = 0.0
+    for index, begin in enumerate(switch):
+        end = switch[index + 1] if index + 1 < count else np.inf
+        inside = (time >= begin) & (time < end)
+        iout[inside] = levels[index] + (start_value - levels[index]) * np.exp(-(time[inside] - begin) / tau)
+        start_value = levels[index] + (start_value - levels[index]) * math.exp(-(end - begin) / tau)
+    return {"time": time, "iout": iout, "clk": clk, "bits": bits, "switch": switch}
+
+
+def write_record(path, record):
+    columns = {"time": record["time"], "v(iout)": record["iout"], "v(clk)": record["clk"]}
+    for bit, data in enumerate(record["bits"]):
+        columns[f"v(d{bit})"] = data
+    header = " " + " ".join(f"{name:<15}" for name in columns)
+    np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.8e", header=header, comments="")
+
+
+def function_of(record):
+    return km.measure_function(record["time"], record["iout"], record["clk"], record["bits"])
+
+
+def step_of(record):
+    return km.measure_step(record["time"], record["iout"], record["clk"])
+
+
+def sfdr_of(record):
+    return km.measure_sfdr(record["time"], record["iout"], record["clk"])
+
+
+def glitch_of(record):
+    return km.measure_glitch(record["time"], record["iout"], record["clk"])
+
+
+# function
+
+FUNCTION_CODES = [0, 255, 1, 2, 4, 8, 16, 32, 64, 128, 127, 129, 191, 63, 77, 200,
+                  15, 16, 240, 100, 0, 255, 170, 85]
+
+
+def function_levels(errors):
+    codes = np.array(FUNCTION_CODES)
+    levels = codes * LSB
+    for code, error in errors.items():
+        levels[codes == code] += error * LSB
+    return levels
+
+
+def test_function_reads_planted_error():
+    figures = function_of(converter_record(FUNCTION_CODES, function_levels({77: 0.3})))
+    assert figures["err_lsb"] == pytest.approx(0.3, abs=0.02)
+    assert figures["span_v"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["codes_sampled"] == len(set(FUNCTION_CODES))
+
+
+def test_function_reads_negative_error_as_magnitude():
+    figures = function_of(converter_record(FUNCTION_CODES, function_levels({128: -0.45})))
+    assert figures["err_lsb"] == pytest.approx(0.45, abs=0.02)
+
+
+@pytest.mark.parametrize("errors", [{4: 0.5, 200: -0.2}, {4: -0.2, 200: 0.5}])
+def test_function_picks_worst_in_either_order(errors):
+    figures = function_of(converter_record(FUNCTION_CODES, function_levels(errors)))
+    assert figures["err_lsb"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_function_endpoint_line_ignores_gain_and_offset():
+    levels = 0.02 + 1.1 * function_levels({})
+    figures = function_of(converter_record(FUNCTION_CODES, levels))
+    assert figures["err_lsb"] < 0.01
+    assert figures["span_v"] == pytest.approx(0.77, abs=1e-6)
+
+
+def test_function_samples_nine_ns_after_output_edge():
+    # 0.8 ns settles a full-scale step to 0.003 LSB at 9 ns but leaves 1.7 LSB at 4 ns
+    figures = function_of(converter_record(FUNCTION_CODES, tau=0.8e-9))
+    assert figures["err_lsb"] < 0.02
+
+
+def test_function_output_switching_on_rising_edge_reads_differently():
+    record = converter_record(FUNCTION_CODES, function_levels({77: 0.3}), switch_on="rising")
+    with pytest.raises(km.MeasurementError, match="span"):
+        function_of(record)
+
+
+def test_function_two_and_a_half_cycle_latency_reads_differently():
+    record = converter_record(FUNCTION_CODES, function_levels({77: 0.3}), extra_cycles=3, delay=2)
+    with pytest.raises(km.MeasurementError, match="span"):
+        function_of(record)
+
+
+def test_function_inverted_output_fails():
+    levels = 0.7 - function_levels({})
+    with pytest.raises(km.MeasurementError, match="span"):
+        function_of(converter_record(FUNCTION_CODES, levels))
+
+
+def test_function_frozen_output_fails():
+    record = converter_record(FUNCTION_CODES)
+    record["iout"] = np.zeros_like(record["iout"])
+    with pytest.raises(km.MeasurementError, match="span"):
+        function_of(record)
+
+
+def test_function_needs_eight_codes():
+    codes = [0, 255, 1, 128, 0, 255, 1, 128]
+    with pytest.raises(km.MeasurementError, match="distinct codes"):
+        function_of(converter_record(codes))
+
+
+def test_function_needs_both_endpoint_codes():
+    codes = [code for code in FUNCTION_CODES if code != 255]
+    with pytest.raises(km.MeasurementError, match="code 255"):
+        function_of(converter_record(codes))
+
+
+def test_function_stopped_clock_fails():
+    record = converter_record(FUNCTION_CODES)
+    record["clk"] = np.zeros_like(record["clk"])
+    with pytest.raises(km.MeasurementError, match="CLK"):
+        function_of(record)
+
+
+# inl
+
+def inl_levels(errors, scale=1.0, offset=0.0):
+    levels = offset + scale * np.arange(256) * LSB
+    for code, error in errors.items():
+        levels[code] += error * scale * LSB
+    return levels
+
+
+def test_inl_reads_planted_error():
+    figures = km.measure_inl(np.arange(256.0), inl_levels({100: 0.3}))
+    assert figures["inl_lsb"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["dnl_lsb"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["span_v"] == pytest.approx(0.7, abs=1e-9)
+
+
+def test_inl_bow_is_integral_not_differential():
+    codes = np.arange(256)
+    bow = 0.5 * 4 * codes * (255 - codes) / 255 ** 2
+    figures = km.measure_inl(codes.astype(float), codes * LSB + bow * LSB)
+    assert figures["inl_lsb"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["dnl_lsb"] < 0.01
+
+
+@pytest.mark.parametrize("errors", [{50: 0.45, 200: -0.2}, {50: -0.2, 200: 0.45}])
+def test_inl_picks_worst_in_either_order(errors):
+    figures = km.measure_inl(np.arange(256.0), inl_levels(errors))
+    assert figures["inl_lsb"] == pytest.approx(0.45, abs=1e-6)
+    assert figures["dnl_lsb"] == pytest.approx(0.45, abs=1e-6)
+
+
+@pytest.mark.parametrize("steps", [(60, 1.6, 190, 0.7), (60, 0.7, 190, 1.6)])
+def test_dnl_picks_worst_in_either_order(steps):
+    widths = np.ones(255)
+    first, first_width, second, second_width = steps
+    widths[first], widths[second] = first_width, second_width
+    widths *= 255 / widths.sum()
+    levels = np.concatenate(([0.0], np.cumsum(widths))) * LSB
+    figures = km.measure_inl(np.arange(256.0), levels)
+    assert figures["dnl_lsb"] == pytest.approx(1.6 * 255 / 255.3 - 1, abs=1e-6)
+
+
+def test_inl_endpoint_line_ignores_gain_and_offset():
+    figures = km.measure_inl(np.arange(256.0), inl_levels({100: 0.3}, scale=1.1, offset=0.05))
+    assert figures["inl_lsb"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["span_v"] == pytest.approx(0.77, abs=1e-9)
+
+
+@pytest.mark.parametrize("scale", [0.84, 1.16])
+def test_inl_span_outside_fifteen_percent_fails(scale):
+    with pytest.raises(km.MeasurementError, match="span"):
+        km.measure_inl(np.arange(256.0), inl_levels({}, scale=scale))
+
+
+def test_inl_inverted_output_fails():
+    with pytest.raises(km.MeasurementError, match="span"):
+        km.measure_inl(np.arange(256.0), 0.7 - inl_levels({}))
+
+
+def test_inl_frozen_output_fails():
+    with pytest.raises(km.MeasurementError, match="span"):
+        km.measure_inl(np.arange(256.0), np.zeros(256))
+
+
+@pytest.mark.parametrize("codes", [
+    np.arange(255.0),
+    np.delete(np.arange(257.0), 40),
+    np.concatenate((np.arange(40.0), [39.0], np.arange(41.0, 256.0)))[:256],
+    np.arange(255.0, -1, -1),
+], ids=["short", "gap", "duplicate", "reversed"])
+def test_inl_refuses_bad_sweep(codes):
+    with pytest.raises(km.MeasurementError, match="sweep"):
+        km.measure_inl(codes, np.arange(len(codes)) * LSB)
+
+
+UNIT = 0.7 / 37.5 / 255
+WEIGHTS = [1, 2, 4, 8] + [16] * 15
+
+
+def sweep_curves(steered, errors=None, conductance=0.02, leakage=0.0, load=37.5):
+    """An all-on or all-off sweep of ideal switch currents with a linear output conductance."""
+    errors = errors or {}
+    swept = np.arange(-22e-3, 4e-3, 0.2e-3) if steered else np.arange(-2e-3, 24e-3, 0.2e-3)
+    scale = np.array([weight * UNIT * (1 + errors.get(k, 0.0)) for k, weight in enumerate(WEIGHTS)])
+    if not steered:
+        scale = np.full(len(WEIGHTS), leakage)
+    # V = load (sum I0 (1 - g V) + swept), solved for V
+    total = scale.sum()
+    volts = load * (total + swept) / (1 + load * total * conductance)
+    currents = np.array([current * (1 - conductance * volts) for current in scale])
+    return swept, volts, currents
+
+
+def exact_levels(errors=None, conductance=0.02, load=37.5):
+    errors = errors or {}
+    scale = np.array([weight * UNIT * (1 + errors.get(k, 0.0)) for k, weight in enumerate(WEIGHTS)])
+    levels = []
+    for code in range(256):
+        total = scale[km.code_switches(code)].sum()
+        levels.append(load * total / (1 + load * total * conductance))
+    return np.array(levels)
+
+
+def write_sweep(path, sweep):
+    swept, volts, currents = sweep
+    names = ["i-sweep", "v(iout)"] + [f"@n.xdut.xswitch{k}.xm1.nsg13_hv_pmos[ide]" for k in range(len(currents))]
+    np.savetxt(path, np.column_stack([swept, volts, *currents]), fmt="%.10e",
+               header=" " + " ".join(names), comments="")
+
+
+def write_inl_pair(folder, on, off):
+    write_sweep(folder / "inl_on.dat", on)
+    write_sweep(folder / "inl_off.dat", off)
+
+
+def test_code_switches_binary_then_segments():
+    assert list(np.nonzero(km.code_switches(0))[0]) == []
+    assert list(np.nonzero(km.code_switches(5))[0]) == [0, 2]
+    assert list(np.nonzero(km.code_switches(16))[0]) == [4]
+    assert list(np.nonzero(km.code_switches(255))[0]) == list(range(19))
+    assert km.code_switches(47).sum() == 4 + 2
+
+
+@pytest.mark.parametrize("errors", [{11: 0.02}, {11: -0.02}, {0: 0.3, 18: -0.01}])
+def test_inl_curves_match_exact_solution(tmp_path, errors):
+    write_inl_pair(tmp_path, sweep_curves(True, errors), sweep_curves(False))
+    figures = km.measure_bench("inl", tmp_path)
+    expected = km.measure_inl(np.arange(256), exact_levels(errors))
+    assert figures["inl_lsb"] == pytest.approx(expected["inl_lsb"], abs=2e-3)
+    assert figures["dnl_lsb"] == pytest.approx(expected["dnl_lsb"], abs=2e-3)
+    assert figures["load_ohm"] == pytest.approx(37.5, rel=1e-6)
+
+
+def test_inl_curves_planted_segment_error_reads_its_size():
+    # one segment 2% strong adds 0.32 LSB at its step, seen as dnl
+    on = km.switch_curves(table_of(sweep_curves(True, {11: 0.02}, conductance=0.0)))
+    off = km.switch_curves(table_of(sweep_curves(False, conductance=0.0)))
+    figures = km.measure_inl_curves(on, off)
+    assert figures["dnl_lsb"] == pytest.approx(16 * 0.02, abs=0.01)
+
+
+def test_inl_curves_output_conductance_bows_the_line():
+    on = km.switch_curves(table_of(sweep_curves(True, conductance=0.05)))
+    off = km.switch_curves(table_of(sweep_curves(False, conductance=0.05)))
+    bowed = km.measure_inl_curves(on, off)["inl_lsb"]
+    expected = km.measure_inl(np.arange(256), exact_levels(conductance=0.05))["inl_lsb"]
+    assert bowed == pytest.approx(expected, rel=0.02)
+    assert bowed > 0.1
+
+
+def test_inl_curves_include_off_leakage():
+    on = km.switch_curves(table_of(sweep_curves(True, conductance=0.0)))
+    off = km.switch_curves(table_of(sweep_curves(False, conductance=0.0, leakage=1e-6)))
+    figures = km.measure_inl_curves(on, off)
+    assert figures["span_v"] == pytest.approx(0.7 - 37.5 * 19e-6, abs=1e-5)
+
+
+def test_inl_curves_swapped_files_fail(tmp_path):
+    write_inl_pair(tmp_path, sweep_curves(False), sweep_curves(True))
+    with pytest.raises(km.MeasurementError):
+        km.measure_bench("inl", tmp_path)
+
+
+def test_inl_curves_missing_switch_column_fails(tmp_path):
+    swept, volts, currents = sweep_curves(True)
+    write_sweep(tmp_path / "inl_on.dat", (swept, volts, currents[:18]))
+    write_sweep(tmp_path / "inl_off.dat", sweep_curves(False))
+    with pytest.raises(km.MeasurementError, match="columns"):
+        km.measure_bench("inl", tmp_path)
+
+
+def test_inl_curves_missing_off_file_fails(tmp_path):
+    write_sweep(tmp_path / "inl_on.dat", sweep_curves(True))
+    with pytest.raises(km.MeasurementError, match="no such file"):
+        km.measure_bench("inl", tmp_path)
+
+
+def test_inl_curves_frozen_output_fails(tmp_path):
+    on = sweep_curves(True)
+    frozen = (on[0], on[1], np.zeros_like(on[2]))
+    write_inl_pair(tmp_path, frozen, sweep_curves(False))
+    with pytest.raises(km.MeasurementError):
+        km.measure_bench("inl", tmp_path)
+
+
+def table_of(sweep):
+    swept, volts, currents = sweep
+    table = {"i-sweep": swept, "v(iout)": volts}
+    for k, current in enumerate(currents):
+        table[f"@n.xdut.xswitch{k}.xm1.nsg13_hv_pmos[ide]"] = current
+    return table
+
+
+# step
+
+STEP_HOLD = 300e-9
+
+
+def step_record(switch_on="falling", span=0.7):
+    record = converter_record([0] * 6 + [255], np.array([0.0] * 6 + [span]),
+                              extra_cycles=1, tail=STEP_HOLD, switch_on=switch_on)
+    record["edge"] = record["switch"][-1]
+    record["since"] = np.clip(record["time"] - record["edge"], 0, None)
+    return record
+
+
+def bump(record, height, centre, width=1e-9):
+    return height * np.exp(-0.5 * ((record["time"] - record["edge"] - centre) / width) ** 2)
+
+
+def test_step_single_time_constant():
+    figures = step_of(step_record())
+    assert figures["settle_ns"] == pytest.approx(TAU * math.log(0.7 / BAND) / 1e-9, abs=0.02)
+    assert figures["final_v"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["span_v"] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_step_slow_bias_tail_sets_last_exit():
+    record = step_record()
+    record["iout"] -= 5e-3 * np.exp(-record["since"] / 20e-9) * (record["time"] > record["edge"])
+    figures = step_of(record)
+    assert figures["settle_ns"] == pytest.approx(20 * math.log(5e-3 / BAND), abs=0.02)
+
+
+def test_step_final_value_comes_from_end_of_hold():
+    # a window at 60 ns would still be 4.5 mV short and move the band
+    record = step_record()
+    record["iout"] -= 20e-3 * np.exp(-record["since"] / 40e-9) * (record["time"] > record["edge"])
+    figures = step_of(record)
+    assert figures["final_v"] == pytest.approx(0.7, abs=1e-4)
+    residue = 20e-3 * 40 / 5 * (math.exp(-295 / 40) - math.exp(-300 / 40))
+    assert figures["settle_ns"] == pytest.approx(40 * math.log(20e-3 / (BAND + residue)), abs=0.02)
+
+
+@pytest.mark.parametrize("heights", [(10e-3, 2e-3), (2e-3, 10e-3)])
+def test_step_picks_last_exit_in_either_order(heights):
+    record = step_record()
+    record["iout"] += bump(record, heights[0], 40e-9) + bump(record, heights[1], 80e-9)
+    figures = step_of(record)
+    expected = 80 + math.sqrt(2 * math.log(heights[1] / BAND))
+    assert figures["settle_ns"] == pytest.approx(expected, abs=0.02)
+
+
+def test_step_from_rising_edge_reads_half_period_later():
+    figures = step_of(step_record(switch_on="rising"))
+    assert figures["settle_ns"] == pytest.approx(5 + TAU * math.log(0.7 / BAND) / 1e-9, abs=0.02)
+
+
+def test_step_frozen_output_fails():
+    record = step_record()
+    record["iout"] = np.zeros_like(record["iout"])
+    with pytest.raises(km.MeasurementError):
+        step_of(record)
+
+
+def test_step_inverted_output_fails():
+    record = step_record()
+    record["iout"] = 0.7 - record["iout"]
+    with pytest.raises(km.MeasurementError):
+        step_of(record)
+
+
+@pytest.mark.parametrize("span", [0.5, 0.9])
+def test_step_span_outside_fifteen_percent_fails(span):
+    with pytest.raises(km.MeasurementError, match="span"):
+        step_of(step_record(span=span))
+
+
+def test_step_record_ending_outside_band_fails():
+    record = step_record()
+    late = np.clip(record["time"] - (record["time"][-1] - 5e-9), 0, None)
+    record["iout"] += 2e-3 * late / 1e-9
+    with pytest.raises(km.MeasurementError, match="ends outside"):
+        step_of(record)
+
+
+# sfdr
+
+SINE_CODES = np.round(127.5 + 127.5 * np.sin(2 * np.pi * 7 * np.arange(128) / 128)).astype(int)
+
+# The codes alone give 57.4 dBc, with the worst spur at bin 61. Held for a clock
+# period, the output droops 3.5 dB there, so the record reads 59.0 dBc.
+IDEAL_SFDR_DBC = 59.04
+
+
+def sine_record(periods=140, levels=None, harmonics=(), startup=None):
+    codes = np.resize(SINE_CODES, periods)
+    if levels is None:
+        levels = codes * LSB
+    else:
+        levels = np.resize(levels, periods)
+    record = converter_record(codes, levels)
+    frequency = 7 / (128 * PERIOD)
+    for order, dbc in harmonics:
+        amplitude = 0.35 * 10 ** (-dbc / 20)
+        record["iout"] += amplitude * np.sin(2 * np.pi * order * frequency * record["time"])
+    if startup is not None:
+        record["iout"] += startup * np.exp(-record["time"] / 5e-9)
+    return record
+
+
+def unquantised_levels():
+    return 0.35 + 0.35 * np.sin(2 * np.pi * 7 * np.arange(128) / 128)
+
+
+def test_sfdr_ideal_quantised_sine():
+    figures = sfdr_of(sine_record())
+    assert figures["sfdr_dbc"] == pytest.approx(IDEAL_SFDR_DBC, abs=0.5)
+    assert figures["fundamental_v"] == pytest.approx(0.35, abs=0.005)
+
+
+def test_sfdr_of_codes_alone():
+    power = np.abs(np.fft.rfft(SINE_CODES)) ** 2
+    spurs = np.delete(power[1:65], 6)
+    assert 10 * np.log10(power[7] / spurs.max()) == pytest.approx(57.44, abs=0.01)
+    assert np.argmax(spurs) + 2 == 61
+
+
+def test_sfdr_planted_third_harmonic():
+    figures = sfdr_of(sine_record(levels=unquantised_levels(), harmonics=[(3, 40)]))
+    assert figures["sfdr_dbc"] == pytest.approx(40, abs=0.1)
+
+
+@pytest.mark.parametrize("harmonics", [[(2, 42), (5, 47)], [(2, 47), (5, 42)]])
+def test_sfdr_picks_largest_spur_in_either_order(harmonics):
+    figures = sfdr_of(sine_record(levels=unquantised_levels(), harmonics=harmonics))
+    assert figures["sfdr_dbc"] == pytest.approx(42, abs=0.1)
+
+
+def test_sfdr_spur_above_fifty_mhz_is_ignored():
+    figures = sfdr_of(sine_record(levels=unquantised_levels(), harmonics=[(3, 40), (10, 30)]))
+    assert figures["sfdr_dbc"] == pytest.approx(40, abs=0.1)
+
+
+def test_sfdr_uses_last_periods_of_record():
+    figures = sfdr_of(sine_record(startup=0.1))
+    assert figures["sfdr_dbc"] == pytest.approx(IDEAL_SFDR_DBC, abs=0.5)
+
+
+def test_sfdr_needs_128_periods():
+    with pytest.raises(km.MeasurementError, match="full output periods"):
+        sfdr_of(sine_record(periods=120))
+
+
+def test_sfdr_small_fundamental_fails():
+    with pytest.raises(km.MeasurementError, match="under 0.25 V"):
+        sfdr_of(sine_record(levels=0.35 + 0.5 * (unquantised_levels() - 0.35)))
+
+
+def test_sfdr_frozen_output_fails():
+    record = sine_record()
+    record["iout"] = np.full_like(record["iout"], 0.35)
+    with pytest.raises(km.MeasurementError):
+        sfdr_of(record)
+
+
+def test_sfdr_spur_above_fundamental_fails():
+    with pytest.raises(km.MeasurementError, match="largest"):
+        sfdr_of(sine_record(levels=unquantised_levels(), harmonics=[(3, -1)]))
+
+
+# glitch
+
+GLITCH_CODES = ([127] * 4 + [128] * 4) * 5
+
+
+def glitch_record(up_glitch=0.0, down_glitch=0.0, width=0.2e-9, switch_on="falling"):
+    codes = np.array(GLITCH_CODES)
+    record = converter_record(codes, switch_on=switch_on)
+    time = record["time"]
+    for index in range(1, len(codes)):
+        move = codes[index] - codes[index - 1]
+        if not move:
+            continue
+        height = up_glitch if move > 0 else down_glitch
+        since = time - record["switch"][index]
+        # same sign as the settling residue so the two areas add
+        record["iout"] -= np.sign(move) * height * np.exp(-np.clip(since, 0, None) / width) * (since >= 0)
+    return record
+
+
+def test_glitch_settling_alone():
+    figures = glitch_of(glitch_record())
+    assert figures["glitch_pvs"] == pytest.approx(LSB * TAU / 1e-12, abs=0.01)
+    assert figures["glitch_edges"] == 9
+
+
+def test_glitch_reads_planted_impulse():
+    figures = glitch_of(glitch_record(up_glitch=20e-3))
+    expected = (LSB * TAU + 20e-3 * 0.2e-9) / 1e-12
+    assert figures["glitch_pvs"] == pytest.approx(expected, abs=0.03)
+
+
+@pytest.mark.parametrize("heights", [(20e-3, 10e-3), (10e-3, 20e-3)])
+def test_glitch_picks_worst_in_either_order(heights):
+    figures = glitch_of(glitch_record(*heights))
+    expected = (LSB * TAU + 20e-3 * 0.2e-9) / 1e-12
+    assert figures["glitch_pvs"] == pytest.approx(expected, abs=0.03)
+
+
+def test_glitch_doublet_counts_both_lobes():
+    record = glitch_record()
+    for index in np.nonzero(np.diff(GLITCH_CODES) > 0)[0] + 1:
+        since = record["time"] - record["switch"][index]
+        record["iout"] += 20e-3 * (np.exp(-0.5 * ((since - 2e-9) / 0.1e-9) ** 2)
+                                   - np.exp(-0.5 * ((since - 3.5e-9) / 0.1e-9) ** 2))
+    figures = glitch_of(record)
+    expected = (LSB * TAU + 2 * 20e-3 * 0.1e-9 * math.sqrt(2 * math.pi)) / 1e-12
+    assert figures["glitch_pvs"] == pytest.approx(expected, abs=0.03)
+
+
+def test_glitch_on_rising_edge_reads_differently():
+    # the whole one-LSB step then lies inside the 5 ns window
+    figures = glitch_of(glitch_record(up_glitch=20e-3, switch_on="rising"))
+    assert figures["glitch_pvs"] > 10
+
+
+def test_glitch_frozen_output_fails():
+    record = glitch_record()
+    record["iout"] = np.full_like(record["iout"], 0.35)
+    with pytest.raises(km.MeasurementError, match="0.5 to 2 LSB"):
+        glitch_of(record)
+
+
+def test_glitch_ignores_large_steps():
+    codes = ([0] * 2 + [255] * 2) * 4
+    with pytest.raises(km.MeasurementError, match="0.5 to 2 LSB"):
+        glitch_of(converter_record(codes))
+
+
+# trim
+
+def trim_values(weights=(1, 2, 4, 8), scale=0.66, step=0.016, bottom=0.88):
+    codes = np.arange(16)
+    units = sum(weight * ((codes >> bit) & 1) for bit, weight in enumerate(weights))
+    return scale * (bottom + step * units)
+
+
+def test_trim_law_passes():
+    scale, steps = km.trim_law(trim_values())
+    assert scale == pytest.approx(0.66, rel=1e-9)
+    assert steps == pytest.approx([0.016] * 15, abs=1e-9)
+
+
+def test_trim_law_passes_with_small_mismatch():
+    values = trim_values() * (1 + 0.001 * np.sin(np.arange(16)))
+    scale, steps = km.trim_law(values)
+    assert scale == pytest.approx(0.66, rel=2e-3)
+    assert len(steps) == 15
+
+
+@pytest.mark.parametrize("values, where", [
+    (trim_values(weights=(1, 2, 8, 4)), "TRIM 3 to 4"),
+    (trim_values(weights=(2, 2, 4, 8)), "TRIM 0 to 1"),
+    (trim_values(step=0.16 / 15, bottom=0.92), "TRIM 0 to 1"),
+    (trim_values(step=0.0125, bottom=1 - 0.0125 * 7.5), "TRIM 0 sits"),
+    (trim_values()[::-1], "TRIM 0 to 1"),
+], ids=["swapped_bits_2_3", "double_slice", "range_8_percent", "range_9_percent", "reversed"])
+def test_trim_law_fails(values, where):
+    with pytest.raises(km.MeasurementError, match=where):
+        km.trim_law(values)
+
+
+def test_trim_law_needs_sixteen_values():
+    with pytest.raises(km.MeasurementError):
+        km.trim_law(trim_values()[:15])
+
+
+def test_choose_trim_nearest_and_lower_on_tie():
+    values = trim_values(scale=0.7 / 1.008)
+    assert km.choose_trim(values) == 8
+    values = np.full(16, 0.8)
+    values[5], values[9] = 0.69, 0.71
+    assert km.choose_trim(values) == 5
+    values[5], values[9] = 0.71, 0.69
+    assert km.choose_trim(values) == 5
+
+
+def test_fs_error_pct():
+    assert km.fs_error_pct(0.707) == pytest.approx(1.0)
+    assert km.fs_error_pct(0.686) == pytest.approx(-2.0)
+
+
+# data files and command line
+
+@pytest.mark.parametrize("bench", sorted(km.BENCHES))
+def test_missing_file_fails(bench, tmp_path, capsys):
+    assert km.main([bench, "--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no such file" in captured.err
+
+
+CASE_FILES = sorted(CASES.glob("*.dat"))
+
+
+@pytest.mark.parametrize("case", CASE_FILES, ids=[case.stem for case in CASE_FILES])
+def test_bad_case_file_fails(case, tmp_path, capsys):
+    bench, fault = case.stem.split("_", 1)
+    if bench == "inl":
+        shutil.copy(case, tmp_path / "inl_on.dat")
+        write_sweep(tmp_path / "inl_off.dat", sweep_curves(False))
+    else:
+        shutil.copy(case, tmp_path / f"{bench}.dat")
+    assert km.main([bench, "--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    expected = {"missing_column": "is missing", "garbled": "not numeric",
+                "truncated": "fields", "header_only": "too few"}[fault]
+    assert expected in captured.err
+
+
+def test_case_files_cover_every_bench():
+    benches = {case.stem.split("_", 1)[0] for case in CASE_FILES}
+    assert benches == set(km.BENCHES)
+
+
+def test_empty_and_headerless_files_fail(tmp_path):
+    (tmp_path / "empty.dat").write_text("\n")
+    (tmp_path / "bare.dat").write_text("0 0.1\n1 0.2\n")
+    (tmp_path / "nan.dat").write_text("time v(iout)\n0 0.1\n1 nan\n")
+    with pytest.raises(km.MeasurementError, match="empty"):
+        km.read_table(tmp_path / "empty.dat")
+    with pytest.raises(km.MeasurementError, match="header"):
+        km.read_table(tmp_path / "bare.dat")
+    with pytest.raises(km.MeasurementError, match="not finite"):
+        km.read_table(tmp_path / "nan.dat")
+
+
+def test_row_cut_inside_last_number_fails(tmp_path):
+    (tmp_path / "cut.dat").write_text(" time v(iout)\n 0.0e+00 1.0e-01\n 1.0e-09 1.5")
+    with pytest.raises(km.MeasurementError, match="cut off"):
+        km.read_table(tmp_path / "cut.dat")
+
+
+def test_time_running_backwards_fails(tmp_path):
+    record = converter_record(FUNCTION_CODES)
+    record["time"] = record["time"].copy()
+    record["time"][100], record["time"][101] = record["time"][101], record["time"][100]
+    write_record(tmp_path / "function.dat", record)
+    with pytest.raises(km.MeasurementError, match="backwards"):
+        km.measure_bench("function", tmp_path)
+
+
+def test_command_line_prints_figures(tmp_path):
+    write_record(tmp_path / "function.dat", converter_record(FUNCTION_CODES, function_levels({77: 0.3})))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(SCRIPT), "function"], env=environment,
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(figures) == {"err_lsb", "span_v", "codes_sampled"}
+    assert float(figures["err_lsb"]) == pytest.approx(0.3, abs=0.02)
+    assert figures["codes_sampled"] == str(len(set(FUNCTION_CODES)))
+
+
+def test_command_line_fails_on_frozen_step(tmp_path):
+    record = step_record()
+    record["iout"] = np.zeros_like(record["iout"])
+    write_record(tmp_path / "step.dat", record)
+    result = subprocess.run([sys.executable, str(SCRIPT), "step", "--dir", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("step: ")
+
+
+# reset
+
+def reset_record(left=0.0, clock_high=True, level=0.7, assert_at=70e-9, stop=100e-9, tau=1e-9):
+    time = np.arange(int(round(stop / STEP)) + 1) * STEP
+    reset = np.where((time > 12e-9) & (time < assert_at), LOGIC, 0.0)
+    clk = np.where(time >= 60e-9, LOGIC if clock_high else 0.0,
+                   np.where(((time - 20e-9) % PERIOD < PERIOD / 2) & (time >= 20e-9), LOGIC, 0.0))
+    iout = np.where(time < 45e-9, 0.0, level)
+    after = time >= assert_at + 1e-9
+    iout[after] = left + (level - left) * np.exp(-(time[after] - assert_at - 1e-9) / tau)
+    return time, iout, clk, reset
+
+
+def test_reset_reads_output_left():
+    figures = km.measure_reset(*reset_record(left=2e-3))
+    assert figures["iout_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["before_v"] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_reset_output_that_stays_fails_the_row():
+    figures = km.measure_reset(*reset_record(left=0.7))
+    assert figures["iout_mv"] == pytest.approx(700, abs=0.5)
+
+
+def test_reset_with_clock_low_is_refused():
+    with pytest.raises(km.MeasurementError, match="CLK"):
+        km.measure_reset(*reset_record(clock_high=False))
+
+
+def test_reset_from_zero_output_is_refused():
+    with pytest.raises(km.MeasurementError, match="not at full scale"):
+        km.measure_reset(*reset_record(level=0.0))
+
+
+def test_reset_record_too_short_is_refused():
+    with pytest.raises(km.MeasurementError, match="10 ns"):
+        km.measure_reset(*reset_record(stop=75e-9))
+
+
+def test_reset_never_asserted_is_refused():
+    time, iout, clk, reset = reset_record()
+    reset[time > 12e-9] = LOGIC
+    with pytest.raises(km.MeasurementError, match="RST_N falls 0 times"):
+        km.measure_reset(time, iout, clk, reset)

@@ -1,0 +1,505 @@
+#!/usr/bin/env python3
+"""Figures of the Kalvi converter benches, measured from ngspice wrdata files."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+FULL_SCALE_V = 0.7
+CODES = 256
+SPAN_TOLERANCE = 0.15
+NS = 1e-9
+
+
+class MeasurementError(Exception):
+    """A figure that cannot be measured from the data given."""
+
+
+# Data files
+
+def read_table(path):
+    """Columns of a wrdata file, keyed by lower-case name in file order."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    with open(path) as handle:
+        text = handle.read()
+    lines = text.splitlines()
+
+    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not numbered:
+        raise MeasurementError(f"{path}: file is empty")
+    header_line, names = numbered[0]
+    if any(is_number(name) for name in names):
+        raise MeasurementError(f"{path}: line {header_line} is not a header of column names")
+    names = [name.lower() for name in names]
+    if len(set(names)) != len(names):
+        raise MeasurementError(f"{path}: repeated column name in the header")
+
+    rows = []
+    for number, fields in numbered[1:]:
+        if len(fields) != len(names):
+            raise MeasurementError(
+                f"{path}: line {number} has {len(fields)} fields, the header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}: line {number} is not numeric") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}: line {number} holds a value that is not finite")
+        rows.append(values)
+    # ngspice ends every row with a newline, and a row cut short can still parse
+    if not text.endswith("\n"):
+        raise MeasurementError(f"{path}: the last line is cut off")
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: {len(rows)} data rows, too few to measure")
+
+    data = np.array(rows)
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def column(table, name):
+    """One column by its ngspice name, for example v(iout)."""
+    name = name.lower()
+    if name not in table:
+        raise MeasurementError(f"column {name} is missing (columns: {' '.join(table)})")
+    return table[name]
+
+
+def transient_columns(table, *names):
+    time = column(table, "time")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time runs backwards in the record")
+    if time[-1] <= time[0]:
+        raise MeasurementError("the record has no length in time")
+    return [time] + [column(table, name) for name in names]
+
+
+# Waveform helpers
+
+def crossings(time, signal, level, rising):
+    """Interpolated times at which signal crosses level in one direction."""
+    below = signal < level
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def clock_edges(time, clk):
+    """Rising and falling CLK edges, thresholded at mid swing."""
+    low, high = clk.min(), clk.max()
+    if high - low < 0.5:
+        raise MeasurementError(f"CLK swings only {high - low:.3f} V, it does not toggle")
+    threshold = 0.5 * (low + high)
+    return (crossings(time, clk, threshold, True),
+            crossings(time, clk, threshold, False),
+            threshold)
+
+
+def window_mean(time, signal, start, stop):
+    """Time-weighted mean of signal over [start, stop]."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(
+            f"window {start / NS:.3f} to {stop / NS:.3f} ns lies outside the record")
+    return integral(time, signal, start, stop) / (stop - start)
+
+
+def clip_record(time, signal, start, stop):
+    inside = (time > start) & (time < stop)
+    edge_values = np.interp([start, stop], time, signal)
+    clipped_time = np.concatenate(([start], time[inside], [stop]))
+    clipped_signal = np.concatenate(([edge_values[0]], signal[inside], [edge_values[1]]))
+    return clipped_time, clipped_signal
+
+
+def integral(time, signal, start, stop):
+    clipped_time, clipped_signal = clip_record(time, signal, start, stop)
+    return float(np.sum(0.5 * (clipped_signal[:-1] + clipped_signal[1:]) * np.diff(clipped_time)))
+
+
+def absolute_integral(time, signal, start, stop):
+    """Integral of |signal| over [start, stop], exact for the linear segments."""
+    clipped_time, clipped_signal = clip_record(time, signal, start, stop)
+    left, right = clipped_signal[:-1], clipped_signal[1:]
+    width = np.diff(clipped_time)
+    same_sign = left * right >= 0
+    magnitude = np.abs(left) + np.abs(right)
+    area = np.where(same_sign,
+                    0.5 * magnitude * width,
+                    0.5 * (left ** 2 + right ** 2) / np.where(magnitude > 0, magnitude, 1) * width)
+    return float(area.sum())
+
+
+def check_span(span):
+    low = FULL_SCALE_V * (1 - SPAN_TOLERANCE)
+    high = FULL_SCALE_V * (1 + SPAN_TOLERANCE)
+    if not low <= span <= high:
+        raise MeasurementError(
+            f"output span {span:.4f} V lies outside {low:.3f} to {high:.3f} V")
+
+
+# Benches
+
+def measure_function(time, iout, clk, bits, settle_time=9 * NS):
+    """Worst code against the endpoint line, sampled after each output edge."""
+    rising, falling, threshold = clock_edges(time, clk)
+
+    samples = {}
+    for k in range(len(rising) - 1):
+        later = falling[falling > rising[k + 1]]
+        if not len(later) or later[0] + settle_time > time[-1]:
+            break
+        code = sum(1 << bit for bit, data in enumerate(bits)
+                   if np.interp(rising[k], time, data) > threshold)
+        value = float(np.interp(later[0] + settle_time, time, iout))
+        samples.setdefault(code, []).append(value)
+
+    for code in (0, CODES - 1):
+        if code not in samples:
+            raise MeasurementError(f"code {code} was never sampled")
+    if len(samples) < 8:
+        raise MeasurementError(f"only {len(samples)} distinct codes were sampled")
+    zero = np.mean(samples[0])
+    span = np.mean(samples[CODES - 1]) - zero
+    check_span(span)
+
+    lsb = span / (CODES - 1)
+    error = max(abs(value - zero - code * lsb)
+                for code, values in samples.items() for value in values)
+    return {"err_lsb": error / lsb, "span_v": span, "codes_sampled": len(samples)}
+
+
+def measure_inl(codes, iout):
+    """Integral and differential nonlinearity of a 256-point DC sweep."""
+    if len(codes) != CODES:
+        raise MeasurementError(f"the sweep has {len(codes)} points, not {CODES}")
+    expected = np.arange(CODES)
+    if np.any(np.abs(codes - expected) > 1e-3):
+        first = int(np.nonzero(np.abs(codes - expected) > 1e-3)[0][0])
+        raise MeasurementError(f"sweep point {first} is code {codes[first]:g}, not {first}")
+
+    span = iout[-1] - iout[0]
+    check_span(span)
+    lsb = span / (CODES - 1)
+    inl = np.abs(iout - iout[0] - expected * lsb) / lsb
+    dnl = np.abs(np.diff(iout) / lsb - 1)
+    return {"inl_lsb": inl.max(), "dnl_lsb": dnl.max(), "span_v": span}
+
+
+SWITCHES = 19
+
+
+def switch_curves(table):
+    """Output voltage, swept current and the 19 switch-pair currents of one DC sweep."""
+    names = list(table)
+    volts = column(table, "v(iout)")
+    if len(names) != SWITCHES + 2 or names[1] != "v(iout)":
+        raise MeasurementError(f"the sweep has {len(names)} columns, not the swept current, "
+                               f"v(iout) and {SWITCHES} switch currents")
+    swept = table[names[0]]
+    currents = np.array([table[name] for name in names[2:]])
+    order = np.argsort(volts)
+    if np.any(np.diff(volts[order]) <= 0):
+        raise MeasurementError("the output voltage does not rise monotonically over the sweep")
+    return {"swept": swept[order], "volts": volts[order], "currents": currents[:, order]}
+
+
+def code_switches(code):
+    """Which of the 19 switch pairs steer to IOUT: binary weights first, then segments."""
+    binary = [(code >> bit) & 1 for bit in range(4)]
+    segments = [int(code >= 16 * (segment + 1)) for segment in range(SWITCHES - 4)]
+    return np.array(binary + segments, dtype=bool)
+
+
+def measure_inl_curves(on, off):
+    """INL and DNL of 256 codes solved from switch currents against the output voltage.
+
+    At DC the bias lines carry no current, so a switch pair's current depends
+    only on its own state and the output voltage. The load follows from the
+    all-on sweep, where the output carries the switch currents and the swept
+    current. Each code's output is the voltage at which the load current
+    equals the sum of its switch currents.
+    """
+    load = on["volts"] / (on["currents"].sum(axis=0) + on["swept"])
+    if np.ptp(load) > 1e-3 * abs(np.median(load)) or np.median(load) <= 0:
+        raise MeasurementError("the all-on sweep gives no single positive load resistance")
+    load = float(np.median(load))
+
+    low = max(on["volts"][0], off["volts"][0])
+    high = min(on["volts"][-1], off["volts"][-1])
+    grid = np.linspace(low, high, 4001)
+    on_grid = np.array([np.interp(grid, on["volts"], current) for current in on["currents"]])
+    off_grid = np.array([np.interp(grid, off["volts"], current) for current in off["currents"]])
+
+    levels = []
+    for code in range(CODES):
+        steered = code_switches(code)
+        excess = grid / load - on_grid[steered].sum(axis=0) - off_grid[~steered].sum(axis=0)
+        crossing = np.nonzero(np.diff(np.sign(excess)) > 0)[0]
+        if len(crossing) != 1:
+            raise MeasurementError(f"code {code} has no single output within the swept range")
+        index = crossing[0]
+        fraction = -excess[index] / (excess[index + 1] - excess[index])
+        levels.append(grid[index] + fraction * (grid[index + 1] - grid[index]))
+
+    figures = measure_inl(np.arange(CODES), np.array(levels))
+    figures["load_ohm"] = load
+    return figures
+
+
+def find_step_edge(time, iout, falling, window):
+    """Last falling CLK edge before the output first rises 0.35 V, and the level ahead of it."""
+    for index, edge in enumerate(falling):
+        if edge - window < time[0]:
+            continue
+        initial = window_mean(time, iout, edge - window, edge)
+        risen = np.nonzero((time > edge) & (iout >= initial + 0.35))[0]
+        if not len(risen):
+            continue
+        if index + 1 < len(falling) and falling[index + 1] < time[risen[0]]:
+            continue
+        return edge, initial
+    raise MeasurementError("the output never rises 0.35 V after a falling CLK edge")
+
+
+def measure_step(time, iout, clk, band=1.4e-3, window=5 * NS):
+    """Settling of the 0 to 255 step from its falling CLK edge."""
+    _, falling, _ = clock_edges(time, clk)
+    edge, initial = find_step_edge(time, iout, falling, window)
+
+    if time[-1] - window <= edge:
+        raise MeasurementError("the record ends before the hold after the step")
+    final = window_mean(time, iout, time[-1] - window, time[-1])
+    span = final - initial
+    check_span(span)
+    after = time > edge
+    if not np.any(iout[after] >= initial + span / 2):
+        raise MeasurementError("the output never crosses half scale after the edge")
+
+    outside = np.nonzero(after & (np.abs(iout - final) > band))[0]
+    if not len(outside):
+        raise MeasurementError("the output is never outside the band after the edge")
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasurementError(f"the record ends outside +-{band * 1e3:g} mV of the final value")
+    level = final + band * np.sign(iout[last] - final)
+    fraction = (level - iout[last]) / (iout[last + 1] - iout[last])
+    exit_time = time[last] + fraction * (time[last + 1] - time[last])
+    return {"settle_ns": (exit_time - edge) / NS, "final_v": final, "span_v": span}
+
+
+def measure_sfdr(time, iout, clk, periods=128, points=16, signal_bin=7, top_bin=64):
+    """Spurious-free dynamic range of the coherent sine record."""
+    _, falling, _ = clock_edges(time, clk)
+    if len(falling) < 2:
+        raise MeasurementError("too few falling CLK edges to find the period")
+    period = np.median(np.diff(falling))
+    complete = falling[falling + period <= time[-1] + 1e-6 * period]
+    if len(complete) < periods:
+        raise MeasurementError(f"only {len(complete)} full output periods, {periods} needed")
+
+    chosen = complete[-periods:]
+    period = (chosen[-1] - chosen[0]) / (periods - 1)
+    grid = chosen[0] + np.arange(periods * points) * period / points
+    samples = np.interp(grid, time, iout)
+    power = np.abs(np.fft.rfft(samples)) ** 2
+
+    band = power[1:top_bin + 1]
+    spurs = np.delete(band, signal_bin - 1)
+    if band[signal_bin - 1] <= spurs.max():
+        raise MeasurementError(f"bin {signal_bin} is not the largest of bins 1 to {top_bin}")
+    amplitude = 2 * math.sqrt(power[signal_bin]) / len(samples)
+    if amplitude < 0.25:
+        raise MeasurementError(f"fundamental amplitude {amplitude:.4f} V is under 0.25 V")
+    return {"sfdr_dbc": 10 * math.log10(band[signal_bin - 1] / spurs.max()),
+            "fundamental_v": amplitude}
+
+
+def measure_glitch(time, iout, clk, settled=1 * NS, window=5 * NS):
+    """Worst glitch impulse over the one-LSB output edges."""
+    _, falling, _ = clock_edges(time, clk)
+    lsb = FULL_SCALE_V / (CODES - 1)
+
+    ends = list(falling[1:]) + [time[-1]]
+    worst = 0.0
+    judged = 0
+    for index, edge in enumerate(falling):
+        if edge - settled < time[0] or edge + window > time[-1]:
+            continue
+        before = window_mean(time, iout, edge - settled, edge)
+        after = window_mean(time, iout, ends[index] - settled, ends[index])
+        if not 0.5 * lsb <= abs(after - before) <= 2 * lsb:
+            continue
+        impulse = absolute_integral(time, iout - after, edge, edge + window)
+        worst = max(worst, impulse)
+        judged += 1
+    if not judged:
+        raise MeasurementError("no output edge moves the output by 0.5 to 2 LSB")
+    return {"glitch_pvs": worst / 1e-12, "glitch_edges": judged}
+
+
+# Trim
+
+TRIM_CODES = 16
+TRIM_STEP = 0.016
+TRIM_STEP_TOLERANCE = 0.004
+TRIM_RANGE = 0.12
+TRIM_RANGE_TOLERANCE = 0.01
+
+
+def measure_reset(time, iout, clk, reset, window=1 * NS):
+    """Output left after RST_N falls with CLK stopped high, from a full-scale code."""
+    level = (reset.min() + reset.max()) / 2
+    if reset.max() - reset.min() < 0.5:
+        raise MeasurementError("RST_N does not toggle")
+    falls = crossings(time, reset, level, rising=False)
+    if len(falls) != 1:
+        raise MeasurementError(f"RST_N falls {len(falls)} times, the bench asserts it once")
+    asserted = falls[0]
+
+    clock_level = (clk.min() + clk.max()) / 2
+    if np.any(clk[time >= asserted - window] < clock_level):
+        raise MeasurementError("CLK is not held high while RST_N is asserted")
+    if time[-1] - asserted < 10 * NS:
+        raise MeasurementError("the record ends less than 10 ns after RST_N falls")
+
+    before = window_mean(time, iout, asserted - window, asserted)
+    if before < (1 - SPAN_TOLERANCE) * FULL_SCALE_V:
+        raise MeasurementError(f"the output is {before:.4f} V before reset, not at full scale")
+    after = window_mean(time, iout, time[-1] - window, time[-1])
+    return {"iout_mv": abs(after) * 1e3, "before_v": before}
+
+
+def trim_scale(fs):
+    """Least-squares A of the law fs_k = A (0.88 + 0.016 k)."""
+    fs = np.asarray(fs, dtype=float)
+    if fs.shape != (TRIM_CODES,) or not np.all(np.isfinite(fs)):
+        raise MeasurementError(f"trim law needs {TRIM_CODES} finite full-scale values")
+    law = 1 - TRIM_RANGE + TRIM_STEP * np.arange(TRIM_CODES)
+    scale = float(fs @ law / (law @ law))
+    if scale <= 0:
+        raise MeasurementError(f"trim law scale {scale:.4f} V is not positive")
+    return scale
+
+
+def trim_law(fs):
+    """Scale A and the relative steps of the 16 trim codes, checked against the law."""
+    fs = np.asarray(fs, dtype=float)
+    scale = trim_scale(fs)
+
+    steps = list(np.diff(fs) / scale)
+    for code, step in enumerate(steps):
+        if abs(step - TRIM_STEP) > TRIM_STEP_TOLERANCE:
+            raise MeasurementError(
+                f"TRIM {code} to {code + 1} steps {100 * step:.2f}% of A, "
+                f"outside {100 * TRIM_STEP:.1f} +- {100 * TRIM_STEP_TOLERANCE:.1f}%")
+    for code, target in ((0, -TRIM_RANGE), (TRIM_CODES - 1, TRIM_RANGE)):
+        offset = fs[code] / scale - 1
+        if abs(offset - target) > TRIM_RANGE_TOLERANCE:
+            raise MeasurementError(
+                f"TRIM {code} sits at {100 * offset:+.2f}% of A, "
+                f"outside {100 * target:+.0f} +- {100 * TRIM_RANGE_TOLERANCE:.0f}%")
+    return scale, steps
+
+
+def choose_trim(fs):
+    """Trim code whose full scale is nearest 0.7 V, the lower code on a tie."""
+    fs = np.asarray(fs, dtype=float)
+    if fs.shape != (TRIM_CODES,) or not np.all(np.isfinite(fs)):
+        raise MeasurementError(f"trim choice needs {TRIM_CODES} finite full-scale values")
+    return int(np.argmin(np.abs(fs - FULL_SCALE_V)))
+
+
+def fs_error_pct(v):
+    """Full-scale error in percent of 0.7 V."""
+    return 100 * (v / FULL_SCALE_V - 1)
+
+
+# Command line
+
+DATA_BITS = [f"v(d{bit})" for bit in range(8)]
+
+
+def bench_function(table):
+    time, iout, clk, *bits = transient_columns(table, "v(iout)", "v(clk)", *DATA_BITS)
+    return measure_function(time, iout, clk, bits)
+
+
+def bench_inl(folder):
+    on = read_table(os.path.join(folder, "inl_on.dat"))
+    off = read_table(os.path.join(folder, "inl_off.dat"))
+    return measure_inl_curves(switch_curves(on), switch_curves(off))
+
+
+def bench_reset(table):
+    time, iout, clk, reset = transient_columns(table, "v(iout)", "v(clk)", "v(rst_n)")
+    return measure_reset(time, iout, clk, reset)
+
+
+def bench_step(table):
+    return measure_step(*transient_columns(table, "v(iout)", "v(clk)"))
+
+
+def bench_sfdr(table):
+    return measure_sfdr(*transient_columns(table, "v(iout)", "v(clk)"))
+
+
+def bench_glitch(table):
+    return measure_glitch(*transient_columns(table, "v(iout)", "v(clk)"))
+
+
+BENCHES = {
+    "function": bench_function,
+    "inl": bench_inl,
+    "step": bench_step,
+    "sfdr": bench_sfdr,
+    "glitch": bench_glitch,
+    "reset": bench_reset,
+}
+
+
+def measure_bench(bench, folder):
+    """Figures of one bench from FOLDER/BENCH.dat (inl: inl_on.dat and inl_off.dat)."""
+    if bench == "inl":
+        return bench_inl(folder)
+    return BENCHES[bench](read_table(os.path.join(folder, f"{bench}.dat")))
+
+
+def format_figure(name, value):
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {value}"
+    return f"{name} = {float(value):.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure one Kalvi bench from its wrdata file.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR") or os.getcwd(),
+                        help="folder holding BENCH.dat")
+    arguments = parser.parse_args(argv)
+
+    try:
+        figures = measure_bench(arguments.bench, arguments.dir)
+    except MeasurementError as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(format_figure(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,84 @@
+# Design notes
+
+Each entry is a failure met while designing Kalvi, with its cause and the fix.
+Figures come from schematic simulation unless an entry says otherwise.
+
+## Trim slices starved at ss_cold
+
+The first dac_bias put a PMOS series switch between each trim slice and the
+master. At ss_cold VBP sits near 1.6 V, so with its body on VDDA the switch
+was barely on, dropped about 1.5 V and starved the 0.128 slice. The full scale
+came out 6.9% low. The slices are now switched at their cascode gate, through
+a transmission gate with a pull-down, so no switch sits in the current path.
+The spread of the untrimmed full scale over the three corners fell to 0.09%.
+
+## Input cascode in triode at ff_hot
+
+VNC, the gate of the NMOS slice cascodes, was 1.8 V at ff_hot, which left the
+input cascode MC0 with 0.10 V across it against a Vdsat of 0.25 V. Widening
+MNC from 1u/3u to 2u/3u brought VNC to 1.43 to 1.47 V over the corners, and
+MC0 keeps at least 0.16 V of margin.
+
+## Unit M1 margin and bias-line time constant
+
+With the VBC diode MBC at 2u/2u the unit's M1 kept only 0.14 V above Vdsat.
+MBC at 1.5u/2.4u gives 0.37 V at ss_cold. M1 itself started at 24u/2u, which
+put 46 to 51 ns on VBP. At 18u/1.5u the time constant is 26 to 31 ns and the
+mismatch stays at 0.38% (30 seeds of 8 units, tt).
+
+## Slow latch clock
+
+The first dac_clkbuf (a NAND, a small level shifter and three tapered
+inverters) took 0.96 ns from the falling CLK edge to CKAB at tt. A large level
+shifter that drives one line inverter for each clock line brought this to
+0.36 ns at tt and 0.55 ns at ss_cold. The closing edge stays slow, so the
+driver's level shifter uses long, weak PMOS (L = 1u) to hold at least 0.40 ns
+of hold margin at the crossing of ff, VDDD = 1.32 V and VDDA = 2.97 V, -20 C.
+
+## Latch write against its own keepers
+
+Keepers that stayed on while the latch was written slowed every write. They
+now sit on their own tail, switched by CKA, so they are off while the latch is
+transparent and never fight a write.
+
+## Oversized switch pairs
+
+The switch pair started at 200u, sized to keep S at 1.11 V at ss_cold. Its
+gate and n-well (tied to S) put about 0.5 pF on S. A one-unit switch has only
+73 uA to restore that node, so an LSB toggle left a tail of several ns, and
+the 3.3 V gate edge dragged S below OUT at every switch. The unit cell leaves
+0.73 V of margin on M2 at ss_cold with S at 1.1 V, so the switch can run at a
+higher VSG. At 60u, S sits at 1.49 V with 1.31 mA (TRIM = 15) into 0.79 V at
+ss_cold, and M2 keeps 0.34 V above Vdsat. The driver output stage was scaled
+down by the same factor. LSB settling is still the slowest part of the step
+response and is watched by the function bench.
+
+## Dummy ring nodes in DC
+
+The dummy ring was first netlisted as dac_unit cells with every port on
+VDDA. The node between M1 and M2 of such a cell connects only to off devices,
+and the DC sweep went into gmin stepping at most points. Dummies with every
+terminal on VDDA are left out of the array netlist, since they carry no
+current and the layout check drops shorted dummies as well. The spare unit
+keeps VBP and VBC, and its drain sits on VDDA, so it is biased and carries no
+current.
+
+## 256-code DC sweep does not converge
+
+The planned inl bench swept the 256 codes through the drivers in one .dc
+sweep. Each code change flips a level shifter, a latch and the cross-coupled
+output stage, and ngspice fell back to gmin stepping at almost every point
+(about 12 s a point at tt, 50 minutes a sample). Sweeping in Gray order, one
+driver per point, and ramping the inputs did not help. A transient staircase
+with the clock held low converges, but needs 10 ns a code for the LSB tails
+and took 10 minutes a sample.
+
+The inl bench now holds every switch on IOUT (code 255) and then every switch
+on IOUTB (code 0), and in each state sweeps a current into the output node so
+that IOUT covers its whole range. It records every switch pair's drain current
+against the output voltage, and the post script solves each of the 256 codes
+from those curves and the load. This is exact at DC because the bias lines
+carry no DC current, so a switch pair's current depends only on its own state
+and the output voltage. At tt the solved levels of codes 1 to 31 agree with
+the 32-code transient staircase (10 ns a code, reltol 1e-4) within 0.002 LSB,
+and a sample takes about 25 s.
