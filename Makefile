@@ -16,7 +16,7 @@ LOGIC_NETLIST := build/logic/kalvi_logic.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps build check-generated test measure-test signoff pending clean
+.PHONY: all deps build check-generated test measure-test signoff pending plots clean
 
 all: deps build
 	signoff sim signoff/kalvi.toml function --corner tt
@@ -60,6 +60,11 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 test: deps build measure-test signoff pending
+
+# datasheet plots from the last signoff run
+plots:
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 tools/plot_results.py --runs build/signoff/kalvi/spec --out doc/plots
 
 clean:
 	rm -rf build

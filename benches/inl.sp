@@ -1,15 +1,31 @@
 Kalvi inl: segment currents against the output voltage at the mid trim code
 .include $ROOT/spice/kalvi_core.spice
 .include $ROOT/spice/dac_array.spice
-.include $ROOT/benches/include/environment.inc
+
+* supplies and reference ramp up from zero, since each run starts without an operating point
+vdda vdda 0 pwl(0 0 20n {vdd})
+vddd vddd 0 pwl(0 0 20n {vddd})
+iref 0 iref pwl(0 0 20n 100u)
+rirefsource iref 0 100meg
+cirefsource iref 0 2p
+
+* trim pins at the mid code 1000b
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 vddd trim3 1k
+
+* doubly terminated video load
+rload iout 0 37.5
+cload iout 0 5p
 
 * clock held low, so every latch passes its level-shifted input
 vclk clk 0 0
-vrst rstsource 0 {vddd}
-rrst rstsource rst_n 100
+rrst vddd rst_n 100
 
 * every switch control from one source, each through its own resistance
-vbits bits 0 {vddd}
+.param bits_level={vddd}
+vbits bits 0 pwl(0 0 20n {bits_level})
 rtherm0 bits t0 100
 rtherm1 bits t1 100
 rtherm2 bits t2 100
@@ -30,8 +46,13 @@ rbinary1 bits b1 100
 rbinary2 bits b2 100
 rbinary3 bits b3 100
 
-* extra current into the output node moves it over the whole output range
-isweep 0 iout 0
+* The extra current into the output node ramps slowly after the bias has
+* settled, so the output crosses its whole range. One volt on sweep stands
+* for one ampere. The ramp takes 5 us, so the 19 common-source nodes draw
+* under 0.01 LSB of charging current in all.
+.param sweep_from=-21m sweep_to=3m
+vsweep sweep 0 pwl(0 {sweep_from} 300n {sweep_from} 5300n {sweep_to})
+bsweep 0 iout i = v(sweep)
 
 xdut vdda vddd 0 clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3
 + trim0 trim1 trim2 trim3 iref iout kalvi_core
@@ -39,25 +60,32 @@ xdut vdda vddd 0 clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 
 * A sweep of all 256 codes through the drivers fails to converge at almost
 * every point (each driver flip is a regenerative jump), so we measure each
 * switch pair's current against the output voltage with every segment on and
-* with every segment off, and solve the 256 codes from those curves.
+* with every segment off, and solve the 256 codes from those curves. Both
+* states start from zero with uic, because the operating point of a mismatch
+* sample often fails gmin and source stepping.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(iout) @n.xdut.xswitch0.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch1.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch2.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch3.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch4.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch5.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch6.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch7.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch8.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch9.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch10.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch11.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch12.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch13.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch14.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch15.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch16.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch17.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch18.xm1.nsg13_hv_pmos[ide]
+save v(iout) v(sweep) @n.xdut.xswitch0.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch1.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch2.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch3.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch4.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch5.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch6.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch7.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch8.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch9.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch10.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch11.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch12.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch13.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch14.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch15.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch16.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch17.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch18.xm1.nsg13_hv_pmos[ide]
+save @n.xdut.xarray.xu_0_2.xm1.nsg13_hv_pmos[vds] @n.xdut.xarray.xu_0_2.xm1.nsg13_hv_pmos[vdss]
+save @n.xdut.xarray.xu_0_2.xm2.nsg13_hv_pmos[vds] @n.xdut.xarray.xu_0_2.xm2.nsg13_hv_pmos[vdss]
 
 * every segment on IOUT, code 255
-op
-let code255_v = v(iout)
-print code255_v
-let m1_margin_v = @n.xdut.xarray.xu_0_2.xm1.nsg13_hv_pmos[vds] - @n.xdut.xarray.xu_0_2.xm1.nsg13_hv_pmos[vdss]
-let m2_margin_v = @n.xdut.xarray.xu_0_2.xm2.nsg13_hv_pmos[vds] - @n.xdut.xarray.xu_0_2.xm2.nsg13_hv_pmos[vdss]
-print m1_margin_v m2_margin_v
-dc isweep -21m 3m 0.2m
-wrdata inl_on.dat v(iout) @n.xdut.xswitch0.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch1.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch2.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch3.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch4.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch5.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch6.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch7.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch8.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch9.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch10.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch11.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch12.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch13.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch14.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch15.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch16.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch17.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch18.xm1.nsg13_hv_pmos[ide]
+tran 20n 5300n 290n 20n uic
+* the swept current passes zero, which is code 255 into the load, at 4675 ns
+let m1_margin = @n.xdut.xarray.xu_0_2.xm1.nsg13_hv_pmos[vds] - @n.xdut.xarray.xu_0_2.xm1.nsg13_hv_pmos[vdss]
+let m2_margin = @n.xdut.xarray.xu_0_2.xm2.nsg13_hv_pmos[vds] - @n.xdut.xarray.xu_0_2.xm2.nsg13_hv_pmos[vdss]
+meas tran code255_v find v(iout) at=4675n
+meas tran m1_margin_v find m1_margin at=4675n
+meas tran m2_margin_v find m2_margin at=4675n
+wrdata inl_on.dat v(iout) v(sweep) @n.xdut.xswitch0.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch1.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch2.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch3.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch4.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch5.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch6.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch7.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch8.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch9.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch10.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch11.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch12.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch13.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch14.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch15.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch16.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch17.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch18.xm1.nsg13_hv_pmos[ide]
 
 * every segment on IOUTB, code 0
-alter @vbits[dc] = 0
-dc isweep -2m 22m 0.2m
-wrdata inl_off.dat v(iout) @n.xdut.xswitch0.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch1.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch2.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch3.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch4.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch5.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch6.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch7.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch8.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch9.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch10.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch11.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch12.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch13.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch14.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch15.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch16.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch17.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch18.xm1.nsg13_hv_pmos[ide]
+alterparam bits_level=0
+alterparam sweep_from=-2m
+alterparam sweep_to=22m
+reset
+tran 20n 5300n 290n 20n uic
+wrdata inl_off.dat v(iout) v(sweep) @n.xdut.xswitch0.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch1.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch2.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch3.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch4.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch5.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch6.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch7.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch8.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch9.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch10.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch11.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch12.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch13.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch14.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch15.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch16.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch17.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch18.xm1.nsg13_hv_pmos[ide]
 .endc
 .end

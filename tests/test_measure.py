@@ -280,8 +280,10 @@ def exact_levels(errors=None, conductance=0.02, load=37.5):
 
 def write_sweep(path, sweep):
     swept, volts, currents = sweep
-    names = ["i-sweep", "v(iout)"] + [f"@n.xdut.xswitch{k}.xm1.nsg13_hv_pmos[ide]" for k in range(len(currents))]
-    np.savetxt(path, np.column_stack([swept, volts, *currents]), fmt="%.10e",
+    names = ["time", "v(iout)", "v(sweep)"] + [f"@n.xdut.xswitch{k}.xm1.nsg13_hv_pmos[ide]"
+                                                for k in range(len(currents))]
+    time = np.arange(len(swept)) * 20e-9
+    np.savetxt(path, np.column_stack([time, volts, swept, *currents]), fmt="%.10e",
                header=" " + " ".join(names), comments="")
 
 
@@ -362,7 +364,7 @@ def test_inl_curves_frozen_output_fails(tmp_path):
 
 def table_of(sweep):
     swept, volts, currents = sweep
-    table = {"i-sweep": swept, "v(iout)": volts}
+    table = {"time": np.arange(len(swept)) * 20e-9, "v(iout)": volts, "v(sweep)": swept}
     for k, current in enumerate(currents):
         table[f"@n.xdut.xswitch{k}.xm1.nsg13_hv_pmos[ide]"] = current
     return table

@@ -200,17 +200,22 @@ def measure_inl(codes, iout):
 
 
 SWITCHES = 19
+LOAD_FIT_V = 0.2e-3
 
 
 def switch_curves(table):
-    """Output voltage, swept current and the 19 switch-pair currents of one DC sweep."""
+    """Output voltage, swept current and the 19 switch-pair currents of one output sweep.
+
+    The columns are time, v(iout), v(sweep) (the current forced into the
+    output, one volt for one ampere) and the 19 switch-pair drain currents.
+    """
     names = list(table)
     volts = column(table, "v(iout)")
-    if len(names) != SWITCHES + 2 or names[1] != "v(iout)":
-        raise MeasurementError(f"the sweep has {len(names)} columns, not the swept current, "
-                               f"v(iout) and {SWITCHES} switch currents")
-    swept = table[names[0]]
-    currents = np.array([table[name] for name in names[2:]])
+    swept = column(table, "v(sweep)")
+    if len(names) != SWITCHES + 3 or names[1:3] != ["v(iout)", "v(sweep)"]:
+        raise MeasurementError(f"the sweep has {len(names)} columns, not time, v(iout), v(sweep) "
+                               f"and {SWITCHES} switch currents")
+    currents = np.array([table[name] for name in names[3:]])
     order = np.argsort(volts)
     if np.any(np.diff(volts[order]) <= 0):
         raise MeasurementError("the output voltage does not rise monotonically over the sweep")
@@ -224,8 +229,8 @@ def code_switches(code):
     return np.array(binary + segments, dtype=bool)
 
 
-def measure_inl_curves(on, off):
-    """INL and DNL of 256 codes solved from switch currents against the output voltage.
+def solve_levels(on, off):
+    """Output of each of the 256 codes, and the load, from switch currents against the output voltage.
 
     At DC the bias lines carry no current, so a switch pair's current depends
     only on its own state and the output voltage. The load follows from the
@@ -233,10 +238,12 @@ def measure_inl_curves(on, off):
     current. Each code's output is the voltage at which the load current
     equals the sum of its switch currents.
     """
-    load = on["volts"] / (on["currents"].sum(axis=0) + on["swept"])
-    if np.ptp(load) > 1e-3 * abs(np.median(load)) or np.median(load) <= 0:
-        raise MeasurementError("the all-on sweep gives no single positive load resistance")
-    load = float(np.median(load))
+    into_load = on["currents"].sum(axis=0) + on["swept"]
+    load = float(on["volts"] @ into_load / (into_load @ into_load))
+    worst = np.abs(on["volts"] - load * into_load).max()
+    if load <= 0 or worst > LOAD_FIT_V:
+        raise MeasurementError(f"the all-on sweep gives no single positive load resistance "
+                               f"(fit {load:.3f} ohm, worst residual {worst * 1e3:.3f} mV)")
 
     low = max(on["volts"][0], off["volts"][0])
     high = min(on["volts"][-1], off["volts"][-1])
@@ -254,8 +261,13 @@ def measure_inl_curves(on, off):
         index = crossing[0]
         fraction = -excess[index] / (excess[index + 1] - excess[index])
         levels.append(grid[index] + fraction * (grid[index + 1] - grid[index]))
+    return np.array(levels), load
 
-    figures = measure_inl(np.arange(CODES), np.array(levels))
+
+def measure_inl_curves(on, off):
+    """INL and DNL of the 256 codes solved from the all-on and all-off sweeps."""
+    levels, load = solve_levels(on, off)
+    figures = measure_inl(np.arange(CODES), levels)
     figures["load_ohm"] = load
     return figures
 
@@ -301,8 +313,8 @@ def measure_step(time, iout, clk, band=1.4e-3, window=5 * NS):
     return {"settle_ns": (exit_time - edge) / NS, "final_v": final, "span_v": span}
 
 
-def measure_sfdr(time, iout, clk, periods=128, points=16, signal_bin=7, top_bin=64):
-    """Spurious-free dynamic range of the coherent sine record."""
+def record_spectrum(time, iout, clk, periods=128, points=16):
+    """Power in each FFT bin of the last PERIODS output periods, POINTS samples a period."""
     _, falling, _ = clock_edges(time, clk)
     if len(falling) < 2:
         raise MeasurementError("too few falling CLK edges to find the period")
@@ -315,13 +327,17 @@ def measure_sfdr(time, iout, clk, periods=128, points=16, signal_bin=7, top_bin=
     period = (chosen[-1] - chosen[0]) / (periods - 1)
     grid = chosen[0] + np.arange(periods * points) * period / points
     samples = np.interp(grid, time, iout)
-    power = np.abs(np.fft.rfft(samples)) ** 2
+    return np.abs(np.fft.rfft(samples)) ** 2, len(samples)
 
+
+def measure_sfdr(time, iout, clk, periods=128, points=16, signal_bin=7, top_bin=64):
+    """Spurious-free dynamic range of the coherent sine record."""
+    power, count = record_spectrum(time, iout, clk, periods, points)
     band = power[1:top_bin + 1]
     spurs = np.delete(band, signal_bin - 1)
     if band[signal_bin - 1] <= spurs.max():
         raise MeasurementError(f"bin {signal_bin} is not the largest of bins 1 to {top_bin}")
-    amplitude = 2 * math.sqrt(power[signal_bin]) / len(samples)
+    amplitude = 2 * math.sqrt(power[signal_bin]) / count
     if amplitude < 0.25:
         raise MeasurementError(f"fundamental amplitude {amplitude:.4f} V is under 0.25 V")
     return {"sfdr_dbc": 10 * math.log10(band[signal_bin - 1] / spurs.max()),

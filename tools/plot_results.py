@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Plots of the main curves for the datasheet, from the runs of a signoff run."""
+
+import argparse
+import glob
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kalvi_measure as km  # noqa: E402
+
+LSB = km.FULL_SCALE_V / 255
+
+
+def inl_plot(runs, out):
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for folder in sorted(glob.glob(os.path.join(runs, "inl", "*"))):
+        on = km.switch_curves(km.read_table(os.path.join(folder, "inl_on.dat")))
+        off = km.switch_curves(km.read_table(os.path.join(folder, "inl_off.dat")))
+        levels, _ = km.solve_levels(on, off)
+        step = (levels[-1] - levels[0]) / 255
+        inl = (levels - levels[0] - np.arange(256) * step) / step
+        colour = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}[os.path.basename(folder)[:2]]
+        axes.plot(inl, color=colour, linewidth=0.6, alpha=0.7)
+    for name, colour in (("tt", "tab:blue"), ("ss_cold", "tab:orange"), ("ff_hot", "tab:green")):
+        axes.plot([], [], color=colour, label=name)
+    axes.set_xlabel("code")
+    axes.set_ylabel("INL (LSB)")
+    axes.set_xlim(0, 255)
+    axes.legend(fontsize=8, loc="upper right")
+    axes.set_title("INL, 20 mismatch samples a corner, schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def step_plot(runs, out):
+    table = km.read_table(os.path.join(runs, "step", "ss_cold", "step.dat"))
+    time, iout, clk = km.transient_columns(table, "v(iout)", "v(clk)")
+    figures = km.measure_step(time, iout, clk)
+    final = figures["final_v"]
+    _, falling, _ = km.clock_edges(time, clk)
+    edge = falling[-1]
+    inside = (time > edge - 2e-9) & (time < edge + 20e-9)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
+    upper.plot((time[inside] - edge) * 1e9, iout[inside], linewidth=0.8)
+    upper.set_ylabel("IOUT (V)")
+    lower.plot((time[inside] - edge) * 1e9, (iout[inside] - final) * 1e3, linewidth=0.8)
+    lower.axhline(1.4, color="grey", linewidth=0.5)
+    lower.axhline(-1.4, color="grey", linewidth=0.5)
+    lower.set_ylim(-10, 10)
+    lower.set_ylabel("error (mV)")
+    lower.set_xlabel("time after the falling CLK edge (ns)")
+    upper.set_title(f"Code 0 to 255 at ss_cold, schematic: settles in {figures['settle_ns']:.2f} ns",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def sfdr_plot(runs, out):
+    table = km.read_table(os.path.join(runs, "sfdr", "tt", "sfdr.dat"))
+    time, iout, clk = km.transient_columns(table, "v(iout)", "v(clk)")
+    power, _ = km.record_spectrum(time, iout, clk)
+    band = power[1:65]
+    level = 10 * np.log10(band / band[6])
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    frequency = np.arange(1, 65) * 100 / 128
+    axes.vlines(frequency, -120, level, linewidth=1.2)
+    axes.set_ylim(-100, 5)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("dBc")
+    sfdr = km.measure_sfdr(time, iout, clk)["sfdr_dbc"]
+    axes.set_title(f"5.47 MHz full-scale sine at tt, schematic: SFDR {sfdr:.1f} dBc", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--runs", default="build/signoff/kalvi/spec")
+    parser.add_argument("--out", default="doc/plots")
+    options = parser.parse_args()
+    os.makedirs(options.out, exist_ok=True)
+    inl_plot(options.runs, os.path.join(options.out, "inl.png"))
+    step_plot(options.runs, os.path.join(options.out, "step.png"))
+    sfdr_plot(options.runs, os.path.join(options.out, "sfdr.png"))
+
+
+if __name__ == "__main__":
+    main()

@@ -74,11 +74,18 @@ with the clock held low converges, but needs 10 ns a code for the LSB tails
 and took 10 minutes a sample.
 
 The inl bench now holds every switch on IOUT (code 255) and then every switch
-on IOUTB (code 0), and in each state sweeps a current into the output node so
-that IOUT covers its whole range. It records every switch pair's drain current
-against the output voltage, and the post script solves each of the 256 codes
-from those curves and the load. This is exact at DC because the bias lines
-carry no DC current, so a switch pair's current depends only on its own state
-and the output voltage. At tt the solved levels of codes 1 to 31 agree with
-the 32-code transient staircase (10 ns a code, reltol 1e-4) within 0.002 LSB,
-and a sample takes about 25 s.
+on IOUTB (code 0), and in each state ramps a current into the output node
+over 5 us so that IOUT crosses its whole range. It records every switch
+pair's drain current against the output voltage, and the post script solves
+each of the 256 codes from those curves and the load. This is exact at DC
+because the bias lines carry no DC current, so a switch pair's current
+depends only on its own state and the output voltage. At tt the solved
+levels of codes 1 to 31 agree with the 32-code transient staircase (10 ns a
+code, reltol 1e-4) within 0.007 LSB.
+
+A first version took each state from an operating point and swept the
+current in a .dc sweep (25 s a sample at nominal). With mismatch the
+operating point often failed both gmin and source stepping and took minutes,
+so both states now start from zero with uic, with the supplies and IREF
+ramped up over 20 ns and 300 ns left for the bias lines to settle. A mismatch
+sample takes about 45 s with the machine fully loaded.

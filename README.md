@@ -1,0 +1,85 @@
+# Kalvi
+
+Kalvi is an 8-bit, 100 MS/s current-steering video DAC, delivered as hard IP
+for IHP SG13G2. It drives 0.7 V full scale into a doubly terminated 37.5 ohm
+load with 5 pF (18.7 mA), from a 3.3 V analog supply and a 1.2 V logic supply,
+over -20 to 85 C. The four upper bits select fifteen thermometer segments of
+sixteen units each and the four lower bits select binary weights of 8, 4, 2
+and 1 unit, so every code is made of the same cascoded sg13_hv_pmos unit
+current cell.
+
+```
+D[7:0] --> input register --> decoder --> output register ==19==> level shifters --> retiming latches --> switch pairs --+--> IOUT --> 37.5 ohm || 5 pF
+CLK -----------+-------------------------------+                   clock buffer (3.3 V) --+               ^              +--> IOUTB (dummy load)
+              (kalvi_logic, 1.2 V standard cells)                                                        |
+IREF, TRIM[3:0] --> bias mirror --> VBP, VBC --> 16 x 16 unit array ==19==================================+
+```
+
+The logic registers D on the rising edge of CLK and registers the decoded
+switch controls on the next rising edge. Every control is then level shifted
+to 3.3 V and held in its own latch, which is transparent while CLK is low. All
+nineteen switch pairs therefore move together on the falling edge of CLK,
+timed by one 3.3 V clock line, and the delay from D to IOUT is one and a half
+clock periods. The latch output stage lets the falling gate of a pair move
+before the rising one, so one switch of each pair is always on.
+
+## Results
+
+The figures below come from `signoff run signoff/kalvi.toml` on the schematic
+netlists (no layout is drawn yet), with the logic as kit standard-cell
+transistors. Each figure is the worst over the corners and samples that its
+row names. RESULTS_TABLE
+
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The run
+ends `SIGNOFF OPEN` for now, and every item that is not met or not built yet
+stands in [signoff/pending](signoff/pending) with its reason.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDDA | supply | 3.3 V +-10% | array, switches, drivers, clock buffer, bias |
+| VDDD | supply | 1.2 V +-10% | logic and level shifter inputs |
+| VSS | ground | 0 V | common ground and substrate |
+| CLK | input | 1.2 V | sample clock, up to 100 MHz |
+| RST_N | input | 1.2 V | asynchronous reset, active low, forces code 0 even with CLK stopped high |
+| D[7:0] | input | 1.2 V | straight binary code, registered on the rising edge of CLK |
+| TRIM[3:0] | input | 1.2 V, static | full scale = (0.88 + 0.016 TRIM) x 0.7 V at 100 uA into IREF |
+| IREF | input | about 1 V | 100 uA reference current, sourced into the pin |
+| IOUT | output | 0 to 0.85 V | current output into the external load |
+
+## Building and testing
+
+The project needs these tools on the machine: `signoff` (the project's
+sign-off command, which comes with the machine and is not packaged), ngspice,
+xschem, Yosys, Python 3 with numpy and pytest, and the ihp-sg13g2 kit under
+`$PDK_ROOT`. `tools/install_deps.sh` installs whatever of these a package
+registry can provide.
+
+```
+make        # installs what is missing, builds, and runs the function bench at tt
+make test   # builds, runs the measurement tests and signoff on each configuration, prints signoff/pending
+```
+
+`.ci/run` calls `make test`.
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells (dac_unit, dac_switch, dac_driver, dac_clkbuf, dac_bias, dac_load) |
+| spice/ | the array (typed out by gen_dac_array.py), kalvi_core and the top level kalvi_dac |
+| rtl/, synth/ | the logic and its synthesis to a SPICE netlist of kit cells |
+| benches/ | ngspice testbenches, their shared sources and the generated code sources |
+| tools/ | post scripts of the benches and the trim search |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design notes and the design review table |
+
+## Run times
+
+RUN_TABLE
+
+## Design documents
+
+- [doc/design_review.rst](doc/design_review.rst): the failing cases found in
+  reviews of the plan, their fixes and the runs that cover them.
+- [doc/design_notes.md](doc/design_notes.md): design failures met on the way,
+  with cause and fix.
