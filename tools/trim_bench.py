@@ -30,32 +30,60 @@ def header(temp=None, vdd=None, vddd=None):
     return "".join(lines)
 
 
+HOLD_NS = 300
+RAMP_NS = 20
+SETTLE_NS = 2000
+
+
+def state_end(index):
+    """End of the hold of state INDEX; the first state also waits for the power-up to settle."""
+    return RAMP_NS + SETTLE_NS + (index + 1) * HOLD_NS
+
+
+def staircase(levels):
+    """PWL points holding each level to the end of its state, with 1 ns edges."""
+    points = ["0 0", f"{RAMP_NS}n {levels[0]}"]
+    for index in range(1, len(levels)):
+        start = state_end(index - 1)
+        points += [f"{start}n {levels[index - 1]}", f"{start + 1}n {levels[index]}"]
+    return " ".join(points)
+
+
 def deck(title, model_header, vddd, trim_codes):
-    """A DC deck that prints the full scale (code 255 less code 0) for each trim code."""
+    """A deck that prints the output at codes 255 and 0 for each trim code.
+
+    One transient starts from zero with uic and ramped supplies, because the
+    operating point fails gmin and source stepping at some corners. The bias
+    settles for SETTLE_NS after the ramp, since at -20 C part of it is still
+    moving after 300 ns. Each state is then held for HOLD_NS, about ten time
+    constants of the bias lines, and the output is read at the end of the hold.
+    """
+    states = [(code, state) for code in trim_codes for state in ("high", "low")]
     inputs = [f"t{j}" for j in range(15)] + [f"b{j}" for j in range(4)]
     text = [title, model_header,
             f".include {os.environ['SIGNOFF_NETLIST']}",
             f".include {ROOT}/spice/kalvi_core.spice",
             f".include {ROOT}/spice/dac_array.spice",
-            "vdda vdda 0 {vdd}",
-            "vddd vddd 0 {vddd}",
-            "iref 0 iref 100u",
+            f"vdda vdda 0 pwl(0 0 {RAMP_NS}n {{vdd}})",
+            f"vddd vddd 0 pwl(0 0 {RAMP_NS}n {{vddd}})",
+            f"iref 0 iref pwl(0 0 {RAMP_NS}n 100u)",
             "rirefsource iref 0 100meg",
             "vclk clk 0 0",
-            "vrst rst_n 0 {vddd}",
-            "vcode code 0 0"]
+            "rrst vddd rst_n 100",
+            "vcode code 0 pwl(" + staircase([vddd if state == "high" else 0 for _, state in states]) + ")"]
     text += [f"r{name} code {name} 100" for name in inputs]
     for bit in range(4):
-        text += [f"vtrim{bit} trimsource{bit} 0 0", f"rtrim{bit} trimsource{bit} trim{bit} 1k"]
+        levels = [vddd if (code >> bit) & 1 else 0 for code, _ in states]
+        text += [f"vtrim{bit} trimsource{bit} 0 pwl({staircase(levels)})",
+                 f"rtrim{bit} trimsource{bit} trim{bit} 1k"]
+    stop = state_end(len(states) - 1)
     text += ["rload iout 0 37.5",
              "xdut vdda vddd 0 clk rst_n " + " ".join(inputs) + " trim0 trim1 trim2 trim3 iref iout kalvi_core",
-             ".control"]
-    for code in trim_codes:
-        for bit in range(4):
-            text.append(f"alter @vtrim{bit}[dc] = {vddd if (code >> bit) & 1 else 0}")
-        # each op starts a plot of its own, so print its result at once
-        text += [f"alter @vcode[dc] = {vddd}", "op", "let output = v(iout)", f"echo high {code} $&output",
-                 "alter @vcode[dc] = 0", "op", "let output = v(iout)", f"echo low {code} $&output"]
+             ".control",
+             f"tran 10n {stop}n 0 10n uic"]
+    for index, (code, state) in enumerate(states):
+        text += [f"meas tran output find v(iout) at={state_end(index) - 1}n",
+                 f"echo {state} {code} $&output"]
     text += [".endc", ".end"]
     return "\n".join(text) + "\n"
 
@@ -70,6 +98,11 @@ def run(name, text):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasurementError(f"ngspice failed on {name}.sp, see {name}.log")
+
+    # a failed transient leaves the last measure in place, so any error voids the run
+    for line in (result.stdout + result.stderr).splitlines():
+        if "error" in line.lower() or "too small" in line.lower():
+            raise MeasurementError(f"ngspice reported '{line.strip()}' in {name}.sp, see {name}.log")
     levels = {"high": {}, "low": {}}
     for line in result.stdout.splitlines():
         word = line.split()
