@@ -73,8 +73,11 @@ R1 to R7 come from the first review and C1 and C2 from the second.
        logic.
      - medium
      - The data path is made slower than the clock path by at least 0.3 ns.
-     - A transistor-level hold run of the driver and clock buffer at ff with
-       VDDD = 1.32 V and VDDA = 2.97 V, recorded in doc/design_notes.md.
+     - A transistor-level run of 19 drivers, each fed by a kit flip-flop,
+       and the clock buffer gave at least 0.40 ns of hold margin at ff with
+       VDDD = 1.32 V and VDDA = 2.97 V at -20 C (doc/design_notes.md). That
+       run used a block bench that is not in the repository yet, and the
+       committed hold bench stands in signoff/pending.
    * - C1
      - Swapping the TRIM[2] and TRIM[3] slices keeps the sixteen available
        full-scale values, so a search over all codes still passes

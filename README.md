@@ -73,6 +73,26 @@ make test   # builds, runs the measurement tests and signoff on each configurati
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
 
+## Benches
+
+Every bench is a plain ngspice deck in benches/, run by signoff at the
+corners tt, ss_cold and ff_hot of the locked limits. The whole-converter
+benches (function, step, sfdr, power, glitch, reset) simulate the logic as
+kit standard-cell transistors, feed CLK and D through 100 ohm with 100 ps
+edges, source IREF through its own 100 Mohm and load IOUT with 37.5 ohm and
+5 pF.
+
+The inl bench holds all nineteen switch pairs on IOUT and then on IOUTB, and
+in each state ramps a current into the output over 5 us so that IOUT covers
+its range. The post script solves the 256 codes from the recorded switch
+currents and the load. This is exact at DC, because the bias lines carry no
+DC current, and at tt it agrees with a 32-code transient staircase within
+0.007 LSB (doc/design_notes.md explains why the 256-code sweep is not used).
+The trim bench searches all sixteen trim codes at 27 C and nominal supplies,
+checks the trim law (every step 1.6% within 0.4 points, ends at -12% and +12%
+within one point) and only then prints the trimmed error, held at the row's
+supply and temperature.
+
 ## Run times
 
 RUN_TABLE

@@ -89,3 +89,15 @@ operating point often failed both gmin and source stepping and took minutes,
 so both states now start from zero with uic, with the supplies and IREF
 ramped up over 20 ns and 300 ns left for the bias lines to settle. A mismatch
 sample takes about 45 s with the machine fully loaded.
+
+## Glitch at the major carry
+
+The glitch bench (127 to 128 and back, tt, schematic) reads 40 pV s, against
+the 5 pV s that the plan budgets for the major carry. About 1 ns after the
+falling CLK edge the output dips by about 11 LSB and then overshoots by about
+5 LSB before it settles within 4 to 6 ns. The falling gate of each pair
+drags its common source node down through the gate capacitance before the
+rising gate has turned the other switch off, and that charge leaves through
+the output. The glitch row gates nothing, and the function bench still reads
+under 0.02 LSB 9 ns after each edge, but the gate edges of the driver output
+stage are the next thing to balance.
