@@ -2,6 +2,11 @@ Kalvi inl: segment currents against the output voltage at the mid trim code
 .include $ROOT/spice/kalvi_core.spice
 .include $ROOT/spice/dac_array.spice
 
+* Sparse 1.3 rather than KLU for this deck: with KLU two of twenty ss_cold
+* samples stopped at 5.7 ns of the ramp with 'timestep too small' at IREF,
+* which Sparse 1.3 runs through (doc/design_notes.md)
+.option sparse
+
 * supplies and reference ramp up from zero, since each run starts without an operating point
 vdda vdda 0 pwl(0 0 20n {vdd})
 vddd vddd 0 pwl(0 0 20n {vddd})

@@ -11,13 +11,16 @@ xdut vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref 
 
 * six whole periods of steady alternation at the output
 .tran 20p 150n 0 100p
-.meas tran analog_ma avg i(vdda) from=85n to=145n
-.meas tran digital_ma avg i(vddd) from=85n to=145n
-.meas tran power_mw param='-1000 * (vdd * analog_ma + vddd * digital_ma)'
-.meas tran analog_mw param='-1000 * vdd * analog_ma'
-.meas tran digital_mw param='-1000 * vddd * digital_ma'
+* supply power in mW from behavioural sources, averaged by one plain measure
+* each (chained param measures came back 'failed' in ngspice 45)
+banalog panalog 0 v='-1000 * vdd * i(vdda)'
+bdigital pdigital 0 v='-1000 * vddd * i(vddd)'
+btotal ptotal 0 v='v(panalog) + v(pdigital)'
+.meas tran power_mw avg v(ptotal) from=85n to=145n
+.meas tran analog_mw avg v(panalog) from=85n to=145n
+.meas tran digital_mw avg v(pdigital) from=85n to=145n
 .control
-save i(vdda) i(vddd)
+save v(panalog) v(pdigital) v(ptotal)
 run
 .endc
 .end

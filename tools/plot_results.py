@@ -18,7 +18,7 @@ LSB = km.FULL_SCALE_V / 255
 
 
 def inl_plot(runs, out):
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=80)
     for folder in sorted(glob.glob(os.path.join(runs, "inl", "*"))):
         on = km.switch_curves(km.read_table(os.path.join(folder, "inl_on.dat")))
         off = km.switch_curves(km.read_table(os.path.join(folder, "inl_off.dat")))
@@ -46,7 +46,7 @@ def step_plot(runs, out):
     _, falling, _ = km.clock_edges(time, clk)
     edge = falling[-1]
     inside = (time > edge - 2e-9) & (time < edge + 20e-9)
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=80, sharex=True)
     upper.plot((time[inside] - edge) * 1e9, iout[inside], linewidth=0.8)
     upper.set_ylabel("IOUT (V)")
     lower.plot((time[inside] - edge) * 1e9, (iout[inside] - final) * 1e3, linewidth=0.8)
@@ -67,7 +67,7 @@ def sfdr_plot(runs, out):
     power, _ = km.record_spectrum(time, iout, clk)
     band = power[1:65]
     level = 10 * np.log10(band / band[6])
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=80)
     frequency = np.arange(1, 65) * 100 / 128
     axes.vlines(frequency, -120, level, linewidth=1.2)
     axes.set_ylim(-100, 5)

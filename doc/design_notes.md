@@ -101,3 +101,23 @@ rising gate has turned the other switch off, and that charge leaves through
 the output. The glitch row gates nothing, and the function bench still reads
 under 0.02 LSB 9 ns after each edge, but the gate edges of the driver output
 stage are the next thing to balance.
+
+## Whole-converter benches crawl at ss_cold
+
+At ss_cold the step and function benches ran past their time-outs (40 and
+90 minutes). A 30 ns cut of the step bench showed why: at ss_cold it took
+447 s against 31 s at tt for the same number of Newton iterations (about
+2200) and time points (about 630), and 389 s of it went into matrix
+factoring, against 5 s at tt. Sparse 1.3 had reordered the matrix after a
+small pivot at -20 C, where the PSP leakage currents are tiny, and the new
+order factors with heavy fill-in. The same cut at ss and 27 C, and at tt and
+-20 C, ran at tt's speed. With the KLU solver (`klu` in the spice options of
+signoff/kalvi.toml) the cut took 24 s at ss_cold and 24 s at tt, and its
+IOUT waveform matched the Sparse 1.3 run within 2 nV at every time point.
+
+With KLU, two of the twenty ss_cold samples of the inl bench (seeds 9 and
+11) stopped 5.7 ns into the supply ramp of their second state with 'timestep
+too small' at IREF. Delaying the IREF ramp or raising gmin to 1e-11 did not
+help; Sparse 1.3 ran both samples through and gave the same code-255 level.
+The inl deck, which is short, therefore selects Sparse 1.3 with its own
+`.option sparse`.
