@@ -41,7 +41,7 @@ R1 to R7 come from the first review and C1 and C2 from the second.
        from the sfdr, power and hold figures.
      - medium
      - Every whole-converter bench runs the synthesised logic as kit
-       transistors. The sfdr bench has a 60 minute allowance.
+       transistors. The sfdr bench has a 90 minute allowance.
      - The measured CPU time of each bench, in the README's run table.
    * - R4
      - An extraction with capacitance only is the schematic at DC, so the

@@ -25,10 +25,38 @@ before the rising one, so one switch of each pair is always on.
 
 ## Results
 
-The figures below come from `signoff run signoff/kalvi.toml` on the schematic
-netlists (no layout is drawn yet), with the logic as kit standard-cell
-transistors. Each figure is the worst over the corners and samples that its
-row names. RESULTS_TABLE
+Every figure below comes from one run, `signoff run signoff/kalvi.toml`
+inside `.ci/run` on a clean clone of commit 442e401 on 2026-12-24, on the
+schematic netlists (no layout is drawn yet) with the logic as kit
+standard-cell transistors. Each figure is the worst over the corners and
+samples that its row names.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| function_tt, sampled error against the endpoint line at 100 MS/s | at most 0.5 LSB | 0.0099 LSB | tt | schematic |
+| function, the same at every corner | at most 0.5 LSB | 0.0156 LSB | ff_hot | schematic |
+| inl, mid trim code, 20 mismatch samples a corner | at most 1 LSB | 0.075 LSB | ss_cold sample 14 | schematic |
+| dnl, the same runs | at most 0.5 LSB | 0.065 LSB | ss_cold sample 5 | schematic |
+| fs_trimmed, code chosen at 27 C and nominal supplies | at most 2 % | 0.33 % | ss_cold, -20 C, 2.97 V | schematic |
+| fs_untrimmed, mid trim code (no limit) | | 1.27 to 1.37 % | tt, ss_cold, ff_hot | schematic |
+| settle, code 0 to 255 within 1.4 mV | at most 10 ns | 4.69 ns | ss_cold | schematic |
+| sfdr, 5.47 MHz full-scale sine | at least 50 dBc | 58.9 dBc | tt | schematic |
+| power at 100 MS/s with load and logic | at most 130 mW | 72.0 mW | tt | schematic |
+| glitch at the major carry (no limit) | | 40.0 pV s | tt | schematic |
+| reset, output with CLK stopped high on 255 | at most 1.4 mV | 0.00015 mV | ff_hot | schematic |
+| trim_step_min / trim_step_max | 1.2 to 2.0 % | 1.5997 / 1.6006 % | ff_hot | schematic |
+
+The specification holds inl, dnl and settle on the extracted array; they are
+met here on the schematic only and stay on the pending list until the array
+is drawn. The model rows (model_inl, model_sfdr_20mhz), the logic benches,
+the flow rows and array_area are not built yet and are not measured.
+
+![INL of the 60 mismatch samples](doc/plots/inl.png)
+![Settling of the code 0 to 255 step at ss_cold](doc/plots/step.png)
+![Output spectrum of the sfdr record at tt](doc/plots/sfdr.png)
+
+The plots are drawn by `make plots` (tools/plot_results.py) from the same
+run's records.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The run
 ends `SIGNOFF OPEN` for now, and every item that is not met or not built yet
@@ -95,7 +123,21 @@ supply and temperature.
 
 ## Run times
 
-RUN_TABLE
+CPU seconds of each ngspice run in the same CI run, read from `ps` every
+15 s (so each figure is low by up to 15 s), one thread a run, 8 cores. The
+whole `.ci/run` took 71 minutes of wall time, of which signoff's spec stage
+took 58 (3465 s).
+
+| Bench | Runs | CPU time a run | Allowance |
+|---|---|---|---|
+| function | tt, ss_cold, ff_hot | 1104 to 1134 s | 90 min |
+| inl | 20 samples at each of 3 corners | 21 to 34 s | 30 min (signoff default) |
+| trim | at each of 3 corners, its own condition and the 4 temperature and supply extremes | search 142 to 154 s, held 13 to 20 s | 30 min (signoff default) |
+| step | ss_cold | 227 s | 40 min |
+| sfdr | tt | 2591 s | 90 min |
+| power | tt | 459 s | 30 min (signoff default) |
+| glitch | tt | 300 s | 30 min (signoff default) |
+| reset | tt, ss_cold, ff_hot | 92 to 97 s | 30 min (signoff default) |
 
 ## Design documents
 
