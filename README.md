@@ -103,8 +103,10 @@ make test   # builds, runs the measurement tests and signoff on each configurati
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/, run by signoff at the
-corners tt, ss_cold and ff_hot of the locked limits. The whole-converter
+Every bench but trim, which is a command (tools/trim_bench.py), is a plain
+ngspice deck in benches/. Signoff runs each at the corners that its rows name
+in the locked limits (the run table below lists them), with the KLU solver;
+the inl deck selects Sparse 1.3 (doc/design_notes.md). The whole-converter
 benches (function, step, sfdr, power, glitch, reset) simulate the logic as
 kit standard-cell transistors, feed CLK and D through 100 ohm with 100 ps
 edges, source IREF through its own 100 Mohm and load IOUT with 37.5 ohm and

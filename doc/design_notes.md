@@ -105,19 +105,30 @@ stage are the next thing to balance.
 ## Whole-converter benches crawl at ss_cold
 
 At ss_cold the step and function benches ran past their time-outs (40 and
-90 minutes). A 30 ns cut of the step bench showed why: at ss_cold it took
-447 s against 31 s at tt for the same number of Newton iterations (about
-2200) and time points (about 630), and 389 s of it went into matrix
-factoring, against 5 s at tt. Sparse 1.3 had reordered the matrix after a
-small pivot at -20 C, where the PSP leakage currents are tiny, and the new
-order factors with heavy fill-in. The same cut at ss and 27 C, and at tt and
--20 C, ran at tt's speed. With the KLU solver (`klu` in the spice options of
-signoff/kalvi.toml) the cut took 24 s at ss_cold and 24 s at tt, and its
-IOUT waveform matched the Sparse 1.3 run within 2 nV at every time point.
+90 minutes). A 30 ns cut of the step bench (reset and the first clock edges)
+showed why: at ss_cold it took 447 s against 31 s at tt for about the same
+number of Newton iterations (2169 against 2344) and time points (629 against
+648), and 389 s of it went into matrix factoring, against 5 s at tt. Matrix
+reordering rose from 0.4 s to 4.0 s, so Sparse 1.3 had picked a new pivot
+order that factors with heavy fill-in. What forced the reorder was not
+traced. The same cut at ss and 27 C, and at tt and -20 C, ran at tt's speed.
+With the KLU solver (`klu` in the spice options of signoff/kalvi.toml) the
+cut took 24 s at ss_cold and 24 s at tt, and its IOUT, compared on a 10 ps
+grid, matched the Sparse 1.3 run within 2 nV. The full step bench at ss_cold
+then took 227 s of CPU time.
 
 With KLU, two of the twenty ss_cold samples of the inl bench (seeds 9 and
 11) stopped 5.7 ns into the supply ramp of their second state with 'timestep
 too small' at IREF. Delaying the IREF ramp or raising gmin to 1e-11 did not
-help; Sparse 1.3 ran both samples through and gave the same code-255 level.
-The inl deck, which is short, therefore selects Sparse 1.3 with its own
+help; a 50 ns supply ramp or pivrel=1e-2 let seed 9 through, and so did
+Sparse 1.3, which had run all sixty samples in the earlier runs. The inl
+deck, which is short, therefore selects Sparse 1.3 with its own
 `.option sparse`.
+
+## Power measure came back failed
+
+The power bench computed power_mw from two averaged currents with chained
+param measures. ngspice 45 printed 72.02 mW at the end of the run and then,
+evaluating the measures a second time, printed 'failed', so signoff read no
+value. Each figure is now the plain average of a behavioural source that
+multiplies a supply current by its voltage, and the run gives 72.02 mW.
