@@ -16,7 +16,7 @@ LOGIC_NETLIST := build/logic/kalvi_logic.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps build check-generated test measure-test signoff pending plots clean
+.PHONY: all deps build check-generated test measure-test rules layout layout-plot signoff pending plots gradient clean
 
 all: deps build
 	signoff sim signoff/kalvi.toml function --corner tt
@@ -45,21 +45,53 @@ $(LOGIC_NETLIST): build/logic/kalvi_logic.json synth/netlist_spice.py
 # committed netlists and stimuli must equal what their generators type out now
 check-generated:
 	@mkdir -p build/generated/stimuli
-	python3 spice/gen_dac_array.py build/generated/dac_array.spice
+	python3 spice/gen_dac_array.py build/generated/dac_array.spice build/generated/dac_array_placement.txt
 	cmp build/generated/dac_array.spice spice/dac_array.spice
+	cmp build/generated/dac_array_placement.txt layout/dac_array_placement.txt
 	python3 benches/gen_stimuli.py build/generated/stimuli
 	diff -r build/generated/stimuli benches/stimuli
 
 measure-test:
 	python3 -m pytest -q tests
 
-signoff: build
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+# the drawn array; Magic runs in build/layout so that nothing it writes lands in the sources
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python
+export PYTHON_EXE
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/dac_array.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dac_array.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s build/layout/dac_array.gds || { echo "Magic wrote no build/layout/dac_array.gds"; tail -20 build/layout/magic.log; exit 1; }
+
+rules: layout
+	$(PYTHON_EXE) layout/check_rules.py build/layout/dac_array.gds
+
+layout-plot: layout
+	klayout -zz -r layout/plot_layout.py
+
+# The small configurations run beside kalvi's long spec stage, and their logs
+# are printed after it.
+SIDE_CONFIGS := $(filter-out signoff/kalvi.toml,$(CONFIGS))
+signoff: build layout
+	@status=0; pids=; \
+	for config in $(SIDE_CONFIGS); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/kalvi.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: deps build measure-test signoff pending
+test: deps build layout rules measure-test signoff pending
+
+# supply drop and threshold gradient on the drawn array's VDDA mesh, recorded in doc/design_notes.md
+gradient: build
+	python3 tools/gradient_bench.py --out build/gradient
 
 # datasheet plots from the last signoff run
 plots:
@@ -68,3 +100,8 @@ plots:
 
 clean:
 	rm -rf build
+
+# the inl, reset, hold and trim benches at the specification's crossings, outside CI (doc/crossings.md)
+.PHONY: crossings
+crossings: build layout
+	signoff sim crossings/kalvi_crossings.toml inl reset hold trim -j 2 --out build/crossings

@@ -43,6 +43,11 @@ def reset_codes():
     return [0, 255, 255, 255]
 
 
+def hold_codes():
+    """Every switch control rises at the edge at 40 ns and falls at the one at 50 ns."""
+    return [0, 255, 0]
+
+
 def change_time(index):
     """Codes change halfway between rising edges, so the input register sees 5 ns of setup and hold."""
     return FIRST_RISE - PERIOD / 2 + index * PERIOD
@@ -77,7 +82,8 @@ def main():
     os.makedirs(out_dir, exist_ok=True)
     for name, codes in [("function", function_codes()), ("sfdr", sfdr_codes()),
                         ("power", power_codes()), ("glitch", glitch_codes()),
-                        ("step", step_codes()), ("reset", reset_codes())]:
+                        ("step", step_codes()), ("reset", reset_codes()),
+                        ("hold", hold_codes())]:
         write(name, codes, out_dir)
 
 

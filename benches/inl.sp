@@ -1,6 +1,5 @@
 Kalvi inl: segment currents against the output voltage at the mid trim code
 .include $ROOT/spice/kalvi_core.spice
-.include $ROOT/spice/dac_array.spice
 
 * Sparse 1.3 rather than KLU for this deck: with KLU two of twenty ss_cold
 * samples stopped at 5.7 ns of the ramp with 'timestep too small' at IREF,
@@ -56,7 +55,9 @@ rbinary3 bits b3 100
 * for one ampere. The ramp takes 5 us, so the 19 common-source nodes draw
 * under 0.01 LSB of charging current in all.
 .param sweep_from=-21m sweep_to=3m
-vsweep sweep 0 pwl(0 {sweep_from} 300n {sweep_from} 5300n {sweep_to})
+* The ramp starts at 1.3 us: at ss, 85 C and low supplies the switch currents
+* are still 6% high at 300 ns and settle only after about 410 ns.
+vsweep sweep 0 pwl(0 {sweep_from} 1300n {sweep_from} 6300n {sweep_to})
 bsweep 0 iout i = v(sweep)
 
 xdut vdda vddd 0 clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3
@@ -72,17 +73,16 @@ xdut vdda vddd 0 clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 
 set wr_singlescale
 set wr_vecnames
 save v(iout) v(sweep) @n.xdut.xswitch0.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch1.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch2.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch3.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch4.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch5.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch6.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch7.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch8.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch9.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch10.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch11.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch12.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch13.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch14.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch15.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch16.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch17.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch18.xm1.nsg13_hv_pmos[ide]
-save @n.xdut.xarray.xu_0_2.xm1.nsg13_hv_pmos[vds] @n.xdut.xarray.xu_0_2.xm1.nsg13_hv_pmos[vdss]
-save @n.xdut.xarray.xu_0_2.xm2.nsg13_hv_pmos[vds] @n.xdut.xarray.xu_0_2.xm2.nsg13_hv_pmos[vdss]
+save v(vdda) v(xdut.s4)
 
 * every segment on IOUT, code 255
-tran 20n 5300n 290n 20n uic
-* the swept current passes zero, which is code 255 into the load, at 4675 ns
-let m1_margin = @n.xdut.xarray.xu_0_2.xm1.nsg13_hv_pmos[vds] - @n.xdut.xarray.xu_0_2.xm1.nsg13_hv_pmos[vdss]
-let m2_margin = @n.xdut.xarray.xu_0_2.xm2.nsg13_hv_pmos[vds] - @n.xdut.xarray.xu_0_2.xm2.nsg13_hv_pmos[vdss]
-meas tran code255_v find v(iout) at=4675n
-meas tran m1_margin_v find m1_margin at=4675n
-meas tran m2_margin_v find m2_margin at=4675n
+tran 20n 6300n 1290n 20n uic
+* the swept current passes zero, which is code 255 into the load, at 5675 ns
+* The extracted array renumbers its devices, so the unit headroom is read
+* from the switch line of segment T0 instead of the devices' own margins.
+let unit_headroom = v(vdda) - v(xdut.s4)
+meas tran code255_v find v(iout) at=5675n
+meas tran unit_headroom_v find unit_headroom at=5675n
 wrdata inl_on.dat v(iout) v(sweep) @n.xdut.xswitch0.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch1.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch2.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch3.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch4.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch5.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch6.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch7.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch8.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch9.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch10.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch11.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch12.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch13.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch14.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch15.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch16.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch17.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch18.xm1.nsg13_hv_pmos[ide]
 
 * every segment on IOUTB, code 0
@@ -90,7 +90,7 @@ alterparam bits_level=0
 alterparam sweep_from=-2m
 alterparam sweep_to=22m
 reset
-tran 20n 5300n 290n 20n uic
+tran 20n 6300n 1290n 20n uic
 wrdata inl_off.dat v(iout) v(sweep) @n.xdut.xswitch0.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch1.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch2.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch3.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch4.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch5.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch6.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch7.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch8.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch9.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch10.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch11.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch12.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch13.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch14.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch15.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch16.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch17.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch18.xm1.nsg13_hv_pmos[ide]
 .endc
 .end

@@ -2,7 +2,6 @@ Kalvi reset: CLK stopped high on code 255, then RST_N asserted
 .include $ROOT/build/logic/kalvi_logic.spice
 .include $ROOT/spice/kalvi_dac.spice
 .include $ROOT/spice/kalvi_core.spice
-.include $ROOT/spice/dac_array.spice
 .include $ROOT/benches/include/environment.inc
 .include $ROOT/benches/stimuli/reset.inc
 
@@ -15,7 +14,7 @@ rrst rstsource rst_n 100
 
 xdut vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref iout kalvi_dac
 
-.tran 20p 100n 0 100p
+.tran 20p 100n 0 1n
 .control
 set wr_singlescale
 set wr_vecnames

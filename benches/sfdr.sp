@@ -2,15 +2,18 @@ Kalvi sfdr: full-scale 5.47 MHz sine, 7 cycles in 128 samples at 100 MS/s
 .include $ROOT/build/logic/kalvi_logic.spice
 .include $ROOT/spice/kalvi_dac.spice
 .include $ROOT/spice/kalvi_core.spice
-.include $ROOT/spice/dac_array.spice
 .include $ROOT/benches/include/environment.inc
 .include $ROOT/benches/include/clock.inc
 .include $ROOT/benches/stimuli/sfdr.inc
 
 xdut vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref iout kalvi_dac
 
-* ten settling periods, then the 128-sample record
-.tran 20p 1420n 0 100p
+* A looser truncation error check than the other decks, because this run sets
+* the length of CI; it moves sfdr_dbc by under 0.2 dB (doc/design_notes.md).
+.option trtol=200
+* Ten settling periods, then the 128-sample record. The step ceiling stays
+* under the 0.625 ns spacing at which the record is resampled.
+.tran 20p 1420n 0 500p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -2,7 +2,6 @@ Kalvi step: code 0 to 255, then a long hold with the clock stopped low
 .include $ROOT/build/logic/kalvi_logic.spice
 .include $ROOT/spice/kalvi_dac.spice
 .include $ROOT/spice/kalvi_core.spice
-.include $ROOT/spice/dac_array.spice
 .include $ROOT/benches/include/environment.inc
 .include $ROOT/benches/stimuli/step.inc
 
@@ -18,7 +17,11 @@ rrst rstsource rst_n 100
 
 xdut vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref iout kalvi_dac
 
-.tran 20p 700n 0 100p
+* The hold after the step is flat and runs at a 1 ns step ceiling. The settling
+* tail and its peaks are paced by a truncation error check seven times tighter
+* than the default instead (doc/design_notes.md).
+.option trtol=1
+.tran 20p 700n 0 1n
 .control
 set wr_singlescale
 set wr_vecnames

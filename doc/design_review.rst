@@ -24,8 +24,12 @@ R1 to R7 come from the first review and C1 and C2 from the second.
      - Each switch pair sits in its own n-well tied to S, so S stays near
        1.1 V. Above about 0.8 V of IOUT the switch leaves saturation, so the
        unit's output resistance rests on M2 alone.
-     - The inl bench prints the saturation margins of M1 and M2 of the
-       first segment's unit at code 255, at every corner.
+     - The inl row at ss_cold, whose INL is solved from every switch pair's
+       current over the whole output range on the extracted array, so a unit
+       that leaves saturation shows as INL near full scale. The inl bench
+       also prints unit_headroom_v, the voltage across M1 and M2 of segment
+       T0 at code 255 (1.93 V at tt). The devices' own saturation margins
+       can no longer be probed, because the extracted array renumbers them.
    * - R2
      - A model bench that draws its own mismatch gives every unit other
        draws than the inl bench at the same seed, so a perfect model misses
@@ -49,8 +53,11 @@ R1 to R7 come from the first review and C1 and C2 from the second.
      - medium
      - A 1 mV drop budget, a VDDA mesh fed from both sides and a gradient
        bench on the layout script's own strap resistances.
-     - Not built yet. The layout and the gradient bench stand in
-       signoff/pending.
+     - ``make gradient`` (tools/gradient_bench.py) on the drawn mesh: 0.85 mV
+       worst drop at full scale and 0.007 LSB of INL with the
+       common-centroid map, against 0.067 LSB with a row-by-row map
+       (doc/design_notes.md). The planted fault bus_via_last_column and
+       the array's LVS cover the segment wiring.
    * - R5
      - A host that stops CLK high on code 255 and asserts RST_N leaves
        18.7 mA in the load, because the latches are opaque while CLK is
@@ -73,11 +80,13 @@ R1 to R7 come from the first review and C1 and C2 from the second.
        logic.
      - medium
      - The data path is made slower than the clock path by at least 0.3 ns.
-     - A transistor-level run of 19 drivers, each fed by a kit flip-flop,
-       and the clock buffer gave at least 0.40 ns of hold margin at ff with
-       VDDD = 1.32 V and VDDA = 2.97 V at -20 C (doc/design_notes.md). That
-       run used a block bench that is not in the repository yet, and the
-       committed hold bench stands in signoff/pending.
+     - The hold bench (benches/hold.sp) and its row hold_margin, at least
+       0.3 ns at the project's hold corner (ff, -20 C, VDDA 2.97 V, VDDD
+       1.32 V) and at ff_hot, with the synthesised logic's flip-flops as kit
+       transistors feeding all 19 drivers. It first read 0.121 ns and
+       0.247 ns, and the level-shifter pull-ups were lengthened to 2 um
+       (doc/design_notes.md). The hold tests in tests/test_measure.py cover
+       its measurement.
    * - C1
      - Swapping the TRIM[2] and TRIM[3] slices keeps the sixteen available
        full-scale values, so a search over all codes still passes
@@ -87,8 +96,10 @@ R1 to R7 come from the first review and C1 and C2 from the second.
      - The trim bench measures all sixteen codes at each process corner and
        prints no fs_error_pct unless every step is 1.6% within 0.4 points
        in code order and the ends reach -12% and +12% within one point.
-     - The trim law test cases in tests/test_measure.py, and the rows
-       trim_step_min and trim_step_max at every corner.
+     - The trim law test cases in tests/test_measure.py, the rows
+       trim_step_min and trim_step_max at every corner, and the planted
+       fault trim_slices_swapped, which crosses the two slices in dac_bias
+       and must fail trim_step_min.
    * - C2
      - If the step kicks VBP and VBP recovers with a time constant of
        150 ns, the mean over 50 to 60 ns is itself still off by 2.7 mV and

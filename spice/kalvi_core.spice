@@ -5,7 +5,7 @@
 
 * bias and array
 xbias IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBC VDDA VDDD VSS dac_bias
-xarray VDDA VBP VBC S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 dac_array
+xarray VDDA VSS VBP VBC S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 dac_array
 
 * latch clock line
 xclkbuf CLK RST_N CKA CKAB VDDA VDDD VSS dac_clkbuf
@@ -54,33 +54,12 @@ xswitch18 S18 G18 GB18 IOUT IOUTB dac_switch
 
 xload IOUTB VSS dac_load
 
-* estimated wiring until the core is drawn
-* Output buses run about 300 um across the array to the pad, bias lines
-* about 250 um, the clock line about 200 um, each at roughly 0.2 fF/um;
+* estimated wiring outside the drawn array (whose own wiring comes from its
+* extraction, build/layout/dac_array.gds): output buses run about 300 um
+* to the pad and the clock line about 200 um, each at roughly 0.2 fF/um;
 * the output nodes also carry the pad and its protection, taken as 0.8 pF.
 cwire_iout IOUT VSS 0.9p
 cwire_ioutb IOUTB VSS 0.9p
 cwire_cka CKA VSS 40f
 cwire_ckab CKAB VSS 40f
-cwire_vbp VBP VDDA 50f
-cwire_vbc VBC VDDA 50f
-cwire_s0 S0 VSS 20f
-cwire_s1 S1 VSS 20f
-cwire_s2 S2 VSS 20f
-cwire_s3 S3 VSS 20f
-cwire_s4 S4 VSS 20f
-cwire_s5 S5 VSS 20f
-cwire_s6 S6 VSS 20f
-cwire_s7 S7 VSS 20f
-cwire_s8 S8 VSS 20f
-cwire_s9 S9 VSS 20f
-cwire_s10 S10 VSS 20f
-cwire_s11 S11 VSS 20f
-cwire_s12 S12 VSS 20f
-cwire_s13 S13 VSS 20f
-cwire_s14 S14 VSS 20f
-cwire_s15 S15 VSS 20f
-cwire_s16 S16 VSS 20f
-cwire_s17 S17 VSS 20f
-cwire_s18 S18 VSS 20f
 .ends kalvi_core

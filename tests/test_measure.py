@@ -453,6 +453,49 @@ def test_step_record_ending_outside_band_fails():
         step_of(record)
 
 
+def excursion_record(undershoot, overshoot, offset=0.0, delay=2e-9):
+    """Step whose output dips for DELAY after the edge, then rises and overshoots 3 ns later."""
+    record = step_record()
+    since = record["since"]
+    after = record["time"] > record["edge"]
+    dip = -undershoot * np.sin(np.pi * since / delay) * (since < delay)
+    rising = since >= delay
+    rise = 0.7 * (1 - np.exp(-np.clip(since - delay, 0, None) / TAU)) * rising
+    record["iout"] = np.where(after, dip + rise + bump(record, overshoot, delay + 3e-9, 0.5e-9), 0.0)
+    record["iout"] = record["iout"] + offset
+    return record
+
+
+@pytest.mark.parametrize("heights", [(80e-3, 60e-3), (30e-3, 90e-3)])
+@pytest.mark.parametrize("offset", [0.0, 50e-3])
+def test_step_reads_undershoot_and_overshoot(heights, offset):
+    figures = step_of(excursion_record(*heights, offset=offset))
+    assert figures["undershoot_mv"] == pytest.approx(heights[0] * 1e3, abs=0.3)
+    assert figures["overshoot_mv"] == pytest.approx(heights[1] * 1e3, abs=0.3)
+
+
+def test_step_without_excursions_reads_zero():
+    figures = step_of(step_record())
+    assert figures["undershoot_mv"] == pytest.approx(0, abs=1e-3)
+    assert figures["overshoot_mv"] == pytest.approx(0, abs=1e-3)
+
+
+def test_step_excursions_of_the_other_sign_read_zero():
+    # a rise ahead of the step and a dip below the final value are neither
+    record = excursion_record(-80e-3, -60e-3)
+    figures = step_of(record)
+    assert figures["undershoot_mv"] == pytest.approx(0, abs=1e-3)
+    assert figures["overshoot_mv"] == pytest.approx(0, abs=1e-3)
+
+
+def test_step_ignores_dip_ahead_of_its_edge():
+    record = excursion_record(0.0, 60e-3)
+    record["iout"] -= bump(record, 80e-3, -10e-9, 0.3e-9)
+    figures = step_of(record)
+    assert figures["undershoot_mv"] == pytest.approx(0, abs=1e-3)
+    assert figures["overshoot_mv"] == pytest.approx(60, abs=0.3)
+
+
 # sfdr
 
 SINE_CODES = np.round(127.5 + 127.5 * np.sin(2 * np.pi * 7 * np.arange(128) / 128)).astype(int)
@@ -733,6 +776,17 @@ def test_command_line_prints_figures(tmp_path):
     assert figures["codes_sampled"] == str(len(set(FUNCTION_CODES)))
 
 
+def test_command_line_prints_step_excursions(tmp_path):
+    write_record(tmp_path / "step.dat", excursion_record(80e-3, 60e-3))
+    result = subprocess.run([sys.executable, str(SCRIPT), "step", "--dir", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(figures) == {"settle_ns", "final_v", "span_v", "undershoot_mv", "overshoot_mv"}
+    assert float(figures["undershoot_mv"]) == pytest.approx(80, abs=0.3)
+    assert float(figures["overshoot_mv"]) == pytest.approx(60, abs=0.3)
+
+
 def test_command_line_fails_on_frozen_step(tmp_path):
     record = step_record()
     record["iout"] = np.zeros_like(record["iout"])
@@ -788,3 +842,179 @@ def test_reset_never_asserted_is_refused():
     reset[time > 12e-9] = LOGIC
     with pytest.raises(km.MeasurementError, match="RST_N falls 0 times"):
         km.measure_reset(time, iout, clk, reset)
+
+
+# hold
+
+HOLD_STEP = 5e-12
+HOLD_STOP = 58e-9
+HOLD_EDGES = (30e-9, 40e-9, 50e-9)
+HIGH = 3.0
+NANO = 1e-9
+
+
+def hold_clock(cka_closes=True):
+    """CLK and the latch clock lines; the latches close 0.3375 ns after each rising CLK edge.
+
+    CKA rises over 0.15 to 0.35 ns and CKAB falls over 0.3 to 0.9 ns after the
+    edge, so CKA passes CKAB at 0.3375 ns while CKAB is still at 2.81 V, and
+    CKAB passes mid swing only at 0.6 ns.
+    """
+    time = np.arange(int(round(HOLD_STOP / HOLD_STEP)) + 1) * HOLD_STEP
+    clk = [(0.0, 0.0)]
+    cka = [(0.0, 0.0)]
+    ckab = [(0.0, HIGH)]
+    for edge in HOLD_EDGES:
+        fall = edge + 5 * NANO
+        clk += [(edge, 0.0), (edge + 0.1 * NANO, LOGIC), (fall, LOGIC), (fall + 0.1 * NANO, 0.0)]
+        if cka_closes:
+            cka += [(edge + 0.15 * NANO, 0.0), (edge + 0.35 * NANO, HIGH)]
+        ckab += [(edge + 0.3 * NANO, HIGH), (edge + 0.9 * NANO, 0.0)]
+        ckab += [(fall + 0.2 * NANO, 0.0), (fall + 0.4 * NANO, HIGH)]
+        if cka_closes:
+            cka += [(fall + 0.3 * NANO, HIGH), (fall + 0.6 * NANO, 0.0)]
+    clk.append((HOLD_STOP, 0.0))
+    cka.append((HOLD_STOP, 0.0))
+    ckab.append((HOLD_STOP, HIGH))
+    return time, *(np.interp(time, *zip(*wave)) for wave in (clk, cka, ckab))
+
+
+HOLD_CLOSING = 0.3375 * NANO
+
+
+def hold_driver(time, rise_margin, fall_margin, arrives=True):
+    """Logic input and write gates of one driver, rising at the edge at 40 ns and falling at 50 ns.
+
+    Each new write gate ramps from 0 V to 3 V over 1 ns, so it passes the
+    write threshold 0.15 ns into its ramp.
+    """
+    lead = km.WRITE_THRESHOLD_V / HIGH * NANO
+    data = [(0.0, 0.0), (40.15 * NANO, 0.0), (40.2 * NANO, LOGIC),
+            (50.15 * NANO, LOGIC), (50.2 * NANO, 0.0), (HOLD_STOP, 0.0)]
+    up = 40 * NANO + HOLD_CLOSING + rise_margin - lead
+    down = 50 * NANO + HOLD_CLOSING + fall_margin - lead
+    shift = [(0.0, 0.0), (up, 0.0), (up + NANO, HIGH if arrives else 0.0),
+             (down, HIGH if arrives else 0.0), (down + NANO, 0.0), (HOLD_STOP, 0.0)]
+    shift_n = [(0.0, HIGH), (up, HIGH), (up + NANO, 0.0), (down, 0.0), (down + NANO, HIGH),
+               (HOLD_STOP, HIGH)]
+    return tuple(np.interp(time, *zip(*wave)) for wave in (data, shift, shift_n))
+
+
+def hold_record(rise=None, fall=None, margin=0.4 * NANO, cka_closes=True):
+    """Every driver at MARGIN, with the margins in RISE and FALL (driver: seconds) planted."""
+    rise = rise or {}
+    fall = fall or {}
+    time, clk, cka, ckab = hold_clock(cka_closes)
+    drivers = [hold_driver(time, rise.get(index, margin), fall.get(index, margin))
+               for index in range(km.SWITCHES)]
+    return time, clk, cka, ckab, drivers
+
+
+def hold_of(record):
+    return km.measure_hold(*record)
+
+
+def test_hold_known_positive_margin():
+    figures = hold_of(hold_record(margin=0.4 * NANO))
+    assert figures["margin_ns"] == pytest.approx(0.4, abs=2e-3)
+    assert figures["rise_margin_ns"] == pytest.approx(0.4, abs=2e-3)
+    assert figures["fall_margin_ns"] == pytest.approx(0.4, abs=2e-3)
+
+
+def test_hold_data_ahead_of_closing_is_negative():
+    figures = hold_of(hold_record(margin=-0.2 * NANO))
+    assert figures["margin_ns"] == pytest.approx(-0.2, abs=2e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.25, 0.35), (0.35, 0.25)])
+def test_hold_picks_worst_driver_in_either_order(first, second):
+    figures = hold_of(hold_record(rise={3: first * NANO, 15: second * NANO}))
+    assert figures["margin_ns"] == pytest.approx(0.25, abs=2e-3)
+    assert figures["rise_margin_ns"] == pytest.approx(0.25, abs=2e-3)
+    assert figures["fall_margin_ns"] == pytest.approx(0.4, abs=2e-3)
+
+
+@pytest.mark.parametrize("rise_margin, fall_margin", [(0.31, 0.52), (0.52, 0.31)])
+def test_hold_picks_worst_direction_in_either_order(rise_margin, fall_margin):
+    figures = hold_of(hold_record(rise={0: rise_margin * NANO}, fall={18: fall_margin * NANO},
+                                  margin=0.6 * NANO))
+    assert figures["margin_ns"] == pytest.approx(0.31, abs=2e-3)
+    assert figures["rise_margin_ns"] == pytest.approx(rise_margin, abs=2e-3)
+    assert figures["fall_margin_ns"] == pytest.approx(fall_margin, abs=2e-3)
+
+
+def test_hold_new_data_that_never_arrives_fails():
+    time, clk, cka, ckab, drivers = hold_record()
+    drivers[7] = hold_driver(time, 0.4 * NANO, 0.4 * NANO, arrives=False)
+    with pytest.raises(km.MeasurementError, match="driver 7 never reaches"):
+        km.measure_hold(time, clk, cka, ckab, drivers)
+
+
+def test_hold_driver_without_new_data_fails():
+    time, clk, cka, ckab, drivers = hold_record()
+    data, shift, shift_n = drivers[11]
+    drivers[11] = (np.zeros_like(data), shift, shift_n)
+    with pytest.raises(km.MeasurementError, match="driver 11 never changes"):
+        km.measure_hold(time, clk, cka, ckab, drivers)
+
+
+def test_hold_one_direction_only_fails():
+    time, clk, cka, ckab, drivers = hold_record()
+    data, shift, shift_n = drivers[2]
+    drivers[2] = (np.where(time > 40.2 * NANO, LOGIC, data), shift, shift_n)
+    with pytest.raises(km.MeasurementError, match="driver 2 sees no falling data"):
+        km.measure_hold(time, clk, cka, ckab, drivers)
+
+
+def test_hold_latch_clock_that_never_closes_fails():
+    with pytest.raises(km.MeasurementError, match="CKA does not rise through CKAB"):
+        hold_of(hold_record(cka_closes=False))
+
+
+def test_hold_latch_clock_with_ckab_stuck_high_fails():
+    time, clk, cka, ckab, drivers = hold_record()
+    with pytest.raises(km.MeasurementError, match="CKA does not rise through CKAB"):
+        km.measure_hold(time, clk, cka, np.full_like(ckab, HIGH), drivers)
+
+
+def test_hold_needs_nineteen_drivers():
+    time, clk, cka, ckab, drivers = hold_record()
+    with pytest.raises(km.MeasurementError, match="18 drivers"):
+        km.measure_hold(time, clk, cka, ckab, drivers[:18])
+
+
+def write_hold_record(path, record):
+    time, clk, cka, ckab, drivers = record
+    columns = {"time": time, "v(clk)": clk, "v(xdut.xcore.cka)": cka, "v(xdut.xcore.ckab)": ckab}
+    for index, (name, (data, shift, shift_n)) in enumerate(zip(km.DRIVER_INPUTS, drivers)):
+        columns[f"v(xdut.{name})"] = data
+        columns[f"v(xdut.xcore.xdriver{index}.shift)"] = shift
+        columns[f"v(xdut.xcore.xdriver{index}.shift_n)"] = shift_n
+    header = " " + " ".join(columns)
+    np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.8e", header=header, comments="")
+
+
+def test_hold_command_line_prints_margin(tmp_path):
+    write_hold_record(tmp_path / "hold.dat", hold_record(fall={9: 0.33 * NANO}))
+    result = subprocess.run([sys.executable, str(SCRIPT), "hold", "--dir", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(figures) == {"margin_ns", "rise_margin_ns", "fall_margin_ns"}
+    assert float(figures["margin_ns"]) == pytest.approx(0.33, abs=2e-3)
+
+
+def test_hold_command_line_fails_on_lost_driver_column(tmp_path):
+    record = hold_record()
+    write_hold_record(tmp_path / "hold.dat", record)
+    lines = (tmp_path / "hold.dat").read_text().splitlines()
+    header = lines[0].split()
+    dropped = header.index("v(xdut.xcore.xdriver18.shift_n)")
+    kept = [" ".join(word for index, word in enumerate(line.split()) if index != dropped)
+            for line in lines]
+    (tmp_path / "hold.dat").write_text("\n".join(kept) + "\n")
+    result = subprocess.run([sys.executable, str(SCRIPT), "hold", "--dir", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "xdriver18.shift_n" in result.stderr

@@ -3,7 +3,7 @@
 set -euo pipefail
 
 missing_apt=()
-for tool in ngspice:ngspice yosys:yosys xschem:xschem rsync:rsync; do
+for tool in ngspice:ngspice yosys:yosys xschem:xschem rsync:rsync klayout:klayout netgen:netgen-lvs; do
     command -v "${tool%%:*}" >/dev/null || missing_apt+=("${tool##*:}")
 done
 if [ ${#missing_apt[@]} -gt 0 ]; then
@@ -13,6 +13,17 @@ fi
 
 python3 -c 'import numpy' 2>/dev/null || python3 -m pip install -q numpy
 python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q pytest
+
+# the layout rule script and its tests run on this Python
+PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python}
+if [ ! -x "$PYTHON_EXE" ]; then
+    echo "PYTHON_EXE ($PYTHON_EXE) is not there; set it to a Python with the klayout module" >&2
+    exit 1
+fi
+"$PYTHON_EXE" -c 'import klayout.db' 2>/dev/null || "$PYTHON_EXE" -m pip install -q klayout
+
+# Magic draws the array and extracts it; no package registry we use serves it
+command -v magic >/dev/null || { echo "magic is not installed; the array cannot be drawn without it" >&2; exit 1; }
 
 # signoff comes with the machine and is not packaged anywhere
 command -v signoff >/dev/null || { echo "signoff is not installed; the project cannot be signed off without it" >&2; exit 1; }

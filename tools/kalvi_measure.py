@@ -288,7 +288,11 @@ def find_step_edge(time, iout, falling, window):
 
 
 def measure_step(time, iout, clk, band=1.4e-3, window=5 * NS):
-    """Settling of the 0 to 255 step from its falling CLK edge."""
+    """Settling of the 0 to 255 step from its falling CLK edge, and its excursions.
+
+    The undershoot is how far the output falls below its level ahead of the
+    edge, the overshoot how far it rises above the final value.
+    """
     _, falling, _ = clock_edges(time, clk)
     edge, initial = find_step_edge(time, iout, falling, window)
 
@@ -310,7 +314,13 @@ def measure_step(time, iout, clk, band=1.4e-3, window=5 * NS):
     level = final + band * np.sign(iout[last] - final)
     fraction = (level - iout[last]) / (iout[last + 1] - iout[last])
     exit_time = time[last] + fraction * (time[last + 1] - time[last])
-    return {"settle_ns": (exit_time - edge) / NS, "final_v": final, "span_v": span}
+
+    # excursions from the edge on
+    since_edge = np.concatenate(([np.interp(edge, time, iout)], iout[after]))
+    undershoot = initial - since_edge.min()
+    overshoot = since_edge.max() - final
+    return {"settle_ns": (exit_time - edge) / NS, "final_v": final, "span_v": span,
+            "undershoot_mv": undershoot * 1e3, "overshoot_mv": overshoot * 1e3}
 
 
 def record_spectrum(time, iout, clk, periods=128, points=16):
@@ -485,6 +495,107 @@ BENCHES = {
     "glitch": bench_glitch,
     "reset": bench_reset,
 }
+
+
+# Hold
+
+DRIVER_INPUTS = [f"b{bit}" for bit in range(4)] + [f"t{segment}" for segment in range(15)]
+
+# The write pair's NMOS (sg13_hv_nmos, 8u/0.45u) starts to conduct when its
+# gate passes this level. We take it a little under the lowest threshold over
+# the corners, so that new data counts as arrived as early as it can disturb
+# the latch.
+WRITE_THRESHOLD_V = 0.45
+
+
+def first_crossing(time, signal, level, rising, start, stop):
+    """First crossing of level in one direction inside (start, stop), or None."""
+    times = crossings(time, signal, level, rising)
+    inside = times[(times > start) & (times < stop)]
+    return float(inside[0]) if len(inside) else None
+
+
+def latch_closing(time, cka, ckab, edge, stop):
+    """The latches close where CKA rises through CKAB after the rising CLK edge.
+
+    The crossing counts only if CKA then leads CKAB by at least half the
+    clock swing before the latches open again, so two lines that merely meet
+    (CKA stuck low while CKAB falls) do not close the latch.
+    """
+    difference = cka - ckab
+    swing = max(cka.max(), ckab.max()) - min(cka.min(), ckab.min())
+    closing = first_crossing(time, difference, 0.0, True, edge, stop)
+    inside = (time > edge) & (time < stop)
+    if closing is None or difference[inside].max() < 0.5 * swing:
+        raise MeasurementError(f"CKA does not rise through CKAB after the CLK edge at "
+                               f"{edge / NS:.3f} ns")
+    return closing
+
+
+def measure_hold(time, clk, cka, ckab, drivers, threshold=WRITE_THRESHOLD_V):
+    """Worst time from a latch closing to the new data launched on the same edge reaching its write pair.
+
+    DRIVERS holds, for each of the 19 drivers, its logic input and the two
+    level-shifter outputs (shift, shift_n) that drive the gates of its write
+    pair. For every rising CLK edge at which a logic input changes by the next
+    falling edge, the new data arrives where the write gate that turns on for
+    it (shift for a 1, shift_n for a 0) first rises through THRESHOLD. The
+    margin is that time less the closing time, so data that arrives while the
+    latch is still transparent gives a negative margin.
+    """
+    if len(drivers) != SWITCHES:
+        raise MeasurementError(f"the record holds {len(drivers)} drivers, not {SWITCHES}")
+    rising, falling, _ = clock_edges(time, clk)
+
+    closings = {}
+    margins = {}
+    for index, (data, shift, shift_n) in enumerate(drivers):
+        low, high = data.min(), data.max()
+        if high - low < 0.5:
+            raise MeasurementError(f"the logic input of driver {index} never changes")
+        level = 0.5 * (low + high)
+        for edge in rising:
+            later = falling[falling > edge]
+            if not len(later):
+                break
+            opening = later[0]
+            before = np.interp(edge, time, data) > level
+            after = np.interp(opening, time, data) > level
+            if before == after:
+                continue
+            if edge not in closings:
+                closings[edge] = latch_closing(time, cka, ckab, edge, opening)
+            gate = shift if after else shift_n
+            arrival = first_crossing(time, gate, threshold, True, edge, opening)
+            if arrival is None:
+                raise MeasurementError(
+                    f"the new data of driver {index} never reaches its write pair after the "
+                    f"CLK edge at {edge / NS:.3f} ns")
+            margins[(index, after)] = min(margins.get((index, after), np.inf),
+                                          arrival - closings[edge])
+
+    for index in range(SWITCHES):
+        for direction, name in ((True, "rising"), (False, "falling")):
+            if (index, direction) not in margins:
+                raise MeasurementError(f"driver {index} sees no {name} data at a rising CLK edge")
+    rise = [margin for (_, up), margin in margins.items() if up]
+    fall = [margin for (_, up), margin in margins.items() if not up]
+    return {"margin_ns": min(margins.values()) / NS,
+            "rise_margin_ns": min(rise) / NS,
+            "fall_margin_ns": min(fall) / NS}
+
+
+def bench_hold(table):
+    names = ["v(clk)", "v(xdut.xcore.cka)", "v(xdut.xcore.ckab)"]
+    for index, name in enumerate(DRIVER_INPUTS):
+        names += [f"v(xdut.{name})", f"v(xdut.xcore.xdriver{index}.shift)",
+                  f"v(xdut.xcore.xdriver{index}.shift_n)"]
+    time, clk, cka, ckab, *columns = transient_columns(table, *names)
+    drivers = [tuple(columns[3 * index:3 * index + 3]) for index in range(SWITCHES)]
+    return measure_hold(time, clk, cka, ckab, drivers)
+
+
+BENCHES["hold"] = bench_hold
 
 
 def measure_bench(bench, folder):

@@ -33,7 +33,7 @@ def inl_plot(runs, out):
     axes.set_ylabel("INL (LSB)")
     axes.set_xlim(0, 255)
     axes.legend(fontsize=8, loc="upper right")
-    axes.set_title("INL, 20 mismatch samples a corner, schematic", fontsize=9)
+    axes.set_title("INL, 20 mismatch samples a corner, extracted array", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 
@@ -55,7 +55,7 @@ def step_plot(runs, out):
     lower.set_ylim(-10, 10)
     lower.set_ylabel("error (mV)")
     lower.set_xlabel("time after the falling CLK edge (ns)")
-    upper.set_title(f"Code 0 to 255 at ss_cold, schematic: settles in {figures['settle_ns']:.2f} ns",
+    upper.set_title(f"Code 0 to 255 at ss_cold, extracted array: settles in {figures['settle_ns']:.2f} ns",
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
@@ -74,7 +74,7 @@ def sfdr_plot(runs, out):
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("dBc")
     sfdr = km.measure_sfdr(time, iout, clk)["sfdr_dbc"]
-    axes.set_title(f"5.47 MHz full-scale sine at tt, schematic: SFDR {sfdr:.1f} dBc", fontsize=9)
+    axes.set_title(f"5.47 MHz full-scale sine at tt, extracted array: SFDR {sfdr:.1f} dBc", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 

@@ -50,20 +50,21 @@ def staircase(levels):
 
 
 def deck(title, model_header, vddd, trim_codes):
-    """A deck that prints the output at codes 255 and 0 for each trim code.
+    """A deck that prints the output at code 255 for each trim code, then at code 0 once.
 
     One transient starts from zero with uic and ramped supplies, because the
     operating point fails gmin and source stepping at some corners. The bias
     settles for SETTLE_NS after the ramp, since at -20 C part of it is still
     moving after 300 ns. Each state is then held for HOLD_NS, about ten time
     constants of the bias lines, and the output is read at the end of the hold.
+    Code 0 leaves only leakage on IOUT (a few nV, moving by well under a nV
+    with the trim code), so it is read once, at the last trim code.
     """
-    states = [(code, state) for code in trim_codes for state in ("high", "low")]
+    states = [(code, "high") for code in trim_codes] + [(list(trim_codes)[-1], "low")]
     inputs = [f"t{j}" for j in range(15)] + [f"b{j}" for j in range(4)]
     text = [title, model_header,
             f".include {os.environ['SIGNOFF_NETLIST']}",
             f".include {ROOT}/spice/kalvi_core.spice",
-            f".include {ROOT}/spice/dac_array.spice",
             f"vdda vdda 0 pwl(0 0 {RAMP_NS}n {{vdd}})",
             f"vddd vddd 0 pwl(0 0 {RAMP_NS}n {{vddd}})",
             f"iref 0 iref pwl(0 0 {RAMP_NS}n 100u)",
@@ -108,9 +109,10 @@ def run(name, text):
         word = line.split()
         if len(word) == 3 and word[0] in levels:
             levels[word[0]][int(word[1])] = float(word[2])
-    if sorted(levels["high"]) != sorted(levels["low"]):
-        raise MeasurementError(f"{name}.sp gave codes 255 and 0 at different trim codes")
-    return {code: levels["high"][code] - levels["low"][code] for code in levels["high"]}
+    if len(levels["low"]) != 1 or not levels["high"]:
+        raise MeasurementError(f"{name}.sp gave {len(levels['high'])} outputs at code 255 and {len(levels['low'])} at code 0")
+    zero = next(iter(levels["low"].values()))
+    return {code: levels["high"][code] - zero for code in levels["high"]}
 
 
 def main():

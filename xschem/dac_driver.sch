@@ -38,13 +38,13 @@ C {lab_pin.sym} 500 220 0 0 {name=l13 lab=d_n}
 C {lab_pin.sym} 540 190 0 1 {name=l14 lab=shift}
 C {lab_pin.sym} 540 250 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 540 220 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 220 0 0 {name=M5 l=1.0u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {M5: weak, long L: sets the slow rising edge that gives the latch its hold margin} 740 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 220 0 0 {name=M5 l=2.0u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M5: weak, L = 2u: new data reaches the write pair 0.5 ns after the latch closes (ff, -20 C, 1.32 V / 2.97 V) and settles 1 ns before it opens (ss_cold)} 740 270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 220 0 0 {name=l17 lab=shift_n}
 C {lab_pin.sym} 860 190 0 1 {name=l18 lab=VDDA}
 C {lab_pin.sym} 860 250 0 1 {name=l19 lab=shift}
 C {lab_pin.sym} 860 220 0 1 {name=l20 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1160 220 0 0 {name=M6 l=1.0u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 220 0 0 {name=M6 l=2.0u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {M6: as M5} 1060 270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1140 220 0 0 {name=l21 lab=shift}
 C {lab_pin.sym} 1180 190 0 1 {name=l22 lab=VDDA}

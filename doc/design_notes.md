@@ -32,8 +32,8 @@ The first dac_clkbuf (a NAND, a small level shifter and three tapered
 inverters) took 0.96 ns from the falling CLK edge to CKAB at tt. A large level
 shifter that drives one line inverter for each clock line brought this to
 0.36 ns at tt and 0.55 ns at ss_cold. The closing edge stays slow, so the
-driver's level shifter uses long, weak PMOS (L = 1u) to hold at least 0.40 ns
-of hold margin at the crossing of ff, VDDD = 1.32 V and VDDA = 2.97 V, -20 C.
+driver's level shifter uses long, weak PMOS to keep new data off the latch
+until it has closed (see "Hold margin of the retiming latches").
 
 ## Latch write against its own keepers
 
@@ -132,3 +132,184 @@ param measures. ngspice 45 printed 72.02 mW at the end of the run and then,
 evaluating the measures a second time, printed 'failed', so signoff read no
 value. Each figure is now the plain average of a behavioural source that
 multiplies a supply current by its voltage, and the run gives 72.02 mW.
+
+## Cascode gate contacts too small for Metal2
+
+Magic's generator draws the Metal2 pad of a gate contact as wide as the gate
+allows. On the 0.5 um cascode that pad is 0.28 um by 0.29 um (0.081 um2),
+under the 0.144 um2 Metal2 minimum, and it cannot widen sideways because the
+source and drain stripes sit 0.2 um away. The first array had 392 such pads
+and 512 spacing faults where the upper ones had been widened. Both pads of every cascode
+are now lengthened away from the device, to 0.6 um and 0.85 um.
+
+## Inner device probes after extraction
+
+The inl deck measured the drain margins of unit xu_0_2 through its device
+names (@n.xdut.xarray.xu_0_2.xm1). The extracted array is flat and its
+devices are renumbered, so those vectors do not exist and each inl run stops
+with 'no such vector as m1_margin'. The deck now prints unit_headroom_v, the
+voltage across the M1 and M2 stack of segment T0 (VDDA less its switch line
+S4), from nets that keep their names after extraction. With the device
+probes removed, inl at tt on the extracted array gave 0.0035 LSB INL and
+0.0007 LSB DNL.
+
+## Wide-metal spacing between two wide lines
+
+The kit's deck checks the wide-line spacings (M1.e, Mn.e, Mn.f) as a
+separation between the metal and its own wide part. Where both facing lines
+are wide, each edge lies on the other layer too, and KLayout's separation
+check reports nothing, as we saw for two 0.4 um Metal3 lines 0.235 um apart.
+layout/check_rules.py adds a space check of the wide part against itself,
+which catches that pair.
+
+## VDDA drop across the drawn array
+
+`make gradient` (tools/gradient_bench.py) builds a DC deck of the 255 units
+and the spare on the schematic dac_unit, biased by dac_bias at TRIM = 1000b,
+with every switch line held at 1.3 V. VDDA reaches each unit through a
+resistor mesh taken from the plain settings at the top of
+layout/dac_array.tcl (rail, row strap, column strap and feed bar widths and
+pitches) and the sheet resistances of the kit's tech LEF (0.103 ohm/sq on
+Metal3 and Metal5, 0.021 ohm/sq on TopMetal1). A threshold gradient is added
+as a gate offset on every unit: 2 mV across the array at 30 degrees to the
+rows, plus 1 mV from the centre to the corners.
+
+The first drawn mesh had 4 um TopMetal1 feed bars with VDDA pins at their
+lower ends only. At full scale the top rows sat 5.1 mV low, five times the
+1 mV budget, and the row-by-row map lost 0.42 LSB to it. The feed bars are
+now 12 um wide with pins at both ends. Results of the run at tt, schematic
+units on the drawn mesh:
+
+| Case | Common-centroid map | Row-by-row map |
+|---|---|---|
+| mesh drop alone, INL | 0.0071 LSB | 0.0350 LSB |
+| gradient alone, INL | 0.0056 LSB | 0.0781 LSB |
+| both, INL | 0.0072 LSB | 0.0665 LSB |
+| worst VDDA drop at a unit | 0.850 mV | 0.850 mV |
+
+Both figures sit inside the budgets of 1 mV and 0.2 LSB. The locked inl row
+sees none of this, because the array is extracted with capacitance only.
+
+## Hold margin of the retiming latches
+
+The hold bench (benches/hold.sp) runs the whole converter with every logic
+output rising at one CLK edge and falling at the next, and times each latch
+from the point where CKA rises through CKAB to the point where the write gate
+that turns on for the new data (shift or shift_n) rises through 0.45 V, just
+under the threshold of the write NMOS at any corner (0.49 V at ff, 85 C, at
+0.1 uA W/L). With the driver's level-shifter pull-ups M5 and M6 at 0.5u/1u
+this gave 0.12 ns at the hold corner (ff, -20 C, VDDD 1.32 V, VDDA 2.97 V) and
+0.25 ns at ff_hot, against at least 0.3 ns. The earlier block bench's 0.40 ns
+is about what the same run gives with the data taken at mid swing of VDDA
+(0.41 ns), but the write pair conducts long before that.
+
+The latch clock closes in two steps. CKA rises 0.23 ns after the CLK edge (the
+keepers turn on), while CKAB, which gates the write tail, passes mid swing
+only at 0.83 ns and 0.45 V at 0.91 ns, because it follows the slow PMOS edge
+of the clock level shifter. New data passed 0.45 V at 0.61 ns, so the write
+pair and the keepers fought for about 0.3 ns, and one latch's q_n dipped from
+2.97 V to 2.74 V before it recovered.
+
+M5 and M6 are now 0.5u/2u. The margin is 0.53 ns at the hold corner and 0.64
+ns at ff_hot, and new data passes 0.45 V about 0.12 ns after CKAB has turned
+the write tail off. At ss_cold the level-shifter output reaches 97% of VDDA 4
+ns after the rising edge, 1 ns before the latch opens, so the data still
+settles in time at 100 MS/s. At ss, 85 C and low supplies it reaches 90% only
+0.5 ns before the latch opens (doc/crossings.md). With the new pull-ups the
+function bench at ss_cold reads 0.0095 LSB and the step bench 4.69 ns, both
+schematic runs of signoff sim at ss_cold. A faster closing edge of CKAB in
+dac_clkbuf would widen the margin without slowing the data path, and would let
+M5 and M6 be shortened again for more setup time at ss, 85 C.
+
+## Trim search read code 0 sixteen times
+
+The trim bench's search held code 255 and then code 0 at each of the
+sixteen trim codes, 32 states of 300 ns after a 2 us settling wait, and
+took about 195 s of CPU time a run. Each corner runs it five times (its own
+condition and the four supply and temperature extremes of fs_trimmed), so
+the trim rows cost about 2,900 s in all. Code 0 leaves only leakage on IOUT
+(2.4 to 2.6 nV over the sixteen codes), so it is now read once, after the
+last trim code. At tt the five runs went from 972 s to 458 s of CPU time
+with every figure unchanged to the printed digit (fs_trimmed 0.2607 to
+0.3201 %, fs_untrimmed 1.3137 %, steps 1.5998 to 1.6003 %). Setting trtol=70
+in this deck, as the whole-converter decks do, stopped the uic transient
+near 2.8 us, so it is not used here.
+
+## Step ceiling did not pace the whole-converter benches
+
+The transient decks ran at a 100 ps step ceiling (glitch 50 ps). Raising the
+function bench's ceiling to 1 ns took it at tt from 22040 to 18948 time
+points and from 1062 s to 941 s of CPU time, and no further, because at
+every clock edge the truncation error check, not the ceiling, sets the step.
+A 10 ns period took about 270 points, most of them under 20 ps within 1.5 ns
+of a CLK edge. The project's reltol of 1e-4, which keeps the kit's MOS
+models clear of 'timestep too small', also tightens that check tenfold
+against ngspice's defaults. The function, sfdr, power, glitch and reset
+decks therefore set trtol=70, which puts the truncation error check back at
+the accuracy of the defaults (reltol 1e-3 with trtol 7) while the Newton
+iterations keep reltol 1e-4. On a 160 ns cut of the function bench this took
+the accepted points from 4090 to 1762 and the Newton iterations from 19730
+to 9085. A looser check gains less and costs more accuracy: at trtol=200 the
+sfdr bench took 762 s instead of 996 s and read 58.85 dBc instead of 58.90
+dBc.
+
+A coarser ceiling alone moved the settling time of the step bench at
+ss_cold, from 4.685 ns at 100 ps to 4.655 ns at 200 ps and 4.646 ns at 250
+ps. The settling tail (about 0.6 ns time constant) then runs at the ceiling,
+and its value at the 1.4 mV band is off by about 0.1 mV. The step deck runs
+its flat hold at a 1 ns ceiling instead and sets trtol=1, so that the tail
+and the peaks ahead of it are paced by a tighter truncation error check. A
+run at trtol=0.1 gives 4.704 ns, 82.36 mV of undershoot and 60.49 mV of
+overshoot, so the 100 ps ceiling had read the overshoot 1.9 mV high (62.36
+mV).
+
+The figures below come from single `signoff sim` runs on the schematic, with
+the decks of commit d3f201d before and with the new decks after. Six to
+fourteen other simulations shared the eight cores, so the CPU times run
+somewhat higher than on an idle machine.
+
+| Bench | Corner | Before | After | CPU s before | CPU s after |
+|---|---|---|---|---|---|
+| function | tt | 0.00985 LSB | 0.01045 LSB | 1062 | 436 |
+| function | ss_cold | 0.01008 LSB | 0.01054 LSB | 1234 | 404 |
+| function | ff_hot | 0.01556 LSB | 0.01622 LSB | 1163 | 365 |
+| step | ss_cold | 4.685 ns | 4.689 ns | 261 | 128 |
+| sfdr | tt | 58.92 dBc | 58.90 dBc | 2433 | 996 |
+| power | tt | 72.02 mW | 71.98 mW | 518 | 246 |
+| glitch | tt | 40.01 pV s | 40.00 pV s | 355 | 140 |
+| reset | tt | 2.93e-6 mV | 2.93e-6 mV | 90 | 62 |
+
+## Reset bench stopped with trtol=70 on the extracted array
+
+With the array extracted (2,699 wiring capacitors on the switch lines and
+bias lines), the reset deck at trtol=70 stopped at 72 ns at tt and ff_hot
+with 'timestep too small' at IREF, where on the schematic array it had run
+at every corner. The reset deck now keeps ngspice's default trtol with its
+1 ns ceiling. A `signoff sim signoff/kalvi.toml reset` run on the extracted
+array then gives 4.5e-6 mV at tt, 2.0e-6 mV at ss_cold and 1.5e-4 mV at
+ff_hot.
+
+## Function error grew with the extracted array
+
+The function bench's worst sampled error rose from 0.010 LSB at tt (0.016 LSB
+at ff_hot) on the schematic array to 0.033 LSB at tt (0.044 LSB at ff_hot)
+with the array extracted, in the CI run that also had the lengthened
+level-shifter pull-ups. The same pull-ups on the schematic array gave
+0.0095 LSB at ss_cold, against 0.030 LSB extracted, so the extraction is the
+likely cause. It couples the switch lines to one another (16 fF between S0
+and S1, for example), and the binary lines, which carry one to eight units,
+are the slowest to restore their common-source node after a kick. This was
+not isolated further. The figure stays far inside the 0.5 LSB limit, so
+nothing was changed.
+
+## The sfdr run set the length of CI
+
+Signoff starts the runs in the order of the locked rows, so the sfdr run
+(tt, 1124 s of CPU time on the extracted array at trtol=70) began about
+11 minutes into the spec stage and ended it, and the clean-clone `.ci/run`
+took 33 minutes on 8 cores. With trtol=200 the same run took 740 s and read
+59.00 dBc against 58.84 dBc at trtol=70 (single `signoff sim` runs on the
+extracted array; on the schematic the two settings gave 58.85 and 58.90 dBc).
+Both differences are inside the 0.2 dB tolerance set for the step-ceiling
+change, so the sfdr deck now uses trtol=200. The small configurations also
+run beside kalvi's spec stage in `make signoff` instead of ahead of it.
