@@ -26,7 +26,7 @@ before the rising one, so one switch of each pair is always on.
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
-251d415 on 2026-12-24 (8 cores, empty HOME), which ran `signoff run` on
+888f11c on 2026-12-24 (8 cores, empty HOME), which ran `signoff run` on
 signoff/dac_array.toml and signoff/kalvi.toml. The array is simulated from
 its capacitance-only extraction in every bench that holds it (read from the
 run folders' netlists, which hold "dac_array, extracted by Magic" and no
@@ -199,26 +199,26 @@ the project's own, and the inl bench's settling wait was too short at ss,
 
 CPU seconds of each ngspice run in the same CI run, read from `ps` every
 3 s (so each figure is low by up to 3 s), one thread a run, 8 cores. The
-whole `.ci/run` took 24 minutes 22 s of wall time and 7,171 s of CPU time. The sum
-of the bench runs below, planted faults included, is 6,825 s, against a
-budget of 2.5 hours (9,000 s), so a 2-core machine needs about 60 minutes. A second clean-clone `.ci/run`
-of commit 8b41d8f, which changed only this file, the plots and a comment,
-gave the same figures in 26 minutes 22 s of wall time and 7,696 s of CPU time.
+whole `.ci/run` took 24 minutes 40 s of wall time. The sum of the bench runs
+below, planted faults included, is 6,814 s, against a budget of 2.5 hours
+(9,000 s), so a 2-core machine needs about 60 minutes. The CPU time of the
+whole run (signoff itself, Yosys, xschem, Netgen and the tests besides the
+benches) was not measured in this run.
 
 | Bench | Runs | CPU time a run | Sum |
 |---|---|---|---|
-| function | tt, ss_cold, ff_hot | 543 to 547 s | 1633 s |
-| inl | 20 samples at each of 3 corners | 28 to 44 s | 2223 s |
-| trim | at each of 3 corners, its own condition and the 4 temperature and supply extremes | search 44 to 55 s, held 13 to 20 s | 991 s |
-| sfdr | tt | 695 s | 695 s |
-| step | ss_cold | 150 s | 150 s |
-| power | tt | 228 s | 228 s |
-| glitch | tt | 135 s | 135 s |
-| reset | tt, ss_cold, ff_hot | 85 to 99 s | 277 s |
-| hold | hold, ff_hot | 88 to 92 s | 180 s |
-| planted fault trim_slices_swapped (trim_step_min) | tt, ss_cold, ff_hot | search 48 s, held 10 to 13 s | 179 s |
-| dac_array: segments | 20 samples at each of 3 corners | up to 3 s | 78 s |
-| dac_array: DRC, extraction and LVS, and its planted fault | | | 56 s |
+| function | tt, ss_cold, ff_hot | 534 to 539 s | 1609 s |
+| inl | 20 samples at each of 3 corners | 24 to 41 s | 2004 s |
+| trim | at each of 3 corners, its own condition and the 4 temperature and supply extremes | search 51 to 61 s, held 16 to 22 s | 1127 s |
+| sfdr | tt | 718 s | 718 s |
+| step | ss_cold | 161 s | 161 s |
+| power | tt | 241 s | 241 s |
+| glitch | tt | 145 s | 145 s |
+| reset | tt, ss_cold, ff_hot | 91 to 97 s | 281 s |
+| hold | hold, ff_hot | 91 to 98 s | 189 s |
+| planted fault trim_slices_swapped (trim_step_min) | tt, ss_cold, ff_hot | search 51 to 54 s, held 15 to 16 s | 206 s |
+| dac_array: segments | 20 samples at each of 3 corners | up to 2 s | 61 s |
+| dac_array: DRC, extraction and LVS, and its planted fault | | stage wall times | 72 s |
 
 Signoff starts the runs in the order of the locked rows, so sfdr, the
 longest single run, starts about 11 minutes into the kalvi spec stage and

@@ -37,7 +37,8 @@ that exercises it.
 
 The crossings were run by `make crossings`, which calls
 `signoff sim crossings/kalvi_crossings.toml inl reset hold trim -j 2 --out build/crossings`,
-at commit 2d600a2. The ss_hot_low crossing was added after that run and was
+at commit 2d600a2, a working commit that is not in the history: its
+changes were committed again, together with later ones, as 888f11c. The ss_hot_low crossing was added after that run and was
 run alone, with `--corner ss_hot_low -j 1 --out build/crossings_ss_hot`.
 Every row of the configuration is met at every crossing. In that run the
 inl bench gave no figure at ss_hot_low; the figure in the table comes from
@@ -79,8 +80,8 @@ The first hold runs, with the driver's level-shifter pull-ups M5 and M6 at
 | `signoff sim signoff/kalvi.toml hold --corner hold` | hold | 0.121 |
 | `signoff sim signoff/kalvi.toml hold --corner ff_hot` | ff_hot | 0.247 |
 
-Those runs used the hold bench of commit 2d600a2 on the driver of commit
-2ad9bbc. M5 and M6 are now 0.5u/2u (doc/design_notes.md, "Hold margin of
+Those runs used the hold bench of the working commit 2d600a2 on the driver
+of commit 2ad9bbc. M5 and M6 are now 0.5u/2u (doc/design_notes.md, "Hold margin of
 the retiming latches"), and every crossing above was run with them. The hold
 corner and the hold_margin row (at hold and ff_hot) are kept in
 signoff/kalvi.toml.

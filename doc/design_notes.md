@@ -264,7 +264,9 @@ overshoot, so the 100 ps ceiling had read the overshoot 1.9 mV high (62.36
 mV).
 
 The figures below come from single `signoff sim` runs on the schematic, with
-the decks of commit d3f201d before and with the new decks after. Six to
+the decks of the working commit d3f201d before (a commit that is not in
+the history; its changes were committed again, with later ones, as 888f11c)
+and with the new decks after. Six to
 fourteen other simulations shared the eight cores, so the CPU times run
 somewhat higher than on an idle machine.
 
