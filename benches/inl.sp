@@ -27,9 +27,11 @@ cload iout 0 5p
 vclk clk 0 0
 rrst vddd rst_n 100
 
-* every switch control from one source, each through its own resistance
-.param bits_level={vddd}
-vbits bits 0 pwl(0 0 20n {bits_level})
+* Every switch control from one source, each through its own resistance.
+* The source steps to VDDD at step_at, past the end of this deck's transients.
+* The model bench moves step_at inside its own transient for a code 0 to 255 step.
+.param bits_level={vddd} step_at=10u
+vbits bits 0 pwl(0 0 20n {bits_level} {step_at} {bits_level} {step_at+0.1n} {vddd})
 rtherm0 bits t0 100
 rtherm1 bits t1 100
 rtherm2 bits t2 100
