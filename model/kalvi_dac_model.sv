@@ -41,12 +41,13 @@ module kalvi_dac_core_model #(
 
     // parameter file: one "name value" or "weight PAIR value" a line, '#' starts a comment
     initial begin : read_parameters
-        int    file, pair, found, named;
+        int    file, pair, found, slot;
         string line, name;
         real   value;
         bit    weight_seen [PAIRS];
+        bit    [4:0] given;
 
-        named = 0;
+        given = '0;
         foreach (weight_seen[pair]) weight_seen[pair] = 0;
         file = $fopen(PARAMETERS, "r");
         if (file == 0) $fatal(1, "kalvi_dac_core_model: cannot open %s", PARAMETERS);
@@ -54,7 +55,7 @@ module kalvi_dac_core_model #(
             line = "";
             void'($fgets(line, file));
             if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
-            void'($sscanf(line, "%s", name));
+            if ($sscanf(line, "%s", name) != 1) continue;
             if (name == "weight") begin
                 found = $sscanf(line, "%s %d %f", name, pair, value);
                 if (found != 3 || pair < 0 || pair >= PAIRS || weight_seen[pair])
@@ -64,20 +65,32 @@ module kalvi_dac_core_model #(
             end else begin
                 found = $sscanf(line, "%s %f", name, value);
                 if (found != 2) $fatal(1, "kalvi_dac_core_model: bad line in %s: %s", PARAMETERS, line);
-                if (name == "unit_current_a") unit_current_a = value;
-                else if (name == "unit_conductance_s") unit_conductance_s = value;
-                else if (name == "mid_v") mid_v = value;
-                else if (name == "tau_s") tau_s = value;
-                else if (name == "trim_code") trim_code = int'(value);
-                else $fatal(1, "kalvi_dac_core_model: unknown parameter %s in %s", name, PARAMETERS);
-                named++;
+                if (name == "unit_current_a") begin
+                    unit_current_a = value;
+                    slot = 0;
+                end else if (name == "unit_conductance_s") begin
+                    unit_conductance_s = value;
+                    slot = 1;
+                end else if (name == "mid_v") begin
+                    mid_v = value;
+                    slot = 2;
+                end else if (name == "tau_s") begin
+                    tau_s = value;
+                    slot = 3;
+                end else if (name == "trim_code") begin
+                    trim_code = int'(value);
+                    slot = 4;
+                end else
+                    $fatal(1, "kalvi_dac_core_model: unknown parameter %s in %s", name, PARAMETERS);
+                if (given[slot]) $fatal(1, "kalvi_dac_core_model: %s gives %s twice", PARAMETERS, name);
+                given[slot] = 1;
             end
         end
         $fclose(file);
 
         foreach (weight_seen[pair])
             if (!weight_seen[pair]) $fatal(1, "kalvi_dac_core_model: %s gives no weight %0d", PARAMETERS, pair);
-        if (named != 5) $fatal(1, "kalvi_dac_core_model: %s gives %0d of the 5 named parameters", PARAMETERS, named);
+        if (given != '1) $fatal(1, "kalvi_dac_core_model: %s lacks a named parameter", PARAMETERS);
         if (unit_current_a <= 0 || tau_s <= 0)
             $fatal(1, "kalvi_dac_core_model: unit current and time constant must be positive");
     end

@@ -222,7 +222,8 @@ def test_session_fails_without_its_step(tmp_path):
 # Parameter file and Icarus output
 
 @pytest.mark.parametrize("case", ["params_garbled.params", "params_missing_weight.params",
-                                  "params_zero_tau.params", None])
+                                  "params_zero_tau.params", "params_repeated_name.params",
+                                  "params_missing_name.params", None])
 def test_model_fails_on_a_bad_parameter_file(tmp_path, monkeypatch, case):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     if case:

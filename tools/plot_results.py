@@ -13,27 +13,64 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kalvi_measure as km  # noqa: E402
+import trim_bench  # noqa: E402
 
 LSB = km.FULL_SCALE_V / 255
 
 
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:green"}
+
+
+def corner_of(folder):
+    """The corner of a run folder such as tt, ss_cold_s11 or ff_hot_s3."""
+    name = os.path.basename(folder)
+    return next(corner for corner in COLOURS if name.startswith(corner))
+
+
 def inl_plot(runs, out):
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=80)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=80, sharex=True)
     for folder in sorted(glob.glob(os.path.join(runs, "inl", "*"))):
         on = km.switch_curves(km.read_table(os.path.join(folder, "inl_on.dat")))
         off = km.switch_curves(km.read_table(os.path.join(folder, "inl_off.dat")))
         levels, _ = km.solve_levels(on, off)
         step = (levels[-1] - levels[0]) / 255
         inl = (levels - levels[0] - np.arange(256) * step) / step
-        colour = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}[os.path.basename(folder)[:2]]
-        axes.plot(inl, color=colour, linewidth=0.6, alpha=0.7)
-    for name, colour in (("tt", "tab:blue"), ("ss_cold", "tab:orange"), ("ff_hot", "tab:green")):
-        axes.plot([], [], color=colour, label=name)
-    axes.set_xlabel("code")
-    axes.set_ylabel("INL (LSB)")
-    axes.set_xlim(0, 255)
-    axes.legend(fontsize=8, loc="upper right")
-    axes.set_title("INL, 20 mismatch samples a corner, extracted array", fontsize=9)
+        colour = COLOURS[corner_of(folder)]
+        upper.plot(inl, color=colour, linewidth=0.6, alpha=0.7)
+        lower.plot(np.arange(1, 256), np.diff(levels) / step - 1, color=colour, linewidth=0.6, alpha=0.7)
+    for name, colour in COLOURS.items():
+        upper.plot([], [], color=colour, label=name)
+    upper.set_ylabel("INL (LSB)")
+    lower.set_ylabel("DNL (LSB)")
+    lower.set_xlabel("code")
+    lower.set_xlim(0, 255)
+    upper.legend(fontsize=8, loc="upper right")
+    upper.set_title("INL and DNL, 20 mismatch samples a corner, extracted array", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def trim_plot(runs, out):
+    """Full scale against the trim code from each corner's search at 27 C and nominal supplies."""
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=80)
+    drawn = set()
+    for folder in sorted(glob.glob(os.path.join(runs, "trim", "*"))):
+        corner = corner_of(folder)
+        if corner in drawn:
+            continue
+        with open(os.path.join(folder, "search.log")) as handle:
+            fullscale = trim_bench.full_scales(handle.read(), "search")
+        codes = sorted(fullscale)
+        axes.plot(codes, [fullscale[code] for code in codes], marker="o", markersize=3,
+                  color=COLOURS[corner], label=corner)
+        drawn.add(corner)
+    if drawn != set(COLOURS):
+        raise km.MeasurementError(f"trim searches found for {sorted(drawn)} only")
+    axes.axhline(km.FULL_SCALE_V, color="grey", linewidth=0.5)
+    axes.set_xlabel("TRIM code")
+    axes.set_ylabel("full scale (V)")
+    axes.legend(fontsize=8, loc="upper left")
+    axes.set_title("Trim law at 27 C and nominal supplies, extracted array", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 
@@ -88,6 +125,7 @@ def main():
     inl_plot(options.runs, os.path.join(options.out, "inl.png"))
     step_plot(options.runs, os.path.join(options.out, "step.png"))
     sfdr_plot(options.runs, os.path.join(options.out, "sfdr.png"))
+    trim_plot(options.runs, os.path.join(options.out, "trim.png"))
 
 
 if __name__ == "__main__":

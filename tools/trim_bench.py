@@ -104,8 +104,13 @@ def run(name, text):
     for line in (result.stdout + result.stderr).splitlines():
         if "error" in line.lower() or "too small" in line.lower():
             raise MeasurementError(f"ngspice reported '{line.strip()}' in {name}.sp, see {name}.log")
+    return full_scales(result.stdout, name)
+
+
+def full_scales(output, name):
+    """Full scale at each trim code from the printed outputs at code 255 and the one at code 0."""
     levels = {"high": {}, "low": {}}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         word = line.split()
         if len(word) == 3 and word[0] in levels:
             levels[word[0]][int(word[1])] = float(word[2])
