@@ -315,3 +315,53 @@ extracted array; on the schematic the two settings gave 58.85 and 58.90 dBc).
 Both differences are inside the 0.2 dB tolerance set for the step-ceiling
 change, so the sfdr deck now uses trtol=200. The small configurations also
 run beside kalvi's spec stage in `make signoff` instead of ahead of it.
+
+## Noise analysis stopped without an AC value
+
+The first noise bench named VDDA, which had no AC value, as the input source
+of `noise v(iout) vdda`. The operating point before it converged by source
+stepping, but the noise analysis then stopped with 'too many iterations
+without convergence' and wrote no noise plot. With `ac 1` on VDDA the
+analysis runs (only the output noise is read). Gmin stepping fails on the
+latches in both operating points and only costs time before source stepping,
+so the deck asks for a single gmin step: 58 s instead of 109 s of CPU time
+at tt, with the same 62.9 uV, in runs of the deck by hand.
+
+## Block power through two levels of subcircuits
+
+ngspice's `.probe p(X)` gives the power of a top-level instance only; for
+`p(xt.x2)` ngspice 45 made no vector. The blocks of the converter sit two
+levels down (kalvi_dac, then kalvi_core), so tools/power_bench.py opens
+those two levels of benches/power.sp into instance lines at the top and
+probes each block there. The run gives 72.01 mW in all, against 72.02 mW
+from the plain deck (tt, `signoff sim`, extracted array).
+
+## Reset held low from time zero in Icarus
+
+The logic's registers clear on `negedge RST_N`. A testbench that declares
+RST_N low from time zero gives no edge, and the power-up case then counted
+38 unknown bits (T, B and the model's 19 latches). The flip-flops in silicon
+clear on the level, so this is a property of the simulation and not of the
+design. The reset test drives RST_N from unknown to low at 1 ns, with CLK
+high from the start and no clock edge, and counts no unknown bit.
+
+## Output settling is not first order
+
+The model bench fits the output time constant to the tail of a code 0 to 255
+step of the inl netlist, from the last stretch of one sign below 10% of the
+step down to one LSB. At tt it reads 0.64 ns, against 0.24 ns for the output
+pole in the plan. Before the tail the output falls about 90 mV below zero
+2.5 ns after the control edge and overshoots by about 80 mV, as the step
+bench shows at ss_cold (81 mV and 61 mV). The model keeps one time constant
+and follows the tail, so its 20 MHz spectrum holds the settling of each
+update but not that switching transient.
+
+## Thin setup margin of the logic's outputs
+
+The SDC gives the outputs T and B only 0.79 ns after the CLK port, because
+the slowest level shifter needs 4.15 ns to bring the write gate to 90% of
+VDDA (ss, 85 C, VDDA 2.97 V, VDDD 1.08 V, from a hold bench run at that
+crossing) and the latch can open 4.5 ns after the rising edge at 45% duty.
+The flow meets this with 78 ps to spare at the slow corner, with the output
+registers driving their ports without a buffer. A faster level shifter
+edge, or a latch that opens later, would widen it.
