@@ -86,6 +86,18 @@ def test_deck_without_load_fails():
         pb.build_deck(DECK.replace("rload iout 0 37.5\n", ""), table)
 
 
+def test_deck_finds_the_load_in_an_included_file():
+    deck = DECK.replace("rload iout 0 37.5", f".include {CASES / 'environment.inc'}")
+    probe = next(line for line in pb.build_deck(deck, full_table()).splitlines() if line.startswith(".probe"))
+    assert "p(rload)" in probe
+    assert "p(rinside)" not in probe
+
+
+def test_deck_with_a_missing_include_fails():
+    with pytest.raises(OSError):
+        pb.build_deck(DECK.replace("rload iout 0 37.5", ".include /nonexistent/environment.inc"), full_table())
+
+
 def test_deck_missing_group_fails():
     with pytest.raises(pb.BenchError, match="drivers"):
         pb.build_deck(DECK, subckts())
@@ -136,8 +148,13 @@ def test_garbled_figure_fails():
         pb.read_figures(printed(VALUES).replace("bias_mw = 1.5", "bias_mw = 1.5.3"))
 
 
-def test_repeated_figure_fails():
-    with pytest.raises(pb.BenchError, match="twice"):
+def test_figure_repeated_with_its_value_is_read():
+    text = printed(VALUES)
+    assert pb.read_figures(text + text.splitlines()[0] + "\n")["power_mw"] == pytest.approx(72.0)
+
+
+def test_figure_repeated_with_another_value_fails():
+    with pytest.raises(pb.BenchError, match="different values"):
         pb.read_figures(printed(VALUES) + "logic_mw = 0.2\n")
 
 

@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kalvi_measure as km  # noqa: E402
+import model_measure as mm  # noqa: E402
 import trim_bench  # noqa: E402
 
 LSB = km.FULL_SCALE_V / 255
@@ -116,6 +117,28 @@ def sfdr_plot(runs, out):
     figure.savefig(out)
 
 
+def model_spectrum_plot(runs, out):
+    """Spectrum of the model's 20 MHz record at tt, from the samples in its run log."""
+    with open(os.path.join(runs, "model_sfdr", "tt", "model_sfdr.log")) as handle:
+        text = handle.read()
+    points = sum(1 for line in text.splitlines() if line.startswith("sample ")) // mm.RECORD
+    record = mm.read_record(text, mm.RECORD * points)
+    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    band = power[1:mm.RECORD // 2 + 1]
+    level = 10 * np.log10(np.maximum(band, 1e-30) / band[mm.RECORD_CYCLES - 1])
+    frequency = np.arange(1, mm.RECORD // 2 + 1) * 100 / mm.RECORD
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=80)
+    axes.plot(frequency, level, linewidth=0.5)
+    axes.set_ylim(-110, 5)
+    axes.set_xlim(0, 50)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("dBc")
+    sfdr = mm.sfdr_dbc(record)
+    axes.set_title(f"20.04 MHz full-scale sine on the model, tt parameters: SFDR {sfdr:.1f} dBc", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", default="build/signoff/kalvi/spec")
@@ -126,6 +149,7 @@ def main():
     step_plot(options.runs, os.path.join(options.out, "step.png"))
     sfdr_plot(options.runs, os.path.join(options.out, "sfdr.png"))
     trim_plot(options.runs, os.path.join(options.out, "trim.png"))
+    model_spectrum_plot(options.runs, os.path.join(options.out, "model_sfdr.png"))
 
 
 if __name__ == "__main__":

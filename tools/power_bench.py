@@ -91,6 +91,26 @@ def flatten(words, subckts, prefix=""):
     return lines
 
 
+def top_level_elements(lines):
+    """Names of the R, C and X elements outside subcircuits, in the deck and the files it includes."""
+    names, depth = [], 0
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".include" and len(words) > 1:
+            with open(words[1].strip("'\"")) as handle:
+                names += top_level_elements(logical_lines(handle.read()))
+        elif keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif depth == 0 and keyword[0] in "rcx":
+            names.append(keyword)
+    return names
+
+
 def build_deck(deck_text, subckts):
     """benches/power.sp with its converter opened down to the blocks and each block's power probed."""
     lines = logical_lines(deck_text)
@@ -99,7 +119,7 @@ def build_deck(deck_text, subckts):
         raise BenchError(f"{DECK} holds {len(dut)} xdut lines, one expected")
     flat = flatten(lines[dut[0]].split(), subckts)
     instances = [line.split()[0] for line in flat]
-    elements = [line.split()[0].lower() for line in lines if line.split() and line.split()[0][0].lower() in "rcx"]
+    elements = top_level_elements(lines)
 
     members = {}
     for group, patterns in GROUPS.items():
@@ -126,19 +146,21 @@ def build_deck(deck_text, subckts):
 
 
 def read_figures(output):
-    """The total, supply and group powers in mW that the run printed, each exactly once."""
+    """The total, supply and group powers in mW that the run printed."""
     wanted = ["power_mw", "analog_mw", "digital_mw"] + [f"{group}_mw" for group in GROUPS]
     figures = {}
     for line in output.splitlines():
         match = re.match(r"\s*(\w+_mw)\s*=\s*(\S+)", line)
         if not match or match.group(1) not in wanted:
             continue
-        if match.group(1) in figures:
-            raise BenchError(f"{match.group(1)} printed twice")
         try:
-            figures[match.group(1)] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError:
             raise BenchError(f"{match.group(1)} is not a number: {match.group(2)}") from None
+        # ngspice prints the deck's own measures once after the run and again at its end
+        if figures.get(match.group(1), value) != value:
+            raise BenchError(f"{match.group(1)} printed twice with different values")
+        figures[match.group(1)] = value
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise BenchError(f"no figure for {' '.join(missing)}")
