@@ -38,7 +38,20 @@ R1 to R7 come from the first review and C1 and C2 from the second.
      - The model bench runs one ngspice session on the inl netlist and
        extracts the segment currents, output conductance and time constant
        before the 256-code sweep.
-     - Not built yet. The model and its bench stand in signoff/pending.
+     - The model bench (tools/model_bench.py) and its row model_inl at tt
+       on the 20 seeds of the inl row. Each run writes benches/inl.sp with a
+       step added after its two sweeps and runs it in one ngspice session,
+       takes the model's parameters from that session and compares the
+       model's INL curve in Icarus with the transistors' curve of the same
+       session. The transistors' INL over the 20 seeds equals the inl
+       bench's own at tt (0.0333 to 0.0795 LSB), so the session sees the
+       inl bench's draws, and the worst difference is 0.0015 LSB
+       (tt sample 14) in the clean-clone CI run of commit 078c197.
+       ``test_planted_unit_offset_shows_in_both_inl_curves`` in
+       tests/test_model.py plants one extra unit and finds it in both
+       curves, and the planted fault b0_b1_lines_crossed moves the model's
+       DNL at tt from 0.0007 to 2.00 LSB, which fails the project's own
+       row model_dnl.
    * - R3
      - The run times of the whole-converter benches were undercounted, and
        the fallback of moving the logic into d_cosim would have dropped it
@@ -86,7 +99,12 @@ R1 to R7 come from the first review and C1 and C2 from the second.
        transistors feeding all 19 drivers. It first read 0.121 ns and
        0.247 ns, and the level-shifter pull-ups were lengthened to 2 um
        (doc/design_notes.md). The hold tests in tests/test_measure.py cover
-       its measurement.
+       its measurement. The logic's own flow (flow/run_flow.py) times the
+       block alone, with output delays in flow/kalvi_logic.sdc taken from
+       hold bench runs at the hold corner and at ss, 85 C with low
+       supplies. In the clean-clone CI run of commit 078c197 it meets
+       flow_hold with 0.108 ns of hold slack at the fast corner and
+       flow_setup with 0.0775 ns of setup slack at the slow corner.
    * - C1
      - Swapping the TRIM[2] and TRIM[3] slices keeps the sixteen available
        full-scale values, so a search over all codes still passes

@@ -26,13 +26,16 @@ before the rising one, so one switch of each pair is always on.
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
-888f11c on 2026-12-24 (8 cores, empty HOME), which ran `signoff run` on
-signoff/dac_array.toml and signoff/kalvi.toml. The array is simulated from
-its capacitance-only extraction in every bench that holds it (read from the
-run folders' netlists, which hold "dac_array, extracted by Magic" and no
-schematic copy). The other analog blocks are schematics, and the logic runs
-as kit standard-cell transistors. Each figure is the worst over the corners
-and samples that its row names.
+078c197 on 2026-12-24 (8 cores, empty HOME), which ran `signoff run` on
+signoff/kalvi.toml and signoff/dac_array.toml. Both ended `SIGNOFF PASS`, and
+signoff/pending was empty. The commits after it change documents only. The
+array is simulated from its capacitance-only extraction in every bench that
+holds it (the run folders' netlists hold "dac_array, extracted by Magic" and
+no schematic copy, although signoff's notes call the stretch rows schematic
+figures). The other analog blocks are schematics, the logic runs as kit
+standard-cell transistors, and the model rows come from the real-number
+model. Each figure is the worst over the corners and samples that its row
+names.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -46,64 +49,70 @@ and samples that its row names.
 | step undershoot below code 0 / overshoot above the final value (no limit) | | 81.3 / 60.5 mV | ss_cold | extracted array |
 | sfdr, 5.47 MHz full-scale sine | at least 50 dBc | 59.0 dBc | tt | extracted array |
 | power at 100 MS/s with load and logic | at most 130 mW | 72.0 mW | tt | extracted array |
+| model_inl, model INL against transistor INL of the same seed | at most 0.2 LSB | 0.0015 LSB | tt sample 14 | model and extracted array |
+| model_sfdr_20mhz, 20.04 MHz full-scale sine (stretch) | at least 55 dBc | 68.3 dBc | tt | model |
+| model_dnl, model DNL without mismatch (project row) | at most 0.5 LSB | 0.0007 LSB | tt | model |
+| logic_bench, failures of the self-checking Icarus bench | 0 | 0 | | RTL and model |
+| logic_reset, unknown outputs after reset | 0 | 0 | | RTL and model |
+| flow_setup / flow_hold, routed logic with 5% derate | at least 0 ns | 0.0775 / 0.108 ns | slow / fast | OpenROAD flow |
+| flow_route, routing violations | 0 | 0 | | OpenROAD flow |
 | glitch at the major carry (no limit) | | 37.8 pV s | tt | extracted array |
+| output_noise, 1 kHz to 50 MHz at code 255, estimate from .noise (no limit) | | 62.9 uV | tt | extracted array |
 | reset, output with CLK stopped high on 255 | at most 1.4 mV | 0.00015 mV | ff_hot | extracted array |
 | trim_step_min / trim_step_max | 1.2 to 2.0 % | 1.5997 / 1.6003 % | ff_hot / tt | extracted array |
 | hold_margin, latch closing to new data (project row) | at least 0.3 ns | 0.533 ns | hold (0.642 ns at ff_hot) | extracted array |
 | segment_match in signoff/dac_array.toml (project row) | at most 0.9 % | 0.28 % | ss_cold sample 10 | extracted array |
 | array_area (no limit) | | 101,381 um2 | | drawn layout |
 
-signoff/dac_array.toml ends `SIGNOFF PASS`: zero DRC errors, an LVS match and
-its row met, and its planted layout fault (a bus via left out) is caught by
-LVS. signoff/kalvi.toml ends `SIGNOFF OPEN`: every row built is met, and its
-planted bias fault (the TRIM2 and TRIM3 slices crossed) is caught by
-trim_step_min. The model rows (model_inl, model_sfdr_20mhz), the logic
-benches and the flow rows are not built yet and stand in signoff/pending.
+signoff/dac_array.toml also holds zero DRC errors and an LVS match. Four
+planted faults, each a patch in tests/faults/ that signoff applies to a copy,
+were all caught in the same run.
 
-![INL of the 60 mismatch samples](doc/plots/inl.png)
-![Settling of the code 0 to 255 step at ss_cold](doc/plots/step.png)
-![Output spectrum of the sfdr record at tt](doc/plots/sfdr.png)
-
-The plots are drawn by `make plots` (tools/plot_results.py) from the records
-of the same run.
-
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The run
-ends `SIGNOFF OPEN` for now, and every item that is not met or not built yet
-stands in [signoff/pending](signoff/pending) with its reason.
-
-## Pins
-
-| Pin | Direction | Level | Function |
+| Fault | Slip | Caught by | Figure |
 |---|---|---|---|
-| VDDA | supply | 3.3 V +-10% | array, switches, drivers, clock buffer, bias |
-| VDDD | supply | 1.2 V +-10% | logic and level shifter inputs |
-| VSS | ground | 0 V | common ground and substrate |
-| CLK | input | 1.2 V | sample clock, up to 100 MHz |
-| RST_N | input | 1.2 V | asynchronous reset, active low, forces code 0 even with CLK stopped high |
-| D[7:0] | input | 1.2 V | straight binary code, registered on the rising edge of CLK |
-| TRIM[3:0] | input | 1.2 V, static | full scale = (0.88 + 0.016 TRIM) x 0.7 V at 100 uA into IREF |
-| IREF | input | about 1 V | 100 uA reference current, sourced into the pin |
-| IOUT | output | 0 to 0.85 V | current output into the external load |
+| trim_slices_swapped | TRIM2 and TRIM3 slices crossed in dac_bias | trim_step_min | -11.2 % |
+| b0_b1_lines_crossed | B0 and B1 switch pairs on each other's array lines in kalvi_core | model_dnl | 2.00 LSB (0.0007 LSB without the slip) |
+| thermometer_off_by_one | thermometer compare off by one in rtl/kalvi_logic.sv | logic_bench | 1483 failures |
+| bus_via_last_column | a bus via left out of the array layout | LVS of dac_array | 286 nets against 279 |
+
+The [datasheet](doc/datasheet.md) gives the figures as minimum, typical and
+maximum over the corners, the power split, the areas, the trim procedure and
+the model's use, with its plots.
+
+![INL and DNL of the 60 mismatch samples](doc/plots/inl.png)
+
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Every
+item that is not met or not built stands in [signoff/pending](signoff/pending)
+with its reason, and the list is empty now.
 
 ## Building and testing
 
 The project needs these tools on the machine: `signoff` (the project's
 sign-off command, which comes with the machine and is not packaged), ngspice,
-xschem, Yosys, Magic, Netgen, KLayout, Python 3 with numpy and pytest, a Python
-with the klayout module (`$PYTHON_EXE`, by default /opt/eda/bin/python), and the
-ihp-sg13g2 kit under `$PDK_ROOT`. `tools/install_deps.sh` installs whatever of these a package
-registry can provide.
+xschem, Yosys with read_slang, Icarus Verilog 13, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3
+with numpy and pytest, a Python with the klayout module (`$PYTHON_EXE`, by
+default /opt/eda/bin/python), and the ihp-sg13g2 kit under `$PDK_ROOT`.
+`tools/install_deps.sh` installs whatever of these a package registry can
+provide and stops on any that is missing.
+
+Two commands matter:
 
 ```
 make        # installs what is missing, builds, and runs the function bench at tt
-make layout # draws the array into build/layout/dac_array.gds
-make rules  # checks LU.b and the wide-metal spacings on it (layout/check_rules.py)
-make gradient   # VDDA drop and threshold gradient on the drawn mesh (outside CI)
-make crossings  # the shortest benches at the crossings of process, supply and temperature (outside CI)
-make test   # builds, draws, checks the rules, runs the tests and signoff on each configuration, prints signoff/pending
+make test   # what .ci/run calls: builds, draws, checks the rules, runs the tests and signoff on each configuration, prints signoff/pending
 ```
 
-`.ci/run` calls `make test`.
+Others are for work on one part:
+
+```
+make layout     # draws the array into build/layout/dac_array.gds
+make rules      # checks LU.b and the wide-metal spacings on it (layout/check_rules.py)
+make plots      # the datasheet plots from build/signoff/kalvi/spec
+make gradient   # VDDA drop and threshold gradient on the drawn mesh (outside CI)
+make crossings  # the shortest benches at the crossings of process, supply and temperature (outside CI)
+signoff sim signoff/kalvi.toml BENCH --corner tt   # one bench at one corner
+```
 
 | Folder | Contents |
 |---|---|
@@ -111,12 +120,14 @@ make test   # builds, draws, checks the rules, runs the tests and signoff on eac
 | spice/ | the array (typed out by gen_dac_array.py), kalvi_core and the top level kalvi_dac |
 | layout/ | the array's Magic script, its placement (typed out by gen_dac_array.py) and the rule script |
 | rtl/, synth/ | the logic and its synthesis to a SPICE netlist of kit cells |
-| benches/ | ngspice testbenches, their shared sources and the generated code sources |
-| tools/ | post scripts of the benches and the trim search |
+| model/ | the real-number model of the converter |
+| flow/ | the OpenROAD flow of the logic, its constraints and timing script |
+| benches/ | ngspice testbenches, the model's Icarus bench, their shared sources and the generated code sources |
+| tools/ | post scripts and command benches (trim, power, model, logic) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | the crossings configuration, run by make and not by CI |
-| tests/ | measurement and rule-script tests, their cases, and the planted faults |
-| doc/ | design notes and the design review table |
+| tests/ | measurement and rule-script tests and their cases, the logic's Icarus benches (tests/logic/) and the planted faults |
+| doc/ | datasheet, design notes, crossings and the design review table |
 
 ## Array layout
 
@@ -153,32 +164,51 @@ because the extraction holds capacitance only.
 
 ## Benches
 
-Every bench but trim, which is a command (tools/trim_bench.py), is a plain
-ngspice deck in benches/. Signoff runs each at the corners that its rows name
-in the locked limits (the run table below lists them), with the KLU solver;
-the inl deck selects Sparse 1.3 (doc/design_notes.md). The whole-converter
-benches (function, step, sfdr, power, glitch, reset) simulate the logic as
-kit standard-cell transistors, feed CLK and D through 100 ohm with 100 ps
-edges, source IREF through its own 100 Mohm and load IOUT with 37.5 ohm and
-5 pF. Each sets its own step ceiling and truncation error tolerance (trtol),
-as the design notes explain, and the step bench also prints how far
-the output falls below code 0 and rises above its final value.
+Most benches are plain ngspice decks in benches/, and the trim bench and the
+five described at the end of this section are commands. Signoff runs each at
+the corners that its rows name in the locked limits (the run table below lists
+them), with the KLU solver; the inl deck selects Sparse 1.3
+(doc/design_notes.md). The whole-converter benches (function, step, sfdr,
+power, glitch, reset) simulate the logic as kit standard-cell transistors,
+feed CLK and D through 100 ohm with 100 ps edges, source IREF through its own
+100 Mohm and load IOUT with 37.5 ohm and 5 pF. Each sets its own step ceiling
+and truncation error tolerance (trtol), as the design notes explain, and the
+step bench also prints how far the output falls below code 0 and rises above
+its final value.
 
 The inl bench holds all nineteen switch pairs on IOUT and then on IOUTB, and
 in each state ramps a current into the output over 5 us, after 1.3 us of
-settling, so that IOUT covers its range. The post script solves the 256 codes from the recorded switch
-currents and the load. This is exact at DC, because the bias lines carry no
-DC current, and at tt it agrees with a 32-code transient staircase within
-0.007 LSB (doc/design_notes.md explains why the 256-code sweep is not used).
-The trim bench searches all sixteen trim codes at 27 C and nominal supplies,
-checks the trim law (every step 1.6% within 0.4 points, ends at -12% and +12%
-within one point) and only then prints the trimmed error, held at the row's
-supply and temperature.
+settling, so that IOUT covers its range. The post script solves the 256 codes
+from the recorded switch currents and the load. This is exact at DC, because
+the bias lines carry no DC current, and at tt it agrees with a 32-code
+transient staircase within 0.007 LSB (doc/design_notes.md explains why the
+256-code sweep is not used). The trim bench searches all sixteen trim codes at
+27 C and nominal supplies, checks the trim law (every step 1.6% within 0.4
+points, ends at -12% and +12% within one point) and only then prints the
+trimmed error, held at the row's supply and temperature.
 
 The hold bench runs the whole converter at the project's own hold corner (ff,
 -20 C, VDDA 2.97 V, VDDD 1.32 V) and at ff_hot, and prints the worst time
 over the nineteen drivers, in both directions, from the latch closing to new
 data reaching its write pair. Its row hold_margin asks for at least 0.3 ns.
+
+Five more benches are commands. The power bench
+(tools/power_bench.py) runs benches/power.sp with the converter opened down
+to its blocks and prints each block's power beside the total. The model
+bench (tools/model_bench.py inl) runs benches/inl.sp with a code 0 to 255
+step added in one ngspice session for each of the 20 tt samples and the
+nominal run, writes the model's parameters from it, and runs the model in
+Icarus over the 256 codes. It prints the largest difference between the
+model's INL curve and the transistors' curve of the same session, and the
+model's own INL and DNL. `tools/model_bench.py sfdr` plays a 4096-sample
+record of 821 cycles (20.04 MHz) through the model with the nominal
+parameters. The logic bench (tools/logic_bench.py) runs the self-checking
+Icarus bench in tests/logic/ (every code, full-scale and one-LSB steps, the
+major carries, a seeded random run and reset mid-run, 1586 checks) and the
+reset test. The flow bench (flow/run_flow.py) runs the kit's stock OpenROAD
+flow on the logic and times the routed block at the slow and fast corners.
+The noise deck (benches/noise.sp) gives the output noise from a .noise
+analysis at codes 255 and 0.
 
 ## Crossings
 
@@ -197,33 +227,50 @@ the project's own, and the inl bench's settling wait was too short at ss,
 
 ## Run times
 
-CPU seconds of each ngspice run in the same CI run, read from `ps` every
-3 s (so each figure is low by up to 3 s), one thread a run, 8 cores. The
-whole `.ci/run` took 24 minutes 40 s of wall time. The sum of the bench runs
-below, planted faults included, is 6,814 s, against a budget of 2.5 hours
-(9,000 s), so a 2-core machine needs about 60 minutes. The CPU time of the
-whole run (signoff itself, Yosys, xschem, Netgen and the tests besides the
-benches) was not measured in this run.
+The clean-clone run of 078c197 took 60 minutes 19 s of wall time on this
+machine (8 cores, AMD EPYC at 2.0 GHz, 8 MB of L3), against the 30 minutes
+that CI aims at, so the aim is not met here. The kalvi spec stage alone took
+3,214 s. The table gives the CPU seconds of each bench, summed over its
+processes from /proc once a second (so each process is low by up to a
+second), and the wall time of each run from its run folder. Every ngspice
+run is one thread, so the two agree. The bench runs add up to 20,845 s.
 
-| Bench | Runs | CPU time a run | Sum |
+| Bench | Runs | Wall time a run | CPU sum |
 |---|---|---|---|
-| function | tt, ss_cold, ff_hot | 534 to 539 s | 1609 s |
-| inl | 20 samples at each of 3 corners | 24 to 41 s | 2004 s |
-| trim | at each of 3 corners, its own condition and the 4 temperature and supply extremes | search 51 to 61 s, held 16 to 22 s | 1127 s |
-| sfdr | tt | 718 s | 718 s |
-| step | ss_cold | 161 s | 161 s |
-| power | tt | 241 s | 241 s |
-| glitch | tt | 145 s | 145 s |
-| reset | tt, ss_cold, ff_hot | 91 to 97 s | 281 s |
-| hold | hold, ff_hot | 91 to 98 s | 189 s |
-| planted fault trim_slices_swapped (trim_step_min) | tt, ss_cold, ff_hot | search 51 to 54 s, held 15 to 16 s | 206 s |
-| dac_array: segments | 20 samples at each of 3 corners | up to 2 s | 61 s |
-| dac_array: DRC, extraction and LVS, and its planted fault | | stage wall times | 72 s |
+| function | tt, ss_cold, ff_hot | 1,303 to 1,391 s | 3,903 s |
+| inl | 20 samples at each of 3 corners | 73 to 148 s | 5,811 s |
+| trim | 15 (3 corners, each at its own condition and the 4 temperature and supply extremes), each a search and a held run | 174 to 221 s | 2,838 s |
+| model | 20 samples and the nominal run at tt | 124 to 163 s | 3,015 s |
+| sfdr | tt | 1,589 s | 1,572 s |
+| power | tt | 560 s | 557 s |
+| reset | tt, ss_cold, ff_hot | 212 to 236 s | 652 s |
+| hold | hold, ff_hot | 203 to 213 s | 406 s |
+| step | ss_cold | 357 s | 354 s |
+| glitch | tt | 326 s | 315 s |
+| flow | once | 160 s | 158 s |
+| model_sfdr | tt | 153 s | 146 s |
+| noise | tt | 98 s | 92 s |
+| logic | once | 4 s | 3 s |
+| fault trim_slices_swapped (trim_step_min) | tt, ss_cold, ff_hot | 153 to 174 s | 514 s |
+| fault b0_b1_lines_crossed (model_dnl) | tt | 112 s | 132 s |
+| fault thermometer_off_by_one (logic_bench) | once | 3 s | 1 s |
+| dac_array: segments | 20 samples at each of 3 corners | 7 to 30 s | 346 s |
+| dac_array: extraction for each configuration and the LVS fault | | | 76 s |
 
-Signoff starts the runs in the order of the locked rows, so sfdr, the
-longest single run, starts about 11 minutes into the kalvi spec stage and
-ends it. Its deck's truncation error setting is chosen for that reason
-(doc/design_notes.md).
+The benches that the run of 888f11c also held took 2.2 to 2.9 times as long
+here (16,922 s against 6,681 s) and gave the same figures to the digits that
+its README gives, so the machine is slower and not the benches. At this speed
+a 2-core machine would need about 175 minutes, over the 120 minutes after
+which CI stops; at the speed of the run of 888f11c it would need about 70
+minutes. The function, inl, trim and model benches take 75% of the time. We
+ran copies of the inl deck of ss_cold sample 11 from this run by hand with a
+coarser time step (40 ns and 50 ns instead of 20 ns), and they took only 7%
+and 11% less wall time, because most of the run goes into the start-up before
+the ramp. The decks were left as they are.
+
+Signoff starts the runs in the order of the locked rows, so sfdr, the longest
+single run, starts 1,600 s into the spec stage and runs alone for its last
+680 s.
 
 ## Design documents
 
