@@ -28,10 +28,13 @@ before the rising one, so one switch of each pair is always on.
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
 078c197 on 2026-12-24 (8 cores, empty HOME), which ran `signoff run` on
 signoff/kalvi.toml and signoff/dac_array.toml. Both ended `SIGNOFF PASS`, and
-signoff/pending was empty. The commits after it change documents only. The
-array is simulated from its capacitance-only extraction in every bench that
-holds it (the run folders' netlists hold "dac_array, extracted by Magic" and
-no schematic copy, although signoff's notes call the stretch rows schematic
+signoff/pending was empty. The commits after it change documents only. A
+second clean-clone `.ci/run`, of f7b9072 on 2026-12-25, also ended
+`SIGNOFF PASS` on both, and its worst figure of every row and its four
+fault figures are equal to those below to the digits given. The array is
+simulated from its capacitance-only extraction in every bench that holds it
+(the run folders' netlists hold "dac_array, extracted by Magic" and no
+schematic copy, although signoff's notes call the stretch rows schematic
 figures). The other analog blocks are schematics, the logic runs as kit
 standard-cell transistors, and the model rows come from the real-number
 model. Each figure is the worst over the corners and samples that its row
@@ -227,50 +230,57 @@ the project's own, and the inl bench's settling wait was too short at ss,
 
 ## Run times
 
-The clean-clone run of 078c197 took 60 minutes 19 s of wall time on this
-machine (8 cores, AMD EPYC at 2.0 GHz, 8 MB of L3), against the 30 minutes
-that CI aims at, so the aim is not met here. The kalvi spec stage alone took
-3,214 s. The table gives the CPU seconds of each bench, summed over its
-processes from /proc once a second (so each process is low by up to a
-second), and the wall time of each run from its run folder. Every ngspice
-run is one thread, so the two agree. The bench runs add up to 20,845 s.
+The clean-clone `.ci/run` of f7b9072 on 2026-12-25 took 27 minutes 22 s of
+wall time (1,642 s) on 8 cores (AMD EPYC, 32 MB of L3, under KVM), so it
+meets the 30 minutes that CI aims at on this machine. The kalvi spec stage
+took 1,464 s and its faults stage 156 s. The shell that started `.ci/run`
+reported 9,245 s of user and 55 s of system CPU time for all of its children
+(the `times` builtin), and the sum of the benches below is 8,949 s. The table
+gives the CPU seconds of each bench, summed over its processes from /proc
+every 2 s (so each process is low by up to 2 s, and one that lives less than
+2 s can be missed), and the wall time of each run from the first to the last
+sample of its processes. Every ngspice run is one thread.
 
 | Bench | Runs | Wall time a run | CPU sum |
 |---|---|---|---|
-| function | tt, ss_cold, ff_hot | 1,303 to 1,391 s | 3,903 s |
-| inl | 20 samples at each of 3 corners | 73 to 148 s | 5,811 s |
-| trim | 15 (3 corners, each at its own condition and the 4 temperature and supply extremes), each a search and a held run | 174 to 221 s | 2,838 s |
-| model | 20 samples and the nominal run at tt | 124 to 163 s | 3,015 s |
-| sfdr | tt | 1,589 s | 1,572 s |
-| power | tt | 560 s | 557 s |
-| reset | tt, ss_cold, ff_hot | 212 to 236 s | 652 s |
-| hold | hold, ff_hot | 203 to 213 s | 406 s |
-| step | ss_cold | 357 s | 354 s |
-| glitch | tt | 326 s | 315 s |
-| flow | once | 160 s | 158 s |
-| model_sfdr | tt | 153 s | 146 s |
-| noise | tt | 98 s | 92 s |
-| logic | once | 4 s | 3 s |
-| fault trim_slices_swapped (trim_step_min) | tt, ss_cold, ff_hot | 153 to 174 s | 514 s |
-| fault b0_b1_lines_crossed (model_dnl) | tt | 112 s | 132 s |
-| fault thermometer_off_by_one (logic_bench) | once | 3 s | 1 s |
-| dac_array: segments | 20 samples at each of 3 corners | 7 to 30 s | 346 s |
-| dac_array: extraction for each configuration and the LVS fault | | | 76 s |
+| inl | 20 samples at each of 3 corners | 26 to 64 s | 2,095 s |
+| function | tt, ss_cold, ff_hot | 582 to 592 s | 1,695 s |
+| trim | 15 (3 corners, each at its own condition and the 4 temperature and supply extremes), each a search and a held run | 84 to 100 s | 1,358 s |
+| model | 20 samples and the nominal run at tt | 48 to 72 s | 1,264 s |
+| sfdr | tt | 798 s | 795 s |
+| reset | tt, ss_cold, ff_hot | 101 to 117 s | 323 s |
+| power | tt | 290 s | 290 s |
+| hold | hold, ff_hot | 99 to 109 s | 207 s |
+| step | ss_cold | 169 s | 169 s |
+| glitch | tt | 163 s | 159 s |
+| flow | once | 74 s | 62 s |
+| model_sfdr | tt | 60 s | 57 s |
+| noise | tt | 42 s | 43 s |
+| logic | once | under 2 s | 1 s |
+| fault trim_slices_swapped (trim_step_min) | its build, then tt, ss_cold, ff_hot | up to 70 s | 220 s |
+| fault b0_b1_lines_crossed (model_dnl) | its build, then tt | 44 s | 58 s |
+| fault thermometer_off_by_one (logic_bench) | once | under 2 s | not sampled |
+| dac_array: segments | 20 samples at each of 3 corners | 2 to 6 s | 142 s |
+| dac_array: LVS fault bus_via_last_column | once | 12 s | 11 s |
 
-The benches that the run of 888f11c also held took 2.2 to 2.9 times as long
-here (16,922 s against 6,681 s) and gave the same figures to the digits that
-its README gives, so the machine is slower and not the benches. At this speed
-a 2-core machine would need about 175 minutes, over the 120 minutes after
-which CI stops; at the speed of the run of 888f11c it would need about 70
-minutes. The function, inl, trim and model benches take 75% of the time. We
-ran copies of the inl deck of ss_cold sample 11 from this run by hand with a
-coarser time step (40 ns and 50 ns instead of 20 ns), and they took only 7%
-and 11% less wall time, because most of the run goes into the start-up before
-the ramp. The decks were left as they are.
+Outside the benches, DRC, the two extractions, the layout, the build and the
+291 pytest tests took 81 s of sampled CPU time.
+
+With 9,300 s of CPU time, a 2-core machine of this speed would need at least
+78 minutes (half the CPU time, if both cores were busy to the end), under the
+120 minutes after which CI stops; this was not run. The earlier clean-clone
+run of 078c197 on a slower machine (8 cores, AMD EPYC at 2.0 GHz, 8 MB of
+L3) took 60 minutes 19 s of wall time, with 20,845 s summed over the same
+benches and the same figures; there a 2-core machine would need about 175
+minutes. The function, inl, trim and model benches take 72% of the bench
+time. Copies of the inl deck of ss_cold sample 11 from the run of 078c197,
+run outside CI with a coarser time step (40 ns and 50 ns instead of 20 ns),
+took only 7% and 11% less wall time, because most of the run goes into the
+start-up before the ramp, so the decks were left as they are.
 
 Signoff starts the runs in the order of the locked rows, so sfdr, the longest
-single run, starts 1,600 s into the spec stage and runs alone for its last
-680 s.
+single run, started 650 s into the spec stage of the run of f7b9072 and ran
+alone for its last 365 s.
 
 ## Design documents
 
