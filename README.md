@@ -259,7 +259,7 @@ sample of its processes. Every ngspice run is one thread.
 | logic | once | under 2 s | 1 s |
 | fault trim_slices_swapped (trim_step_min) | its build, then tt, ss_cold, ff_hot | up to 70 s | 220 s |
 | fault b0_b1_lines_crossed (model_dnl) | its build, then tt | 44 s | 58 s |
-| fault thermometer_off_by_one (logic_bench) | once | under 2 s | not sampled |
+| fault thermometer_off_by_one (logic_bench) | once | under 2 s | under 2 s (shorter than the sampling period, so not sampled) |
 | dac_array: segments | 20 samples at each of 3 corners | 2 to 6 s | 142 s |
 | dac_array: LVS fault bus_via_last_column | once | 12 s | 11 s |
 

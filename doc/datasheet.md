@@ -12,15 +12,15 @@ on pins sets the full scale over +-12% in 1.6% steps.
 
 Every figure on this sheet names the run that made it and whether it comes
 from the transistor schematics, from the extracted layout of the unit array
-or from the real-number model. We call the run that made them run
-078c197: the clean-clone `.ci/run` of commit 078c197 on 2026-12-24, which
+or from the real-number model. Run 078c197 on this sheet means the
+clean-clone `.ci/run` of commit 078c197 on 2026-12-24, which
 ran `signoff run` on signoff/kalvi.toml and signoff/dac_array.toml on
 8 cores and ended SIGNOFF PASS on both. The commits after it change
 documents only. In that run the unit array is simulated
 from its capacitance-only extraction in every bench that holds it. The bias,
 clock buffer, drivers, switches and dummy load are schematics, and the logic
-runs as kit standard-cell transistors. We write "extracted array" for such a
-figure.
+runs as kit standard-cell transistors. Such a figure is marked "extracted
+array".
 
 ## Block diagram
 
@@ -192,12 +192,13 @@ The unit array is drawn (layout/dac_array.tcl) and measures 256.4 um by
 395.4 um, 101,381 um2, of which the 16 x 16 units take 212.4 um by 352.8 um.
 The logic, placed and routed by the flow, holds 80 cells with 1,994 um2 of
 cell area in a 140 um by 140 um block (19,600 um2). The other blocks are not
-drawn yet, so the area of the whole core is an estimate, about 0.23 mm2. We
-summed each schematic block's device area from the netlists that run 078c197
-built, taking each finger's width plus 1 um by its length plus 0.62 um. A
-drawn unit cell (231 um2) is 3.4 times the device area of its two
-transistors, so we scaled the other transistors by 3.4 and the resistors and
-MIM capacitors by 1.3.
+drawn yet, so the area of the whole core is an estimate, about 0.23 mm2. The
+estimate sums each schematic block's device area from the netlists that run
+078c197 built, taking each finger's width plus 1 um by its length plus
+0.62 um; this sum was worked out once outside CI, and its script is not in
+the repository. A drawn unit cell (231 um2) is 3.4 times the device area of
+its two transistors, so the other transistors are scaled by 3.4 and the
+resistors and MIM capacitors by 1.3.
 
 | Block | Device area (um2) | Estimated drawn area (um2) |
 |---|---|---|
