@@ -1,11 +1,6 @@
 Kalvi inl: segment currents against the output voltage at the mid trim code
 .include $ROOT/spice/kalvi_core.spice
 
-* Sparse 1.3 rather than KLU for this deck: with KLU two of twenty ss_cold
-* samples stopped at 5.7 ns of the ramp with 'timestep too small' at IREF,
-* which Sparse 1.3 runs through (doc/design_notes.md)
-.option sparse
-
 * supplies and reference ramp up from zero, since each run starts without an operating point
 vdda vdda 0 pwl(0 0 20n {vdd})
 vddd vddd 0 pwl(0 0 20n {vddd})
@@ -23,15 +18,17 @@ rtrim3 vddd trim3 1k
 rload iout 0 37.5
 cload iout 0 5p
 
-* clock held low, so every latch passes its level-shifted input
-vclk clk 0 0
+* clock held low through its source resistance, so every latch passes its level-shifted input
+vclk clksource 0 0
+rclk clksource clk 100
 rrst vddd rst_n 100
 
-* Every switch control from one source, each through its own resistance.
-* The source steps to VDDD at step_at, past the end of this deck's transients.
-* The model bench moves step_at inside its own transient for a code 0 to 255 step.
-.param bits_level={vddd} step_at=10u
-vbits bits 0 pwl(0 0 20n {bits_level} {step_at} {bits_level} {step_at+0.1n} {vddd})
+* Every switch control from one source, each through its own resistance. The
+* controls hold code 255 for the first sweep and code 0 for the second. The
+* model bench moves step_at into the hold after the second sweep for a code
+* 0 to 255 step. Here it lies past the end of the run.
+.param step_at=20u
+vbits bits 0 pwl(0 0 20n {vddd} 6300n {vddd} 6301n 0 {step_at} 0 {step_at+0.1n} {vddd})
 rtherm0 bits t0 100
 rtherm1 bits t1 100
 rtherm2 bits t2 100
@@ -53,13 +50,14 @@ rbinary2 bits b2 100
 rbinary3 bits b3 100
 
 * The extra current into the output node ramps slowly after the bias has
-* settled, so the output crosses its whole range. One volt on sweep stands
-* for one ampere. The ramp takes 5 us, so the 19 common-source nodes draw
-* under 0.01 LSB of charging current in all.
-.param sweep_from=-21m sweep_to=3m
-* The ramp starts at 1.3 us: at ss, 85 C and low supplies the switch currents
-* are still 6% high at 300 ns and settle only after about 410 ns.
-vsweep sweep 0 pwl(0 {sweep_from} 1300n {sweep_from} 6300n {sweep_to})
+* settled, so the output crosses its whole range in each state. One volt on
+* sweep stands for one ampere. Each ramp takes 5 us, so the 19 common-source
+* nodes draw under 0.01 LSB of charging current in all. The first ramp starts
+* at 1.3 us, because at ss, 85 C and low supplies the switch currents are
+* still 6% high at 300 ns and settle only after about 410 ns. The second
+* follows 500 ns after the code change, about fifteen bias-line time
+* constants. The forced current then returns to zero for the model's step.
+vsweep sweep 0 pwl(0 -21m 1300n -21m 6300n 3m 6301n -2m 6800n -2m 11800n 22m 11801n 0)
 bsweep 0 iout i = v(sweep)
 
 xdut vdda vddd 0 clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3
@@ -69,30 +67,25 @@ xdut vdda vddd 0 clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 
 * every point (each driver flip is a regenerative jump), so we measure each
 * switch pair's current against the output voltage with every segment on and
 * with every segment off, and solve the 256 codes from those curves. Both
-* states start from zero with uic, because the operating point of a mismatch
-* sample often fails gmin and source stepping.
+* states lie in one transient, which starts from zero with uic because the
+* operating point of a mismatch sample often fails gmin and source stepping,
+* and which pays for the power-up once.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(iout) v(sweep) @n.xdut.xswitch0.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch1.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch2.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch3.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch4.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch5.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch6.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch7.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch8.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch9.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch10.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch11.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch12.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch13.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch14.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch15.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch16.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch17.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch18.xm1.nsg13_hv_pmos[ide]
+save v(iout) v(sweep) v(bits) @n.xdut.xswitch0.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch1.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch2.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch3.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch4.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch5.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch6.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch7.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch8.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch9.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch10.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch11.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch12.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch13.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch14.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch15.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch16.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch17.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch18.xm1.nsg13_hv_pmos[ide]
 save v(vdda) v(xdut.s4)
 
-* every segment on IOUT, code 255
-tran 20n 6300n 1290n 20n uic
+* A 100 ns step ceiling leaves about 50 points a sweep, and at tt it moved the
+* INL by 0.0001 LSB against a 20 ns ceiling.
+tran 100n 11800n 1290n 100n uic
+
 * the swept current passes zero, which is code 255 into the load, at 5675 ns
 * The extracted array renumbers its devices, so the unit headroom is read
 * from the switch line of segment T0 instead of the devices' own margins.
 let unit_headroom = v(vdda) - v(xdut.s4)
 meas tran code255_v find v(iout) at=5675n
 meas tran unit_headroom_v find unit_headroom at=5675n
-wrdata inl_on.dat v(iout) v(sweep) @n.xdut.xswitch0.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch1.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch2.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch3.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch4.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch5.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch6.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch7.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch8.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch9.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch10.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch11.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch12.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch13.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch14.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch15.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch16.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch17.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch18.xm1.nsg13_hv_pmos[ide]
-
-* every segment on IOUTB, code 0
-alterparam bits_level=0
-alterparam sweep_from=-2m
-alterparam sweep_to=22m
-reset
-tran 20n 6300n 1290n 20n uic
-wrdata inl_off.dat v(iout) v(sweep) @n.xdut.xswitch0.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch1.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch2.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch3.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch4.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch5.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch6.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch7.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch8.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch9.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch10.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch11.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch12.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch13.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch14.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch15.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch16.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch17.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch18.xm1.nsg13_hv_pmos[ide]
+wrdata inl.dat v(iout) v(sweep) v(bits) @n.xdut.xswitch0.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch1.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch2.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch3.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch4.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch5.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch6.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch7.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch8.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch9.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch10.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch11.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch12.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch13.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch14.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch15.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch16.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch17.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch18.xm1.nsg13_hv_pmos[ide]
 .endc
 .end

@@ -79,7 +79,10 @@ def reach(region, radius, dbu):
 
 
 def latch_up(layout):
-    """LU.b: N+ active outside the n-well beyond TIE_REACH_UM of every pSD substrate tie."""
+    """LU.b: N+ active outside the n-well beyond TIE_REACH_UM of every pSD substrate tie.
+
+    Gives the violations and the N+ area outside a well that was measured.
+    """
     everything = db.Region(layout.top.bbox())
     digisub = layout.region(DIGISUB)
     digisub_gap = digisub - digisub.sized(-1)
@@ -88,15 +91,18 @@ def latch_up(layout):
     psd = layout.region(PSD)
     nplus = (activ - (psd + layout.region(NSD_BLOCK))) & pwell
     ties = (activ & psd) & pwell
+    area = nplus.area() * layout.dbu ** 2
     if nplus.is_empty():
-        return []
+        return [], area
     far = nplus - reach(ties, TIE_REACH_UM, layout.dbu)
     return [f"LU.b: N+ at {box_text(polygon.bbox(), layout.dbu)} lies more than {TIE_REACH_UM:g} um from a substrate tie"
-            for polygon in far.each_merged()]
+            for polygon in far.each_merged()], area
 
 
 def wide_spacing(layout):
+    """Wide-line spacing violations, and the rules that found a wide line to measure beside."""
     found = []
+    measured = []
     for rule, name, layer, space, width, run in WIDE_SPACING:
         metal = layout.region(layer)
         if metal.is_empty():
@@ -105,6 +111,7 @@ def wide_spacing(layout):
         wide = metal.sized(-half).sized(half)
         if wide.is_empty():
             continue
+        measured.append(rule)
         # a line beside a wide one, as the kit's deck checks it, and two wide lines side by side,
         # which a separation check against the wide part of the same layer does not see
         gap, longer = layout.um(space), layout.um(run) + 1
@@ -113,7 +120,7 @@ def wide_spacing(layout):
         for pair in pairs.each():
             found.append(f"{rule}: {name} closer than {space:g} um beside a line wider than {width:g} um over more than "
                          f"{run:g} um, at {box_text(pair.bbox(), layout.dbu)}")
-    return found
+    return found, measured
 
 
 def box_text(box, dbu):
@@ -136,13 +143,25 @@ def main(argv=None):
         print(f"check_rules: cannot read {path}: {error}", file=sys.stderr)
         return 2
 
-    violations = latch_up(layout) + wide_spacing(layout)
+    latch_violations, nplus_area = latch_up(layout)
+    spacing_violations, spacing_rules = wide_spacing(layout)
+    violations = latch_violations + spacing_violations
     for line in violations[:options.show]:
         print(line)
+
+    # a rule with nothing to measure is reported as such, never as kept
+    if nplus_area:
+        print(f"check_rules: LU.b measured on {nplus_area:.3f} um2 of N+ outside a well")
+    else:
+        print("check_rules: LU.b had nothing to measure, the layout holds no N+ outside a well")
+    if spacing_rules:
+        print(f"check_rules: wide-line spacing measured for {' '.join(spacing_rules)}")
+    else:
+        print("check_rules: the wide-line spacings had nothing to measure, the layout holds no wide line")
     if violations:
         print(f"check_rules: {len(violations)} violations in {path}")
         return 1
-    print(f"check_rules: {path} keeps LU.b and the wide-line spacings")
+    print(f"check_rules: no violation in {path}")
     return 0
 
 

@@ -48,6 +48,7 @@ def tie(x0, y0, x1, y1):
 def passes(folder, shapes):
     done = check(draw(folder, shapes))
     assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
 
 
 def fails(folder, shapes, rule):
@@ -57,7 +58,7 @@ def fails(folder, shapes, rule):
 
 
 def test_clean(tmp_path):
-    passes(tmp_path, [
+    output = passes(tmp_path, [
         *tie(0, 0, 2, 2),
         (ACTIV, (4, 0.5, 10, 1.5)),
         (NWELL, (30, 0, 60, 20)),
@@ -67,6 +68,15 @@ def test_clean(tmp_path):
         (METAL3, (0, 20, 5, 20.4)),
         (METAL3, (0, 20.64, 5, 20.84)),
     ])
+    assert "LU.b measured on 6.000 um2 of N+ outside a well" in output
+    assert "measured for M1.e M3.e" in output
+
+
+def test_nothing_to_measure_is_said(tmp_path):
+    output = passes(tmp_path, [(NWELL, (0, 0, 20, 20)), (ACTIV, (2, 2, 18, 3)), (METAL2, (0, 5, 5, 5.2))])
+    assert "LU.b had nothing to measure" in output
+    assert "wide-line spacings had nothing to measure" in output
+    assert "keeps" not in output
 
 
 # N+ strip from x = 4 to x = 2 + reach, beside a tie ending at x = 2

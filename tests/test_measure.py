@@ -278,18 +278,80 @@ def exact_levels(errors=None, conductance=0.02, load=37.5):
     return np.array(levels)
 
 
+SWITCH_COLUMNS = [f"@n.xdut.xswitch{k}.xm1.nsg13_hv_pmos[ide]" for k in range(19)]
+
+
 def write_sweep(path, sweep):
     swept, volts, currents = sweep
-    names = ["time", "v(iout)", "v(sweep)"] + [f"@n.xdut.xswitch{k}.xm1.nsg13_hv_pmos[ide]"
-                                                for k in range(len(currents))]
+    names = ["time", "v(iout)", "v(sweep)"] + SWITCH_COLUMNS[:len(currents)]
     time = np.arange(len(swept)) * 20e-9
     np.savetxt(path, np.column_stack([time, volts, swept, *currents]), fmt="%.10e",
                header=" " + " ".join(names), comments="")
 
 
+def inl_rows(states, vddd=1.2):
+    """Rows of one inl record: for each (code 255?, sweep) a flat hold at the sweep's first
+    point, then the sweep, and last the forced current back at zero."""
+    rows = []
+    for steered, (swept, volts, currents) in states:
+        level = vddd if steered else 0.0
+        first = [volts[0], swept[0], level, *currents[:, 0]]
+        rows += [first, first]
+        rows += [[v, i, level, *c] for v, i, c in zip(volts, swept, currents.T)]
+    last = rows[-1]
+    rows += [[0.0, 0.0, last[2], *last[3:]]] * 2
+    time = np.arange(len(rows)) * 20e-9
+    return np.column_stack([time, np.array(rows)])
+
+
+def write_inl_record(path, states, columns=19):
+    names = ["time", "v(iout)", "v(sweep)", "v(bits)"] + SWITCH_COLUMNS[:columns]
+    np.savetxt(path, inl_rows(states)[:, :len(names)], fmt="%.10e", header=" " + " ".join(names),
+               comments="")
+
+
 def write_inl_pair(folder, on, off):
-    write_sweep(folder / "inl_on.dat", on)
-    write_sweep(folder / "inl_off.dat", off)
+    write_inl_record(folder / "inl.dat", [(True, on), (False, off)])
+
+
+def test_state_sweeps_split_one_record():
+    on, off = sweep_curves(True), sweep_curves(False)
+    names = ["time", "v(iout)", "v(sweep)", "v(bits)"] + SWITCH_COLUMNS
+    table = {name: column for name, column in zip(names, inl_rows([(True, on), (False, off)]).T)}
+    found_on, found_off = km.state_sweeps(table)
+    assert "v(bits)" not in found_on
+    assert np.array_equal(found_on["v(sweep)"], on[0])
+    assert np.array_equal(found_off["v(sweep)"], off[0])
+    assert np.array_equal(found_off[SWITCH_COLUMNS[3]], off[2][3])
+
+
+def test_state_sweeps_take_either_state_first(tmp_path):
+    write_inl_record(tmp_path / "inl.dat", [(False, sweep_curves(False)), (True, sweep_curves(True, {11: 0.02}))])
+    figures = km.measure_bench("inl", tmp_path)
+    expected = km.measure_inl(np.arange(256), exact_levels({11: 0.02}))
+    assert figures["inl_lsb"] == pytest.approx(expected["inl_lsb"], abs=2e-3)
+
+
+def test_state_sweeps_refuse_one_state(tmp_path):
+    write_inl_record(tmp_path / "inl.dat", [(True, sweep_curves(True))])
+    with pytest.raises(km.MeasurementError, match="one state"):
+        km.measure_bench("inl", tmp_path)
+
+
+def test_state_sweeps_refuse_a_second_sweep_at_one_code(tmp_path):
+    write_inl_record(tmp_path / "inl.dat", [(True, sweep_curves(True)), (False, sweep_curves(False)),
+                                             (True, sweep_curves(True))])
+    with pytest.raises(km.MeasurementError, match="2 sweeps at code 255"):
+        km.measure_bench("inl", tmp_path)
+
+
+def test_state_sweeps_refuse_a_sweep_across_a_code_change(tmp_path):
+    rows = inl_rows([(True, sweep_curves(True)), (False, sweep_curves(False))])
+    rows[40:, 3] = 0.0
+    names = ["time", "v(iout)", "v(sweep)", "v(bits)"] + SWITCH_COLUMNS
+    np.savetxt(tmp_path / "inl.dat", rows, fmt="%.10e", header=" " + " ".join(names), comments="")
+    with pytest.raises(km.MeasurementError, match="across a code change"):
+        km.measure_bench("inl", tmp_path)
 
 
 def test_code_switches_binary_then_segments():
@@ -334,21 +396,20 @@ def test_inl_curves_include_off_leakage():
     assert figures["span_v"] == pytest.approx(0.7 - 37.5 * 19e-6, abs=1e-5)
 
 
-def test_inl_curves_swapped_files_fail(tmp_path):
+def test_inl_curves_swapped_states_fail(tmp_path):
     write_inl_pair(tmp_path, sweep_curves(False), sweep_curves(True))
     with pytest.raises(km.MeasurementError):
         km.measure_bench("inl", tmp_path)
 
 
 def test_inl_curves_missing_switch_column_fails(tmp_path):
-    swept, volts, currents = sweep_curves(True)
-    write_sweep(tmp_path / "inl_on.dat", (swept, volts, currents[:18]))
-    write_sweep(tmp_path / "inl_off.dat", sweep_curves(False))
+    write_inl_record(tmp_path / "inl.dat", [(True, sweep_curves(True)), (False, sweep_curves(False))],
+                     columns=18)
     with pytest.raises(km.MeasurementError, match="columns"):
         km.measure_bench("inl", tmp_path)
 
 
-def test_inl_curves_missing_off_file_fails(tmp_path):
+def test_inl_curves_missing_file_fails(tmp_path):
     write_sweep(tmp_path / "inl_on.dat", sweep_curves(True))
     with pytest.raises(km.MeasurementError, match="no such file"):
         km.measure_bench("inl", tmp_path)
@@ -719,11 +780,7 @@ CASE_FILES = sorted(CASES.glob("*.dat"))
 @pytest.mark.parametrize("case", CASE_FILES, ids=[case.stem for case in CASE_FILES])
 def test_bad_case_file_fails(case, tmp_path, capsys):
     bench, fault = case.stem.split("_", 1)
-    if bench == "inl":
-        shutil.copy(case, tmp_path / "inl_on.dat")
-        write_sweep(tmp_path / "inl_off.dat", sweep_curves(False))
-    else:
-        shutil.copy(case, tmp_path / f"{bench}.dat")
+    shutil.copy(case, tmp_path / f"{bench}.dat")
     assert km.main([bench, "--dir", str(tmp_path)]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""

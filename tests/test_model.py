@@ -51,6 +51,25 @@ def step_record(tau, edge=300e-9, delay=2.5e-9, span=0.71, stop=315e-9):
     return time, span * (1 - np.exp(-moving / tau))
 
 
+def write_session_record(path, on, off, step=None):
+    """inl.dat of one session: the all-on sweep, the all-off sweep, and the step if given."""
+    names = ["time", "v(iout)", "v(sweep)", "v(bits)"] + [f"@n.xdut.xswitch{pair}.xm1.nsg13_hv_pmos[ide]"
+                                                          for pair in range(km.SWITCHES)]
+    rows = []
+    for curves, level, start, stop in ((on, 1.2, 1300e-9, 6300e-9), (off, 0.0, 6800e-9, 11800e-9)):
+        time = np.linspace(start, stop, curves["volts"].size)
+        rows += [[t, v, i, level, *c] for t, v, i, c in
+                 zip(time, curves["volts"], curves["swept"], curves["currents"].T)]
+    rows.append([11850e-9, 0.0, 0.0, 0.0] + [0.0] * km.SWITCHES)
+    if step is not None:
+        for t, v in zip(*step):
+            rows.append([t, v, 0.0, 1.2 if t > mb.STEP_AT_NS * 1e-9 else 0.0] + [0.0] * km.SWITCHES)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value: .10e}" for value in row) + "\n")
+
+
 def run_model(folder, parameters, monkeypatch):
     """Settled levels of the Icarus model with PARAMETERS, run in FOLDER."""
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
@@ -191,11 +210,8 @@ def test_model_follows_a_nominal_converter(tmp_path, monkeypatch):
 # Session data files
 
 def test_session_files_give_parameters_and_levels(tmp_path):
-    write_sweep(tmp_path / "inl_on.dat", sweep(NOMINAL))
-    write_sweep(tmp_path / "inl_off.dat", sweep(NOMINAL, steered=False))
-    time, volts = step_record(0.6e-9)
-    with open(tmp_path / "model_step.dat", "w") as handle:
-        handle.write(" time v(iout)\n" + "".join(f" {t:.10e} {v:.10e}\n" for t, v in zip(time, volts)))
+    write_session_record(tmp_path / "inl.dat", sweep(NOMINAL), sweep(NOMINAL, steered=False),
+                         step_record(0.6e-9, edge=mb.STEP_AT_NS * 1e-9, stop=mb.STEP_STOP_NS * 1e-9))
     levels, load, parameters, step = mb.measure_session(tmp_path)
     assert load == pytest.approx(LOAD, rel=1e-6)
     assert parameters["unit_conductance_s"] == pytest.approx(CONDUCTANCE, rel=1e-4)
@@ -205,17 +221,15 @@ def test_session_files_give_parameters_and_levels(tmp_path):
 
 @pytest.mark.parametrize("case", ["inl_on_garbled.dat", "inl_on_truncated.dat", None])
 def test_session_fails_on_bad_curves(tmp_path, case):
-    write_sweep(tmp_path / "inl_off.dat", sweep(NOMINAL, steered=False))
     if case:
-        shutil.copy(CASES / case, tmp_path / "inl_on.dat")
+        shutil.copy(CASES / case, tmp_path / "inl.dat")
     with pytest.raises(km.MeasurementError):
         mb.measure_session(tmp_path)
 
 
 def test_session_fails_without_its_step(tmp_path):
-    write_sweep(tmp_path / "inl_on.dat", sweep(NOMINAL))
-    write_sweep(tmp_path / "inl_off.dat", sweep(NOMINAL, steered=False))
-    with pytest.raises(km.MeasurementError, match="no such file"):
+    write_session_record(tmp_path / "inl.dat", sweep(NOMINAL), sweep(NOMINAL, steered=False))
+    with pytest.raises(km.MeasurementError, match="edge"):
         mb.measure_session(tmp_path)
 
 
@@ -300,9 +314,24 @@ def test_session_deck_is_the_inl_netlist_with_a_step(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     deck = mb.session_deck()
     inl = (ROOT / "benches" / "inl.sp").read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
-    before, after = inl.split("\n.endc")
-    assert before in deck and "$ROOT" not in deck
-    assert deck.index(".option seed=3") < deck.index(f".include {tmp_path}/cells.spice") < deck.index(before)
-    assert deck.count("wrdata inl_off.dat") == 1
-    assert deck.index("wrdata inl_off.dat") < deck.index("alterparam step_at=") < deck.index("wrdata model_step.dat")
-    assert deck.count(".endc") == 1 and deck.rstrip().endswith(after.strip())
+    assert "$ROOT" not in deck
+    assert deck.index(".option seed=3") < deck.index(f".include {tmp_path}/cells.spice") < deck.index(".control")
+    assert deck.count(f".param step_at={mb.STEP_AT_NS}n") == 1 and ".param step_at=20u" in inl
+    assert deck.count(f" {mb.STEP_STOP_NS}n 1290n") == 1 and deck.count("\ntran ") == 1
+    assert deck.count("wrdata inl.dat") == 1
+    unchanged = [line for line in inl.splitlines() if not line.startswith((".param step_at=", "tran "))]
+    assert all(line in deck.splitlines() for line in unchanged)
+
+
+@pytest.mark.parametrize("old, new", [(".param step_at=20u", ".param step_from=20u"),
+                                      ("tran 100n", "tran 100n 11800n 1290n 100n uic\ntran 100n")])
+def test_session_deck_refuses_an_inl_deck_it_cannot_extend(tmp_path, monkeypatch, old, new):
+    deck = (ROOT / "benches" / "inl.sp").read_text()
+    assert old in deck
+    (tmp_path / "inl.sp").write_text(deck.replace(old, new, 1))
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    monkeypatch.setattr(mb, "INL_DECK", str(tmp_path / "inl.sp"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(km.MeasurementError, match="not one"):
+        mb.session_deck()

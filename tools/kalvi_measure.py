@@ -222,6 +222,42 @@ def switch_curves(table):
     return {"swept": swept[order], "volts": volts[order], "currents": currents[:, order]}
 
 
+def state_sweeps(table, control="v(bits)"):
+    """The all-on and all-off sweeps of one inl record, as two tables without the control column.
+
+    The record holds both states in one transient, told apart by the level of
+    the switch controls. Each state's sweep is the stretch over which the
+    forced current rises, and every other point (power-up, code change,
+    the model's step) is left out. Exactly one stretch must belong to each
+    state.
+    """
+    time, bits, swept = transient_columns(table, control, "v(sweep)")
+    if bits.max() - bits.min() < 0.5:
+        raise MeasurementError(f"{control} swings only {bits.max() - bits.min():.3f} V, "
+                               f"the record holds one state")
+    high = bits > 0.5 * (bits.max() + bits.min())
+    rising = np.diff(swept) > 0
+    starts = np.nonzero(rising & ~np.concatenate(([False], rising[:-1])))[0]
+    stops = np.nonzero(rising & ~np.concatenate((rising[1:], [False])))[0] + 2
+
+    stretches = {True: [], False: []}
+    for start, stop in zip(starts, stops):
+        state = high[start:stop]
+        if state.all() or not state.any():
+            stretches[bool(state[0])].append(slice(start, stop))
+        else:
+            raise MeasurementError(f"the forced current rises across a code change at "
+                                   f"{time[start] / NS:.1f} ns")
+    names = [name for name in table if name != control.lower()]
+    sweeps = []
+    for state, label in ((True, "code 255"), (False, "code 0")):
+        if len(stretches[state]) != 1:
+            raise MeasurementError(f"the record holds {len(stretches[state])} sweeps at {label}, not one")
+        part = stretches[state][0]
+        sweeps.append({name: table[name][part] for name in names})
+    return sweeps
+
+
 def code_switches(code):
     """Which of the 19 switch pairs steer to IOUT: binary weights first, then segments."""
     binary = [(code >> bit) & 1 for bit in range(4)]
@@ -465,8 +501,7 @@ def bench_function(table):
 
 
 def bench_inl(folder):
-    on = read_table(os.path.join(folder, "inl_on.dat"))
-    off = read_table(os.path.join(folder, "inl_off.dat"))
+    on, off = state_sweeps(read_table(os.path.join(folder, "inl.dat")))
     return measure_inl_curves(switch_curves(on), switch_curves(off))
 
 
@@ -599,7 +634,7 @@ BENCHES["hold"] = bench_hold
 
 
 def measure_bench(bench, folder):
-    """Figures of one bench from FOLDER/BENCH.dat (inl: inl_on.dat and inl_off.dat)."""
+    """Figures of one bench from FOLDER/BENCH.dat."""
     if bench == "inl":
         return bench_inl(folder)
     return BENCHES[bench](read_table(os.path.join(folder, f"{bench}.dat")))

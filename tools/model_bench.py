@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 
@@ -10,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kalvi_measure import (CODES, NS, MeasurementError, measure_inl, read_table,  # noqa: E402
-                           solve_levels, switch_curves, transient_columns)
+                           solve_levels, state_sweeps, switch_curves, transient_columns)
 from model_measure import (RECORD, RECORD_CYCLES, extract_parameters, fit_tau, format_parameters,  # noqa: E402
                            inl_difference, read_levels, read_record, sfdr_dbc, signed_inl,
                            sine_codes)
@@ -24,24 +25,15 @@ PARAMETER_FILE = "kalvi_model.params"
 CODE_FILE = "kalvi_model_codes.hex"
 SFDR_POINTS = 20
 
-# The step comes at 300 ns. Most of its cost is the power-up ahead of it, and
-# at 150 ns the bias was not up yet (the step at tt rose only 0.29 V). At 300 ns
-# the bias still creeps, but by far less than an LSB over the fitted tail. The
-# record ends 15 ns later, which holds the 2.5 ns driver delay, the tail down
-# to one LSB and a 2 ns final window. The timestep control resolves the edge
-# (about 10 ps steps) under the sweeps' 20 ns ceiling.
-STEP_AT_NS = 300
-STEP_STOP_NS = 315
-STEP_COMMANDS = f"""
-* code 0 to 255 with no forced current, for the output time constant
-alterparam bits_level=0
-alterparam sweep_from=0
-alterparam sweep_to=0
-alterparam step_at={STEP_AT_NS}n
-reset
-tran 20n {STEP_STOP_NS}n {STEP_AT_NS - 5}n 20n uic
-wrdata model_step.dat v(iout)
-"""
+# The code 0 to 255 step comes 99 ns after the second sweep, once the forced
+# current has returned to zero, so the bias lines have settled for over 10 us.
+# The record ends 15 ns later, which holds the 2.5 ns driver delay, the tail
+# down to one LSB and a 2 ns final window. The timestep control resolves the
+# edge (about 10 ps steps) under the sweeps' 100 ns ceiling.
+STEP_AT_NS = 11900
+STEP_STOP_NS = 11915
+STEP_PARAMETER = re.compile(r"^\.param step_at=\S+$", re.MULTILINE)
+TRANSIENT = re.compile(r"^tran (\S+) (\S+) (.+)$", re.MULTILINE)
 
 
 def folder():
@@ -49,13 +41,16 @@ def folder():
 
 
 def session_deck():
-    """The inl bench's deck with the run's models and cells, and the step after its two sweeps."""
+    """The inl bench's deck with the run's models and cells, and the step moved into its run."""
     with open(INL_DECK) as handle:
         lines = handle.read().splitlines(keepends=True)
     body = "".join(lines[1:]).replace("$ROOT", ROOT)
-    if body.count("\n.endc") != 1:
-        raise MeasurementError(f"{INL_DECK} holds no single .endc")
-    body = body.replace("\n.endc", "\n" + STEP_COMMANDS.strip("\n") + "\n.endc")
+    body, moved = STEP_PARAMETER.subn(f".param step_at={STEP_AT_NS}n", body)
+    if moved != 1:
+        raise MeasurementError(f"{INL_DECK} holds {moved} lines '.param step_at=', not one")
+    body, lengthened = TRANSIENT.subn(lambda match: f"tran {match[1]} {STEP_STOP_NS}n {match[3]}", body)
+    if lengthened != 1:
+        raise MeasurementError(f"{INL_DECK} holds {lengthened} tran commands, not one")
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
     return ("Kalvi model characterisation on the inl netlist\n" + header.rstrip("\n") + "\n"
@@ -97,12 +92,16 @@ def run_icarus(name, *plusargs):
 
 def measure_session(path):
     """Transistor levels, load, model parameters and step fit from the session's data files."""
-    on = switch_curves(read_table(os.path.join(path, "inl_on.dat")))
-    off = switch_curves(read_table(os.path.join(path, "inl_off.dat")))
+    record = read_table(os.path.join(path, "inl.dat"))
+    on, off = (switch_curves(sweep) for sweep in state_sweeps(record))
     levels, load = solve_levels(on, off)
     parameters = extract_parameters(on)
-    time, volts = transient_columns(read_table(os.path.join(path, "model_step.dat")), "v(iout)")
-    step = fit_tau(time, volts, STEP_AT_NS * NS)
+    time, volts = transient_columns(record, "v(iout)")
+    edge = STEP_AT_NS * NS
+    window = time >= edge - 5 * NS
+    if not window.any():
+        raise MeasurementError(f"the record ends before the step edge at {STEP_AT_NS} ns")
+    step = fit_tau(time[window], volts[window], edge)
     return levels, load, parameters, step
 
 

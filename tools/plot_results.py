@@ -31,8 +31,8 @@ def corner_of(folder):
 def inl_plot(runs, out):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=80, sharex=True)
     for folder in sorted(glob.glob(os.path.join(runs, "inl", "*"))):
-        on = km.switch_curves(km.read_table(os.path.join(folder, "inl_on.dat")))
-        off = km.switch_curves(km.read_table(os.path.join(folder, "inl_off.dat")))
+        on, off = (km.switch_curves(sweep)
+                   for sweep in km.state_sweeps(km.read_table(os.path.join(folder, "inl.dat"))))
         levels, _ = km.solve_levels(on, off)
         step = (levels[-1] - levels[0]) / 255
         inl = (levels - levels[0] - np.arange(256) * step) / step

@@ -15,24 +15,39 @@ MID_CODE = 8
 
 
 def header(temp=None, vdd=None, vddd=None):
-    """The corner's model header, with temperature and supplies replaced where given."""
+    """The corner's model header, with temperature and supplies replaced where given.
+
+    Each replacement must find exactly one line, so that a header of another
+    form fails the run rather than leaving the corner's own value in place.
+    """
+    patterns = {"temp": (temp, r"\.temp\s", ".temp {}"),
+                "vdd": (vdd, r"\.param\s+vdd\s*=", ".param vdd={}"),
+                "vddd": (vddd, r"\.param\s+vddd\s*=", ".param vddd={}")}
+    found = {name: 0 for name in patterns}
     lines = []
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         for line in handle:
-            word = line.split()
-            if temp is not None and word[:1] == [".temp"]:
-                line = f".temp {temp}\n"
-            elif vdd is not None and re.match(r"\.param\s+vdd\s*=", line):
-                line = f".param vdd={vdd}\n"
-            elif vddd is not None and re.match(r"\.param\s+vddd\s*=", line):
-                line = f".param vddd={vddd}\n"
+            for name, (value, pattern, text) in patterns.items():
+                if value is not None and re.match(pattern, line):
+                    line = text.format(value) + "\n"
+                    found[name] += 1
             lines.append(line)
+    for name, (value, _, text) in patterns.items():
+        if value is not None and found[name] != 1:
+            raise MeasurementError(f"the model header holds {found[name]} lines for "
+                                   f"'{text.format(value)}', not one")
     return "".join(lines)
 
 
 HOLD_NS = 300
 RAMP_NS = 20
-SETTLE_NS = 2000
+SETTLE_NS = 1300
+CEILING_NS = 50
+
+# The search steps the trim code in Gray order, so that each change flips one
+# trim level shifter. A flip costs the transient about 60 time points, and in
+# binary order the sixteen codes take 26 flips instead of 15.
+GRAY_ORDER = [code ^ (code >> 1) for code in range(16)]
 
 
 def state_end(index):
@@ -54,8 +69,8 @@ def deck(title, model_header, vddd, trim_codes):
 
     One transient starts from zero with uic and ramped supplies, because the
     operating point fails gmin and source stepping at some corners. The bias
-    settles for SETTLE_NS after the ramp, since at -20 C part of it is still
-    moving after 300 ns. Each state is then held for HOLD_NS, about ten time
+    settles for SETTLE_NS after the ramp (at ss, 85 C and low supplies it
+    needs about 410 ns). Each state is then held for HOLD_NS, about ten time
     constants of the bias lines, and the output is read at the end of the hold.
     Code 0 leaves only leakage on IOUT (a few nV, moving by well under a nV
     with the trim code), so it is read once, at the last trim code.
@@ -69,7 +84,9 @@ def deck(title, model_header, vddd, trim_codes):
             f"vddd vddd 0 pwl(0 0 {RAMP_NS}n {{vddd}})",
             f"iref 0 iref pwl(0 0 {RAMP_NS}n 100u)",
             "rirefsource iref 0 100meg",
-            "vclk clk 0 0",
+            "cirefsource iref 0 2p",
+            "vclk clksource 0 0",
+            "rclk clksource clk 100",
             "rrst vddd rst_n 100",
             "vcode code 0 pwl(" + staircase([vddd if state == "high" else 0 for _, state in states]) + ")"]
     text += [f"r{name} code {name} 100" for name in inputs]
@@ -79,9 +96,10 @@ def deck(title, model_header, vddd, trim_codes):
                  f"rtrim{bit} trimsource{bit} trim{bit} 1k"]
     stop = state_end(len(states) - 1)
     text += ["rload iout 0 37.5",
+             "cload iout 0 5p",
              "xdut vdda vddd 0 clk rst_n " + " ".join(inputs) + " trim0 trim1 trim2 trim3 iref iout kalvi_core",
              ".control",
-             f"tran 10n {stop}n 0 10n uic"]
+             f"tran {CEILING_NS}n {stop}n 0 {CEILING_NS}n uic"]
     for index, (code, state) in enumerate(states):
         text += [f"meas tran output find v(iout) at={state_end(index) - 1}n",
                  f"echo {state} {code} $&output"]
@@ -123,7 +141,7 @@ def full_scales(output, name):
 def main():
     try:
         search = run("search", deck("trim search at 27 C and nominal supplies",
-                                    header(**NOMINAL), NOMINAL["vddd"], range(16)))
+                                    header(**NOMINAL), NOMINAL["vddd"], GRAY_ORDER))
         if sorted(search) != list(range(16)):
             raise MeasurementError(f"search gave {len(search)} of 16 trim codes")
         fullscale = [search[code] for code in range(16)]
