@@ -51,19 +51,26 @@ def step_record(tau, edge=300e-9, delay=2.5e-9, span=0.71, stop=315e-9):
     return time, span * (1 - np.exp(-moving / tau))
 
 
+STEP_AT = 6400e-9
+
+
 def write_session_record(path, on, off, step=None):
-    """inl.dat of one session: the all-on sweep, the all-off sweep, and the step if given."""
+    """inl.dat of one session: the all-off sweep, the step if given, and the all-on sweep."""
     names = ["time", "v(iout)", "v(sweep)", "v(bits)"] + [f"@n.xdut.xswitch{pair}.xm1.nsg13_hv_pmos[ide]"
                                                           for pair in range(km.SWITCHES)]
-    rows = []
-    for curves, level, start, stop in ((on, 1.2, 1300e-9, 6300e-9), (off, 0.0, 6800e-9, 11800e-9)):
+    blank = [0.0] * km.SWITCHES
+
+    def sweep_rows(curves, level, start, stop):
         time = np.linspace(start, stop, curves["volts"].size)
-        rows += [[t, v, i, level, *c] for t, v, i, c in
-                 zip(time, curves["volts"], curves["swept"], curves["currents"].T)]
-    rows.append([11850e-9, 0.0, 0.0, 0.0] + [0.0] * km.SWITCHES)
+        return [[t, v, i, level, *c] for t, v, i, c in
+                zip(time, curves["volts"], curves["swept"], curves["currents"].T)]
+
+    rows = sweep_rows(off, 0.0, 1300e-9, 6300e-9)
+    rows.append([6350e-9, 0.0, 0.0, 0.0] + blank)
     if step is not None:
-        for t, v in zip(*step):
-            rows.append([t, v, 0.0, 1.2 if t > mb.STEP_AT_NS * 1e-9 else 0.0] + [0.0] * km.SWITCHES)
+        rows += [[t, v, 0.0, 1.2 if t > STEP_AT else 0.0] + blank for t, v in zip(*step)]
+    rows.append([STEP_AT + 21e-9, on["volts"][0], on["swept"][0], 1.2] + list(on["currents"][:, 0]))
+    rows += sweep_rows(on, 1.2, 6900e-9, 11900e-9)
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         for row in rows:
@@ -211,7 +218,7 @@ def test_model_follows_a_nominal_converter(tmp_path, monkeypatch):
 
 def test_session_files_give_parameters_and_levels(tmp_path):
     write_session_record(tmp_path / "inl.dat", sweep(NOMINAL), sweep(NOMINAL, steered=False),
-                         step_record(0.6e-9, edge=mb.STEP_AT_NS * 1e-9, stop=mb.STEP_STOP_NS * 1e-9))
+                         step_record(0.6e-9, edge=STEP_AT, stop=STEP_AT + 15e-9))
     levels, load, parameters, step = mb.measure_session(tmp_path)
     assert load == pytest.approx(LOAD, rel=1e-6)
     assert parameters["unit_conductance_s"] == pytest.approx(CONDUCTANCE, rel=1e-4)
@@ -229,8 +236,23 @@ def test_session_fails_on_bad_curves(tmp_path, case):
 
 def test_session_fails_without_its_step(tmp_path):
     write_session_record(tmp_path / "inl.dat", sweep(NOMINAL), sweep(NOMINAL, steered=False))
-    with pytest.raises(km.MeasurementError, match="edge"):
+    with pytest.raises(km.MeasurementError, match="edge and a hold"):
         mb.measure_session(tmp_path)
+
+
+def test_session_step_stops_before_the_forced_current_moves(tmp_path):
+    # a slow tail that is still moving when the forced current steps must not be fitted past it
+    write_session_record(tmp_path / "inl.dat", sweep(NOMINAL), sweep(NOMINAL, steered=False),
+                         step_record(0.6e-9, edge=STEP_AT, stop=STEP_AT + 15e-9))
+    _, _, _, step = mb.measure_session(tmp_path)
+    assert step["fit_to_s"] < 15e-9
+
+
+def test_step_edge_is_read_from_the_deck():
+    assert mb.step_edge_ns(".param step_at=6400n\n") == 6400
+    for deck in ("", ".param step_at=6400n\n.param step_at=6500n\n", ".param step_at=6.4u\n"):
+        with pytest.raises(km.MeasurementError, match="not one"):
+            mb.step_edge_ns(deck)
 
 
 # Parameter file and Icarus output
@@ -308,30 +330,12 @@ def test_sfdr_fails_on_a_record_off_the_periods():
 
 # Session deck
 
-def test_session_deck_is_the_inl_netlist_with_a_step(tmp_path, monkeypatch):
+def test_session_deck_is_the_inl_netlist(tmp_path, monkeypatch):
     (tmp_path / "header.spice").write_text(".option seed=3\n.temp 27\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     deck = mb.session_deck()
     inl = (ROOT / "benches" / "inl.sp").read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
-    assert "$ROOT" not in deck
-    assert deck.index(".option seed=3") < deck.index(f".include {tmp_path}/cells.spice") < deck.index(".control")
-    assert deck.count(f".param step_at={mb.STEP_AT_NS}n") == 1 and ".param step_at=20u" in inl
-    assert deck.count(f" {mb.STEP_STOP_NS}n 1290n") == 1 and deck.count("\ntran ") == 1
-    assert deck.count("wrdata inl.dat") == 1
-    unchanged = [line for line in inl.splitlines() if not line.startswith((".param step_at=", "tran "))]
-    assert all(line in deck.splitlines() for line in unchanged)
-
-
-@pytest.mark.parametrize("old, new", [(".param step_at=20u", ".param step_from=20u"),
-                                      ("tran 100n", "tran 100n 11800n 1290n 100n uic\ntran 100n")])
-def test_session_deck_refuses_an_inl_deck_it_cannot_extend(tmp_path, monkeypatch, old, new):
-    deck = (ROOT / "benches" / "inl.sp").read_text()
-    assert old in deck
-    (tmp_path / "inl.sp").write_text(deck.replace(old, new, 1))
-    (tmp_path / "header.spice").write_text(".temp 27\n")
-    monkeypatch.setattr(mb, "INL_DECK", str(tmp_path / "inl.sp"))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    with pytest.raises(km.MeasurementError, match="not one"):
-        mb.session_deck()
+    assert "$ROOT" not in deck and deck.endswith(inl)
+    assert deck.index(".option seed=3") < deck.index(f".include {tmp_path}/cells.spice") < deck.index(inl)
+    assert mb.step_edge_ns(deck) == STEP_AT * 1e9

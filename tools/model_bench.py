@@ -25,15 +25,12 @@ PARAMETER_FILE = "kalvi_model.params"
 CODE_FILE = "kalvi_model_codes.hex"
 SFDR_POINTS = 20
 
-# The code 0 to 255 step comes 99 ns after the second sweep, once the forced
-# current has returned to zero, so the bias lines have settled for over 10 us.
-# The record ends 15 ns later, which holds the 2.5 ns driver delay, the tail
-# down to one LSB and a 2 ns final window. The timestep control resolves the
-# edge (about 10 ps steps) under the sweeps' 100 ns ceiling.
-STEP_AT_NS = 11900
-STEP_STOP_NS = 11915
-STEP_PARAMETER = re.compile(r"^\.param step_at=\S+$", re.MULTILINE)
-TRANSIENT = re.compile(r"^tran (\S+) (\S+) (.+)$", re.MULTILINE)
+# The inl deck changes code 0 to 255 between its sweeps with no forced
+# current, at step_at. The record of the step runs 15 ns from the edge, which
+# holds the 2.5 ns driver delay, the tail down to one LSB and a 2 ns final
+# window, and ends before the forced current moves again 20 ns after the edge.
+STEP_PARAMETER = re.compile(r"^\.param step_at=(\d+(?:\.\d+)?)n$", re.MULTILINE)
+STEP_RECORD_NS = 15
 
 
 def folder():
@@ -41,20 +38,22 @@ def folder():
 
 
 def session_deck():
-    """The inl bench's deck with the run's models and cells, and the step moved into its run."""
+    """The inl bench's deck with the run's models and cells."""
     with open(INL_DECK) as handle:
         lines = handle.read().splitlines(keepends=True)
     body = "".join(lines[1:]).replace("$ROOT", ROOT)
-    body, moved = STEP_PARAMETER.subn(f".param step_at={STEP_AT_NS}n", body)
-    if moved != 1:
-        raise MeasurementError(f"{INL_DECK} holds {moved} lines '.param step_at=', not one")
-    body, lengthened = TRANSIENT.subn(lambda match: f"tran {match[1]} {STEP_STOP_NS}n {match[3]}", body)
-    if lengthened != 1:
-        raise MeasurementError(f"{INL_DECK} holds {lengthened} tran commands, not one")
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
     return ("Kalvi model characterisation on the inl netlist\n" + header.rstrip("\n") + "\n"
             + f".include {os.environ['SIGNOFF_NETLIST']}\n" + body)
+
+
+def step_edge_ns(deck):
+    """Time of the code 0 to 255 step in the inl deck."""
+    found = STEP_PARAMETER.findall(deck)
+    if len(found) != 1:
+        raise MeasurementError(f"the inl deck holds {len(found)} lines '.param step_at=...n', not one")
+    return float(found[0])
 
 
 def run_ngspice(name, text):
@@ -97,10 +96,11 @@ def measure_session(path):
     levels, load = solve_levels(on, off)
     parameters = extract_parameters(on)
     time, volts = transient_columns(record, "v(iout)")
-    edge = STEP_AT_NS * NS
-    window = time >= edge - 5 * NS
-    if not window.any():
-        raise MeasurementError(f"the record ends before the step edge at {STEP_AT_NS} ns")
+    with open(INL_DECK) as handle:
+        edge = step_edge_ns(handle.read()) * NS
+    window = (time >= edge - 5 * NS) & (time <= edge + STEP_RECORD_NS * NS)
+    if time[-1] < edge + STEP_RECORD_NS * NS:
+        raise MeasurementError(f"the record ends before the step at {edge / NS:g} ns has settled")
     step = fit_tau(time[window], volts[window], edge)
     return levels, load, parameters, step
 

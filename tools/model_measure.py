@@ -67,7 +67,7 @@ def fit_tau(time, volts, edge, window=2e-9):
     switches are still moving and their gate kick bends the edge, and within
     the last LSB the bias lines' own slow recovery shows.
     """
-    if time[0] > edge or time[-1] - window <= edge:
+    if time.size < 2 or time[0] > edge or time[-1] - window <= edge:
         raise MeasurementError("the step record does not hold its edge and a hold after it")
     initial = float(np.interp(edge, time, volts))
     final = window_mean(time, volts, time[-1] - window, time[-1])

@@ -44,6 +44,12 @@ RAMP_NS = 20
 SETTLE_NS = 1300
 CEILING_NS = 50
 
+# The search runs at 27 C and nominal supplies only, where a truncation error
+# check three times looser than ngspice's default held at every process
+# corner. In held runs at -20 C and 3.63 V the same setting stopped the
+# power-up with 'timestep too small' at IREF (doc/design_notes.md).
+SEARCH_TRTOL = 20
+
 # The search steps the trim code in Gray order, so that each change flips one
 # trim level shifter. A flip costs the transient about 60 time points, and in
 # binary order the sixteen codes take 26 flips instead of 15.
@@ -64,7 +70,7 @@ def staircase(levels):
     return " ".join(points)
 
 
-def deck(title, model_header, vddd, trim_codes):
+def deck(title, model_header, vddd, trim_codes, trtol=None):
     """A deck that prints the output at code 255 for each trim code, then at code 0 once.
 
     One transient starts from zero with uic and ramped supplies, because the
@@ -73,7 +79,8 @@ def deck(title, model_header, vddd, trim_codes):
     needs about 410 ns). Each state is then held for HOLD_NS, about ten time
     constants of the bias lines, and the output is read at the end of the hold.
     Code 0 leaves only leakage on IOUT (a few nV, moving by well under a nV
-    with the trim code), so it is read once, at the last trim code.
+    with the trim code), so it is read once, at the last trim code. TRTOL,
+    where given, loosens the truncation error check.
     """
     states = [(code, "high") for code in trim_codes] + [(list(trim_codes)[-1], "low")]
     inputs = [f"t{j}" for j in range(15)] + [f"b{j}" for j in range(4)]
@@ -98,6 +105,7 @@ def deck(title, model_header, vddd, trim_codes):
     text += ["rload iout 0 37.5",
              "cload iout 0 5p",
              "xdut vdda vddd 0 clk rst_n " + " ".join(inputs) + " trim0 trim1 trim2 trim3 iref iout kalvi_core",
+             *([f".option trtol={trtol}"] if trtol else []),
              ".control",
              f"tran {CEILING_NS}n {stop}n 0 {CEILING_NS}n uic"]
     for index, (code, state) in enumerate(states):
@@ -141,7 +149,7 @@ def full_scales(output, name):
 def main():
     try:
         search = run("search", deck("trim search at 27 C and nominal supplies",
-                                    header(**NOMINAL), NOMINAL["vddd"], GRAY_ORDER))
+                                    header(**NOMINAL), NOMINAL["vddd"], GRAY_ORDER, SEARCH_TRTOL))
         if sorted(search) != list(range(16)):
             raise MeasurementError(f"search gave {len(search)} of 16 trim codes")
         fullscale = [search[code] for code in range(16)]
