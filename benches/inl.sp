@@ -24,11 +24,13 @@ rclk clksource clk 100
 rrst vddd rst_n 100
 
 * Every switch control from one source, each through its own resistance. The
-* controls hold code 0 for the first sweep and code 255 for the second. The
+* controls hold code 255 for the first sweep and code 0 for the second. The
 * change between them comes with no forced current, so that the model bench
-* can read the converter's own code 0 to 255 step there.
+* can read the converter's own code 255 to 0 step there. Code 255 goes first
+* because a power-up at code 0 stopped four of twenty ss_cold samples with
+* 'timestep too small' at IREF (doc/design_notes.md).
 .param step_at=6400n
-vbits bits 0 pwl(0 0 {step_at} 0 {step_at+0.1n} {vddd})
+vbits bits 0 pwl(0 0 20n {vddd} {step_at} {vddd} {step_at+0.1n} 0)
 rtherm0 bits t0 100
 rtherm1 bits t1 100
 rtherm2 bits t2 100
@@ -55,10 +57,10 @@ rbinary3 bits b3 100
 * nodes draw under 0.01 LSB of charging current in all. The first ramp starts
 * at 1.3 us, because at ss, 85 C and low supplies the switch currents are
 * still 6% high at 300 ns and settle only after about 410 ns. The second
-* starts 480 ns after the forced current returns below the code 255 range,
-* about fifteen bias-line time constants after the code change. The corner
+* starts 480 ns after the forced current moves to the code 0 range, about
+* fifteen bias-line time constants after the code change. The corner
 * 15 ns after the change puts a time point at the end of the model's step.
-vsweep sweep 0 pwl(0 -2m 1300n -2m 6300n 22m 6301n 0 {step_at+15n} 0 {step_at+20n} 0 {step_at+21n} -21m 6900n -21m 11900n 3m)
+vsweep sweep 0 pwl(0 -21m 1300n -21m 6300n 3m 6301n 0 {step_at+15n} 0 {step_at+20n} 0 {step_at+21n} -2m 6900n -2m 11900n 22m)
 bsweep 0 iout i = v(sweep)
 
 xdut vdda vddd 0 clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3
@@ -77,16 +79,17 @@ set wr_vecnames
 save v(iout) v(sweep) v(bits) @n.xdut.xswitch0.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch1.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch2.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch3.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch4.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch5.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch6.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch7.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch8.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch9.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch10.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch11.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch12.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch13.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch14.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch15.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch16.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch17.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch18.xm1.nsg13_hv_pmos[ide]
 save v(vdda) v(xdut.s4)
 
-* A 100 ns step ceiling leaves about 50 points a sweep, and at tt it moved the
-* INL by 0.0001 LSB against a 20 ns ceiling.
-tran 100n 11900n 1290n 100n uic
+* A 200 ns step ceiling leaves about 25 points a sweep. It moved the INL of
+* ss_cold sample 11 by 0.00002 LSB against 100 ns, and 100 ns moved tt
+* sample 1 by 0.0001 LSB against 20 ns.
+tran 200n 11900n 1290n 200n uic
 
-* the swept current passes zero, which is code 255 into the load, at 11275 ns
+* the swept current passes zero, which is code 255 into the load, at 5675 ns
 * The extracted array renumbers its devices, so the unit headroom is read
 * from the switch line of segment T0 instead of the devices' own margins.
 let unit_headroom = v(vdda) - v(xdut.s4)
-meas tran code255_v find v(iout) at=11275n
-meas tran unit_headroom_v find unit_headroom at=11275n
+meas tran code255_v find v(iout) at=5675n
+meas tran unit_headroom_v find unit_headroom at=5675n
 wrdata inl.dat v(iout) v(sweep) v(bits) @n.xdut.xswitch0.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch1.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch2.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch3.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch4.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch5.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch6.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch7.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch8.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch9.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch10.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch11.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch12.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch13.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch14.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch15.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch16.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch17.xm1.nsg13_hv_pmos[ide] @n.xdut.xswitch18.xm1.nsg13_hv_pmos[ide]
 .endc
 .end

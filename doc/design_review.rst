@@ -128,3 +128,192 @@ R1 to R7 come from the first review and C1 and C2 from the second.
        the last 5 ns of that hold.
      - The step bench and the settle row, with a slow-tail case among the
        measurement tests.
+
+Review of the landed design
+---------------------------
+
+The landed design was read again, block by block, with its benches, layout
+and model, and findings D1 to D12 are faults of that design. P1 to P10 are
+faults of the plan's second revision, which draws the rest of the core.
+Rows that later work adds are named where they are planned, and an entry
+stays open until its run or test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At the major carry the falling gates drag S4 to S10 from 1.37 V to
+       0.72 V and S0 to S2 below ground, forward-biasing the switches'
+       drain-to-well junctions by about 0.8 V. The glitch is 37.8 pV s and
+       the ss_cold step falls 81 mV below code 0 and overshoots 61 mV,
+       because nineteen equal 60 um switches swing their gates the full
+       3.3 V.
+     - high
+     - Switch pairs sized to their weight, the gate's off level on a rail
+       VOFF from a replica of the S node, about 1.6 V of swing.
+     - Open. The rows glitch_budget, step_edges, s_line_min, junction_bias
+       and voff_droop come with the new switch pairs and drivers.
+   * - D2
+     - The rsil dummy load is about 50 ohm at ss and 85 C, so at code 0
+       IOUTB sits near 0.95 V and its on switch enters triode, and VBC
+       falls to 0.44 V, leaving the cascode 0.14 V. No CI row reads a
+       saturation margin since the array was extracted.
+     - high
+     - An rppd dummy load, VBC from a replica, the project corner ss_hot.
+     - Open, apart from the corner. ss_hot is in signoff/kalvi.toml and the
+       hold bench runs there. The headroom bench and its row come with the
+       new dummy load and VBC replica.
+   * - D3
+     - Every supply and ground is ideal, while a full-scale edge draws about
+       11 pC from VDDA in 0.5 ns, about 100 mV on 1 nH.
+     - medium
+     - A package model in every whole-converter bench, separate grounds,
+       on-chip decoupling.
+     - Open. The bounce row comes with the package.
+   * - D4
+     - CLK comes from a zero-impedance source in the inl, noise and trim
+       benches, and only IOUT, IOUTB, CKA and CKAB carry a wire load, none
+       with resistance, so the clock skew across the latches reads zero.
+     - medium
+     - Every bench feeds CLK through its 100 ohm source resistance. A floor
+       plan gives every net between blocks an estimated wire load, the
+       latch clock line as a distributed RC driven from its middle.
+     - FLOORPLAN_COVERAGE
+   * - D5
+     - The model's INL agreement passes model slips (the conductance sign
+       flipped, one extra cycle of latency, the trim law inverted), because
+       both INL curves come from the same DC currents.
+     - high
+     - Compare the model with transistor figures that it was not fitted on.
+     - Open. Model rows on the function record, the step and a 20 MHz record
+       are later work.
+   * - D6
+     - The model's time constant is the decay of the step's overshoot, not
+       the output pole, the model has no output delay, its 20 MHz SFDR
+       equals the ideal held quantiser's, and only tt is characterised.
+     - medium
+     - Delay and step response from the step bench, parameters at each
+       corner, the trim law from a trim sweep.
+     - Open, later work on the model rows. The model bench now reads its
+       step at the inl deck's own code change, after the bias has settled
+       for 5 us (0.569 ns at tt against 0.637 ns before).
+   * - D7
+     - A swap of two units between segments passes LVS, the DC rows and the
+       array's count checks, and the gradient bench uses index coordinates.
+     - medium
+     - The gradient bench in um as a CI row, and a planted unit swap.
+     - Open, later work.
+   * - D8
+     - Switch tracks on Metal4 cross VBP and VBC on Metal3 1,338 times each,
+       147 fF to VBP.
+     - medium
+     - Bias lines under a VDDA shield in the redrawn unit.
+     - Open, later work on the drawn core.
+   * - D9
+     - LU.b passed on the array with nothing to measure and the rule script
+       said "keeps LU.b". The array has no fill and Metal1 at 12.5% against
+       the kit's 35% minimum.
+     - medium
+     - The rule script says when a rule had nothing to measure. Fill on the
+       unit pitch in the redrawn unit.
+     - Partly. layout/check_rules.py now prints "LU.b had nothing to
+       measure, the layout holds no N+ outside a well" on the array, and
+       ``test_nothing_to_measure_is_said`` in tests/test_check_rules.py
+       covers it. Fill is open, later work on the drawn core.
+   * - D10
+     - flow/kalvi_logic.sdc rests on level-shifter delays measured once
+       outside CI, so a driver change would leave it stale and nothing
+       would fail.
+     - medium
+     - The hold bench prints those delays, and rows hold them to the SDC's
+       numbers.
+     - TIMING_COVERAGE
+   * - D11
+     - The benches took 8,949 s of CPU time, so a 2-core CI machine 2.3
+       times slower would need about 175 minutes, past the 120 at which CI
+       stops.
+     - high
+     - One transient for both inl sweeps and the model's step, a cheaper
+       trim search, a looser truncation error check for the function deck.
+     - CPU_COVERAGE
+   * - D12
+     - The noise grid ends at 44.67 MHz, so the printed noise figures are
+       about 5% low.
+     - low
+     - Integrate to 50 MHz.
+     - NOISE_COVERAGE
+   * - P1
+     - With the dummy load returning through VSSA, each full-scale edge
+       steps VSSA by 18.7 mA and moves VDDA - VSSA by 69 mV with 100 pF of
+       decoupling.
+     - high
+     - The dummy load on its own ground pin VSSL, a bounce budget of 50 mV.
+     - Open. The bounce row comes with the package.
+   * - P2
+     - The 6,000 s CPU budget was already spent before the second revision
+       adds its benches.
+     - high
+     - Cuts from inl, function, trim and model first.
+     - CPU_COVERAGE
+   * - P3
+     - One channel's full scale spreads with sigma about 0.37%, so three
+       channels differ by more than 1% in 26% of samples.
+     - medium
+     - Copies, masters and slices sized for sigma at most 0.2% a channel.
+     - Open, later work on the RGB channel.
+   * - P4
+     - With its gate at VSSA the on switch is saturated only below about
+       its own threshold, so a switch row fails by construction at ff_hot.
+     - medium
+     - The headroom row on M1 and M2 with the switch allowed into triode.
+     - Open. The headroom row comes with the new dummy load.
+   * - P5
+     - One shared register bank for three cores adds about 51 fF to the
+       outer channels' outputs, against 78 ps of setup slack.
+     - medium
+     - Each channel's decoder and output register beside its drivers.
+     - Open, later work on the RGB logic.
+   * - P6
+     - VOFF and VBC built as amplifier loops could meet their rows at 20
+       degrees of phase margin with nothing to show it.
+     - medium
+     - Both stay open-loop, and an amplifier, if one is needed, gets
+       phase-margin and start-up rows.
+     - Open. Read at review when VOFF and the VBC replica are designed.
+   * - P7
+     - The S-line row at 0 V guards only the well-to-substrate junction, so
+       an S line at 0.5 V under IOUTB at 0.88 V forward-biases a drain-to-
+       well junction by 0.38 V and passes.
+     - medium
+     - The row junction_bias.
+     - Open. The row comes with the new switch pairs.
+   * - P8
+     - With capacitance-only extraction the latch clock line is one node,
+       so a clock skew row on it reads 0 ps whatever is drawn.
+     - medium
+     - clock_skew is the drawn switch row's own row, on its extraction with
+       resistance.
+     - Open, later work on the drawn switch row. Until then the hold and
+       function benches print the skew of the floor plan's estimated clock
+       line, which is no extraction.
+   * - P9
+     - The converter's configuration runs no DRC or LVS, so a strap of the
+       assembled core too close to a neighbour would land unseen.
+     - medium
+     - The core gets a configuration of kind analog of its own.
+     - Open, later work on the drawn core.
+   * - P10
+     - Benches share no results, so a model row cannot take its parameters
+       from the step or glitch benches, and a model fitted on the step and
+       compared on it checks the fit.
+     - medium
+     - Each model row fits and plays the model in its own command bench,
+       fitted on a 0 to 128 edge and compared on the 0 to 255 step and a
+       short random record.
+     - Open, later work on the model rows.

@@ -54,8 +54,14 @@ def step_record(tau, edge=300e-9, delay=2.5e-9, span=0.71, stop=315e-9):
 STEP_AT = 6400e-9
 
 
+def falling_step(tau, span=0.71):
+    """The code 255 to 0 step of one session, 15 ns from its edge."""
+    time, rising = step_record(tau, edge=STEP_AT, span=span, stop=STEP_AT + 15e-9)
+    return time, span - rising
+
+
 def write_session_record(path, on, off, step=None):
-    """inl.dat of one session: the all-off sweep, the step if given, and the all-on sweep."""
+    """inl.dat of one session: the all-on sweep, the step if given, and the all-off sweep."""
     names = ["time", "v(iout)", "v(sweep)", "v(bits)"] + [f"@n.xdut.xswitch{pair}.xm1.nsg13_hv_pmos[ide]"
                                                           for pair in range(km.SWITCHES)]
     blank = [0.0] * km.SWITCHES
@@ -65,12 +71,12 @@ def write_session_record(path, on, off, step=None):
         return [[t, v, i, level, *c] for t, v, i, c in
                 zip(time, curves["volts"], curves["swept"], curves["currents"].T)]
 
-    rows = sweep_rows(off, 0.0, 1300e-9, 6300e-9)
-    rows.append([6350e-9, 0.0, 0.0, 0.0] + blank)
+    rows = sweep_rows(on, 1.2, 1300e-9, 6300e-9)
+    rows.append([6350e-9, 0.71, 0.0, 1.2] + blank)
     if step is not None:
-        rows += [[t, v, 0.0, 1.2 if t > STEP_AT else 0.0] + blank for t, v in zip(*step)]
-    rows.append([STEP_AT + 21e-9, on["volts"][0], on["swept"][0], 1.2] + list(on["currents"][:, 0]))
-    rows += sweep_rows(on, 1.2, 6900e-9, 11900e-9)
+        rows += [[t, v, 0.0, 0.0 if t > STEP_AT else 1.2] + blank for t, v in zip(*step)]
+    rows.append([STEP_AT + 21e-9, off["volts"][0], off["swept"][0], 0.0] + list(off["currents"][:, 0]))
+    rows += sweep_rows(off, 0.0, 6900e-9, 11900e-9)
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         for row in rows:
@@ -140,6 +146,22 @@ def test_tau_fit_takes_the_tail_after_an_overshoot(overshoot):
     fit = mm.fit_tau(time, volts, 300e-9)
     assert fit["tau_s"] == pytest.approx(0.5e-9, rel=0.03)
     assert fit["fit_from_s"] > 2.5e-9 + 0.3e-9
+
+
+@pytest.mark.parametrize("tau", [0.24e-9, 0.6e-9])
+def test_tau_fit_on_a_falling_step(tau):
+    time, rising = step_record(tau)
+    fit = mm.fit_tau(time, 0.71 - rising, 300e-9, falling=True)
+    assert fit["tau_s"] == pytest.approx(tau, rel=0.01)
+    assert fit["final_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_tau_fit_refuses_a_step_of_the_other_sign():
+    time, rising = step_record(0.5e-9)
+    with pytest.raises(km.MeasurementError, match="falls -0.71"):
+        mm.fit_tau(time, rising, 300e-9, falling=True)
+    with pytest.raises(km.MeasurementError, match="rises -0.71"):
+        mm.fit_tau(time, 0.71 - rising, 300e-9)
 
 
 def test_tau_fit_fails_on_a_frozen_output():
@@ -218,7 +240,7 @@ def test_model_follows_a_nominal_converter(tmp_path, monkeypatch):
 
 def test_session_files_give_parameters_and_levels(tmp_path):
     write_session_record(tmp_path / "inl.dat", sweep(NOMINAL), sweep(NOMINAL, steered=False),
-                         step_record(0.6e-9, edge=STEP_AT, stop=STEP_AT + 15e-9))
+                         falling_step(0.6e-9))
     levels, load, parameters, step = mb.measure_session(tmp_path)
     assert load == pytest.approx(LOAD, rel=1e-6)
     assert parameters["unit_conductance_s"] == pytest.approx(CONDUCTANCE, rel=1e-4)
@@ -243,7 +265,7 @@ def test_session_fails_without_its_step(tmp_path):
 def test_session_step_stops_before_the_forced_current_moves(tmp_path):
     # a slow tail that is still moving when the forced current steps must not be fitted past it
     write_session_record(tmp_path / "inl.dat", sweep(NOMINAL), sweep(NOMINAL, steered=False),
-                         step_record(0.6e-9, edge=STEP_AT, stop=STEP_AT + 15e-9))
+                         falling_step(0.6e-9))
     _, _, _, step = mb.measure_session(tmp_path)
     assert step["fit_to_s"] < 15e-9
 

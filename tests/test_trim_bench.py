@@ -25,6 +25,22 @@ def test_full_scales_with_two_code_zero_readings_fail():
         trim_bench.full_scales("high 0 0.62\nlow 0 0.001\nlow 1 0.002\n", "search")
 
 
+def test_full_scales_without_reading_zero_take_code_255():
+    output = "high 0 0.6200\nhigh 1 0.6320\n"
+    assert trim_bench.full_scales(output, "search", read_zero=False) == pytest.approx({0: 0.62, 1: 0.632})
+    with pytest.raises(MeasurementError, match="1 at code 0"):
+        trim_bench.full_scales(output + "low 1 0.001\n", "search", read_zero=False)
+
+
+def test_search_deck_reads_no_code_zero(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    text = trim_bench.deck("search", HEADER, 1.2, [3, 2], read_zero=False, trtol=70)
+    assert [line for line in text.splitlines() if line.startswith("echo")] == ["echo high 3 $&output",
+                                                                               "echo high 2 $&output"]
+    assert "vcode code 0 pwl(0 0 20n 1.2 1620n 1.2 1621n 1.2)" in text
+    assert ".option trtol=70" in text
+
+
 def test_full_scales_garbled_value_fails():
     with pytest.raises(ValueError):
         trim_bench.full_scales("high 0 0.62x\nlow 0 0.001\n", "search")

@@ -25,7 +25,7 @@ PARAMETER_FILE = "kalvi_model.params"
 CODE_FILE = "kalvi_model_codes.hex"
 SFDR_POINTS = 20
 
-# The inl deck changes code 0 to 255 between its sweeps with no forced
+# The inl deck changes code 255 to 0 between its sweeps with no forced
 # current, at step_at. The record of the step runs 15 ns from the edge, which
 # holds the 2.5 ns driver delay, the tail down to one LSB and a 2 ns final
 # window, and ends before the forced current moves again 20 ns after the edge.
@@ -49,7 +49,7 @@ def session_deck():
 
 
 def step_edge_ns(deck):
-    """Time of the code 0 to 255 step in the inl deck."""
+    """Time of the code 255 to 0 step in the inl deck."""
     found = STEP_PARAMETER.findall(deck)
     if len(found) != 1:
         raise MeasurementError(f"the inl deck holds {len(found)} lines '.param step_at=...n', not one")
@@ -101,7 +101,7 @@ def measure_session(path):
     window = (time >= edge - 5 * NS) & (time <= edge + STEP_RECORD_NS * NS)
     if time[-1] < edge + STEP_RECORD_NS * NS:
         raise MeasurementError(f"the record ends before the step at {edge / NS:g} ns has settled")
-    step = fit_tau(time[window], volts[window], edge)
+    step = fit_tau(time[window], volts[window], edge, falling=True)
     return levels, load, parameters, step
 
 

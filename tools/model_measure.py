@@ -57,23 +57,24 @@ def extract_parameters(on, mid_v=MID_V):
             "weights": currents / unit, "code255_v": top}
 
 
-def fit_tau(time, volts, edge, window=2e-9):
-    """Output time constant from the settling tail of a rising code step at EDGE.
+def fit_tau(time, volts, edge, window=2e-9, falling=False):
+    """Output time constant from the settling tail of a full-scale code step at EDGE.
 
-    The final value is the mean over the last WINDOW of the record. The fit
-    takes the last stretch of one sign before the output stays within one LSB
-    of its final value, from where it lies less than 10% of the step, or half
-    the stretch's largest excursion, from the final value. Earlier the
-    switches are still moving and their gate kick bends the edge, and within
-    the last LSB the bias lines' own slow recovery shows.
+    The step rises, or falls where FALLING is set. The final value is the
+    mean over the last WINDOW of the record. The fit takes the last stretch of
+    one sign before the output stays within one LSB of its final value, from
+    where it lies less than 10% of the step, or half the stretch's largest
+    excursion, from the final value. Earlier the switches are still moving and
+    their gate kick bends the edge, and within the last LSB the bias lines'
+    own slow recovery shows.
     """
     if time.size < 2 or time[0] > edge or time[-1] - window <= edge:
         raise MeasurementError("the step record does not hold its edge and a hold after it")
     initial = float(np.interp(edge, time, volts))
     final = window_mean(time, volts, time[-1] - window, time[-1])
-    span = final - initial
+    span = (initial - final) if falling else (final - initial)
     if span < (1 - 0.15) * FULL_SCALE_V:
-        raise MeasurementError(f"the step rises {span:.4f} V, not full scale")
+        raise MeasurementError(f"the step {'falls' if falling else 'rises'} {span:.4f} V, not full scale")
 
     residual = volts - final
     after = np.nonzero(time > edge)[0]

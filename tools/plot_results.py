@@ -60,7 +60,7 @@ def trim_plot(runs, out):
         if corner in drawn:
             continue
         with open(os.path.join(folder, "search.log")) as handle:
-            fullscale = trim_bench.full_scales(handle.read(), "search")
+            fullscale = trim_bench.full_scales(handle.read(), "search", read_zero=False)
         codes = sorted(fullscale)
         axes.plot(codes, [fullscale[code] for code in codes], marker="o", markersize=3,
                   color=COLOURS[corner], label=corner)

@@ -44,11 +44,14 @@ RAMP_NS = 20
 SETTLE_NS = 1300
 CEILING_NS = 50
 
-# The search runs at 27 C and nominal supplies only, where a truncation error
-# check three times looser than ngspice's default held at every process
-# corner. In held runs at -20 C and 3.63 V the same setting stopped the
-# power-up with 'timestep too small' at IREF (doc/design_notes.md).
-SEARCH_TRTOL = 20
+# The search runs at 27 C and nominal supplies only. It reads code 255 alone,
+# because code 0 leaves a few nV on IOUT, under 1e-8 of full scale, and it
+# cancels in every trim step. Without the code change its transient ran
+# with a truncation error check ten times looser than ngspice's default at
+# every process corner. The held runs keep the default, since at -20 C and
+# 3.63 V trtol=20 already stopped their power-up with 'timestep too small'
+# at IREF (doc/design_notes.md).
+SEARCH_TRTOL = 70
 
 # The search steps the trim code in Gray order, so that each change flips one
 # trim level shifter. A flip costs the transient about 60 time points, and in
@@ -70,7 +73,7 @@ def staircase(levels):
     return " ".join(points)
 
 
-def deck(title, model_header, vddd, trim_codes, trtol=None):
+def deck(title, model_header, vddd, trim_codes, read_zero=True, trtol=None):
     """A deck that prints the output at code 255 for each trim code, then at code 0 once.
 
     One transient starts from zero with uic and ramped supplies, because the
@@ -79,10 +82,11 @@ def deck(title, model_header, vddd, trim_codes, trtol=None):
     needs about 410 ns). Each state is then held for HOLD_NS, about ten time
     constants of the bias lines, and the output is read at the end of the hold.
     Code 0 leaves only leakage on IOUT (a few nV, moving by well under a nV
-    with the trim code), so it is read once, at the last trim code. TRTOL,
-    where given, loosens the truncation error check.
+    with the trim code), so it is read once, at the last trim code, and only
+    where READ_ZERO is set. TRTOL, where given, loosens the truncation error
+    check.
     """
-    states = [(code, "high") for code in trim_codes] + [(list(trim_codes)[-1], "low")]
+    states = [(code, "high") for code in trim_codes] + ([(list(trim_codes)[-1], "low")] if read_zero else [])
     inputs = [f"t{j}" for j in range(15)] + [f"b{j}" for j in range(4)]
     text = [title, model_header,
             f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -115,7 +119,7 @@ def deck(title, model_header, vddd, trim_codes, trtol=None):
     return "\n".join(text) + "\n"
 
 
-def run(name, text):
+def run(name, text, read_zero=True):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
@@ -130,26 +134,31 @@ def run(name, text):
     for line in (result.stdout + result.stderr).splitlines():
         if "error" in line.lower() or "too small" in line.lower():
             raise MeasurementError(f"ngspice reported '{line.strip()}' in {name}.sp, see {name}.log")
-    return full_scales(result.stdout, name)
+    return full_scales(result.stdout, name, read_zero)
 
 
-def full_scales(output, name):
-    """Full scale at each trim code from the printed outputs at code 255 and the one at code 0."""
+def full_scales(output, name, read_zero=True):
+    """Full scale at each trim code from the printed outputs at code 255 and the one at code 0.
+
+    Without READ_ZERO the output at code 255 stands for the full scale.
+    """
     levels = {"high": {}, "low": {}}
     for line in output.splitlines():
         word = line.split()
         if len(word) == 3 and word[0] in levels:
             levels[word[0]][int(word[1])] = float(word[2])
-    if len(levels["low"]) != 1 or not levels["high"]:
-        raise MeasurementError(f"{name}.sp gave {len(levels['high'])} outputs at code 255 and {len(levels['low'])} at code 0")
-    zero = next(iter(levels["low"].values()))
+    if len(levels["low"]) != int(read_zero) or not levels["high"]:
+        raise MeasurementError(f"{name}.sp gave {len(levels['high'])} outputs at code 255 and "
+                               f"{len(levels['low'])} at code 0")
+    zero = next(iter(levels["low"].values())) if read_zero else 0.0
     return {code: levels["high"][code] - zero for code in levels["high"]}
 
 
 def main():
     try:
         search = run("search", deck("trim search at 27 C and nominal supplies",
-                                    header(**NOMINAL), NOMINAL["vddd"], GRAY_ORDER, SEARCH_TRTOL))
+                                    header(**NOMINAL), NOMINAL["vddd"], GRAY_ORDER, read_zero=False,
+                                    trtol=SEARCH_TRTOL), read_zero=False)
         if sorted(search) != list(range(16)):
             raise MeasurementError(f"search gave {len(search)} of 16 trim codes")
         fullscale = [search[code] for code in range(16)]

@@ -365,3 +365,64 @@ crossing) and the latch can open 4.5 ns after the rising edge at 45% duty.
 The flow meets this with 78 ps to spare at the slow corner, with the output
 registers driving their ports without a buffer. A faster level shifter
 edge, or a latch that opens later, would widen it.
+
+## CI past its CPU budget
+
+The clean-clone CI run of f7b9072 spent 8,949 s of CPU time in its benches,
+which a 2-core machine 2.3 times slower would need about 175 minutes for.
+Four benches took 72% of it: inl (2,095 s), function (1,695 s), trim
+(1,358 s) and model (1,264 s). Each inl run started two transients from
+zero, and each start paid for the power-up (about 260 time points of the
+660 in one transient) and for the 1.3 us settling wait. The model bench
+repeated both and then started a third transient for its step. The trim
+bench reaches sixteen trim codes in every one of its fifteen runs, and each
+flip of a trim level shifter costs the transient about 60 time points.
+
+The inl deck now holds both states in one transient: code 255 and its sweep
+first, then the code change with no forced current, then code 0 and its
+sweep. The model bench reads its step at that code change, so its session
+is the inl deck itself. The deck selects KLU again. The 'timestep too
+small' at IREF that two ss_cold samples met with KLU came in the power-up of
+the second transient, which was at code 0. With code 0 first in the single
+transient, four of the twenty ss_cold samples (6 among them) stopped the
+same way 5.8 ns into the power-up, and with code 255 first all 60 samples
+run. ss_cold sample 11 gives 0.0820 LSB INL and 0.0521 LSB DNL, as before.
+The sweeps run at a 200 ns step ceiling. At tt sample 1, 100 ns gave
+0.04453 LSB of INL against 0.04452 LSB at 50 ns and 0.04463 LSB with the old
+deck at 20 ns, and at ss_cold sample 11, 200 ns gave 0.08201 LSB against
+0.08203 LSB at 100 ns. A tt sample took 821 time points at a 50 ns ceiling
+and 706 at 100 ns, against 1,326 before.
+
+The model's time constant now comes from the code 255 to 0 step, which
+settles faster than the 0 to 255 step. At tt it reads 0.32 ns, against
+0.57 ns from the rising step with the bias settled and 0.64 ns from the
+rising step 300 ns after power-up in the old session. The falling step is
+closer to the 0.25 ns output pole, and neither is a first-order response.
+
+The unit conductance that the model takes from the all-on sweep is the slope
+of the summed switch currents, about 0.13 uA over the sweep, or 7 ppm of full
+scale. That is at the level of the solver's tolerances, and it reads 0.76
+nA/V with the all-on sweep first at a 50 ns ceiling, 0.87 nA/V at 100 ns and
+1.32 nA/V with the sweep second (tt, nominal). The model's INL moves by
+about 0.0003 LSB between these.
+
+The trim search steps the codes in Gray order, 15 level-shifter flips
+instead of 26, waits 1.3 us for the bias instead of 2 us, and holds each
+code at a 50 ns ceiling instead of 10 ns. It reads code 255 alone, because
+code 0 leaves a few nV on IOUT (2.5 nV at tt), under 1e-8 of full scale, and
+it cancels in every trim step, so the search holds no code change at all.
+A looser truncation error check then takes it from 2,084 time points at tt
+to 1,531 at trtol=20 and about 1,000 at trtol=70. With the code change still
+in, trtol=70 stopped the tt search at that change with 'timestep too small'
+at IREF, and trtol=20 in the held runs stopped the power-up of ss_cold at
+-20 C and 3.63 V the same way 5.1 ns into the run. The held runs therefore
+keep ngspice's default and still read code 0. The Gray order and the looser
+check leave the trim steps within 0.011 points of the old search (1.5914 to
+1.6101% at tt against 1.5998 to 1.6003%), because each code now follows a
+different one and the 300 ns hold leaves about 3e-5 of the last change.
+
+The function deck runs at trtol=500 instead of 70. Its figure is the
+output 9 ns after each edge, where the output has settled and the
+truncation error check no longer sets the step. At tt it read 0.0329 LSB at
+trtol=70, 0.0303 LSB at 200 and 0.0302 LSB at 500, with 10,674, 6,308 and
+4,238 time points (single runs by hand of the tt deck).
