@@ -426,3 +426,15 @@ output 9 ns after each edge, where the output has settled and the
 truncation error check no longer sets the step. At tt it read 0.0329 LSB at
 trtol=70, 0.0303 LSB at 200 and 0.0302 LSB at 500, with 10,674, 6,308 and
 4,238 time points (single runs by hand of the tt deck).
+At ss_cold and ff_hot the same deck read 0.0230 and 0.0457 LSB, against
+0.030 and 0.0438 LSB at trtol=70 in the CI run of f7b9072. The sfdr and
+power decks also run at trtol=500 now, which read 59.11 dBc (59.00 dBc at
+trtol=200) and 72.26 mW (72.02 mW at trtol=70) at tt, single `signoff sim`
+runs on the extracted array.
+
+Three more settings stopped with 'timestep too small' at IREF and were
+dropped: trtol=20 in the inl deck (ss_cold sample 2, 2.6 ns after the code
+change, with and without pivrel=1e-2) and trtol=20 in the reset deck
+(ss_cold, 3 ns after RST_N falls). Each time a large current step moves the
+bias lines, and the IREF node, the gate of every NMOS mirror in dac_bias,
+is where Newton fails. This was not traced further.
