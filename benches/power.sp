@@ -8,7 +8,9 @@ Kalvi power: codes alternating 0 and 255 at 100 MS/s, load and logic included
 
 xdut vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref iout kalvi_dac
 
-* truncation error check at ngspice's default accuracy (doc/design_notes.md)
+* The power is an average over six periods, which a truncation error check
+* about seven times looser than at ngspice's default accuracy moves by 0.3%
+* (doc/design_notes.md).
 .option trtol=500
 * six whole periods of steady alternation at the output
 .tran 20p 150n 0 1n

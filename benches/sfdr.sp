@@ -8,8 +8,8 @@ Kalvi sfdr: full-scale 5.47 MHz sine, 7 cycles in 128 samples at 100 MS/s
 
 xdut vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref iout kalvi_dac
 
-* A looser truncation error check than the other decks, because this run sets
-* the length of CI; it moves sfdr_dbc by under 0.2 dB (doc/design_notes.md).
+* A looser truncation error check than most decks, because this run sets the
+* length of CI. It moves sfdr_dbc by under 0.3 dB (doc/design_notes.md).
 .option trtol=500
 * Ten settling periods, then the 128-sample record. The step ceiling stays
 * under the 0.625 ns spacing at which the record is resampled.

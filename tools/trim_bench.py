@@ -46,11 +46,11 @@ CEILING_NS = 50
 
 # The search runs at 27 C and nominal supplies only. It reads code 255 alone,
 # because code 0 leaves a few nV on IOUT, under 1e-8 of full scale, and it
-# cancels in every trim step. Without the code change its transient ran
-# with a truncation error check ten times looser than ngspice's default at
-# every process corner. The held runs keep the default, since at -20 C and
-# 3.63 V trtol=20 already stopped their power-up with 'timestep too small'
-# at IREF (doc/design_notes.md).
+# cancels in every trim step. Without the code change its transient runs at
+# trtol=70 at every process corner, which with the project's reltol of 1e-4
+# is ngspice's default accuracy. The held runs keep trtol at its default,
+# since at -20 C and 3.63 V trtol=20 already stopped their power-up with
+# 'timestep too small' at IREF (doc/design_notes.md).
 SEARCH_TRTOL = 70
 
 # The search steps the trim code in Gray order, so that each change flips one

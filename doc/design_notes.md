@@ -412,7 +412,8 @@ code at a 50 ns ceiling instead of 10 ns. It reads code 255 alone, because
 code 0 leaves a few nV on IOUT (2.5 nV at tt), under 1e-8 of full scale, and
 it cancels in every trim step, so the search holds no code change at all.
 A looser truncation error check then takes it from 2,084 time points at tt
-to 1,531 at trtol=20 and about 1,000 at trtol=70. With the code change still
+to 1,531 at trtol=20 and about 1,000 at trtol=70, which with the project's
+reltol of 1e-4 is ngspice's default accuracy. With the code change still
 in, trtol=70 stopped the tt search at that change with 'timestep too small'
 at IREF, and trtol=20 in the held runs stopped the power-up of ss_cold at
 -20 C and 3.63 V the same way 5.1 ns into the run. The held runs therefore
