@@ -97,7 +97,9 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3
 with numpy and pytest, a Python with the klayout module (`$PYTHON_EXE`, by
 default /opt/eda/bin/python), and the ihp-sg13g2 kit under `$PDK_ROOT`.
 `tools/install_deps.sh` installs whatever of these a package registry can
-provide and stops on any that is missing.
+provide and stops on any that is missing. The Makefile takes PDK_ROOT and
+FLOW_HOME from the environment, with /opt/pdk and /opt/orfs/flow where they
+are unset.
 
 Two commands matter:
 
@@ -170,48 +172,52 @@ because the extraction holds capacitance only.
 Most benches are plain ngspice decks in benches/, and the trim bench and the
 five described at the end of this section are commands. Signoff runs each at
 the corners that its rows name in the locked limits (the run table below lists
-them), with the KLU solver; the inl deck selects Sparse 1.3
-(doc/design_notes.md). The whole-converter benches (function, step, sfdr,
-power, glitch, reset) simulate the logic as kit standard-cell transistors,
-feed CLK and D through 100 ohm with 100 ps edges, source IREF through its own
-100 Mohm and load IOUT with 37.5 ohm and 5 pF. Each sets its own step ceiling
-and truncation error tolerance (trtol), as the design notes explain, and the
-step bench also prints how far the output falls below code 0 and rises above
-its final value.
+them), with the KLU solver. The whole-converter benches (function, step, sfdr,
+power, glitch, reset, hold) simulate the logic as kit standard-cell
+transistors and feed CLK and D through 100 ohm with 100 ps edges. Every bench
+of signoff/kalvi.toml sources IREF through its own 100 Mohm and 2 pF, loads
+IOUT with 37.5 ohm and 5 pF, and feeds CLK through 100 ohm, held low where a
+bench needs the latches transparent. Each deck sets its own step ceiling and
+truncation error tolerance (trtol), as the design notes explain, and the step
+bench also prints how far the output falls below code 0 and rises above its
+final value.
 
-The inl bench holds all nineteen switch pairs on IOUT and then on IOUTB, and
-in each state ramps a current into the output over 5 us, after 1.3 us of
-settling, so that IOUT covers its range. The post script solves the 256 codes
-from the recorded switch currents and the load. This is exact at DC, because
-the bias lines carry no DC current, and at tt it agrees with a 32-code
-transient staircase within 0.007 LSB (doc/design_notes.md explains why the
-256-code sweep is not used). The trim bench searches all sixteen trim codes at
-27 C and nominal supplies, checks the trim law (every step 1.6% within 0.4
-points, ends at -12% and +12% within one point) and only then prints the
-trimmed error, held at the row's supply and temperature.
+The inl bench holds all nineteen switch pairs on IOUT and then on IOUTB in one
+transient, and in each state ramps a current into the output over 5 us so
+that IOUT covers its range. The code change between the two states comes with
+no forced current, so the model bench reads the converter's own code 255 to 0
+step there. The post script solves the 256 codes from the recorded switch
+currents and the load. This is exact at DC, because the bias lines carry no
+DC current, and at tt it agrees with a 32-code transient staircase within
+0.007 LSB (doc/design_notes.md explains why the 256-code sweep is not used).
+The trim bench searches all sixteen trim codes at 27 C and nominal supplies
+in Gray order, checks the trim law (every step 1.6% within 0.4 points, ends
+at -12% and +12% within one point) and only then prints the trimmed error,
+held at the row's supply and temperature. The search reads code 255 alone,
+because code 0 leaves a few nV on IOUT, and the held run reads both.
 
 The hold bench runs the whole converter at the project's own hold corner (ff,
 -20 C, VDDA 2.97 V, VDDD 1.32 V) and at ff_hot, and prints the worst time
 over the nineteen drivers, in both directions, from the latch closing to new
 data reaching its write pair. Its row hold_margin asks for at least 0.3 ns.
 
-Five more benches are commands. The power bench
-(tools/power_bench.py) runs benches/power.sp with the converter opened down
-to its blocks and prints each block's power beside the total. The model
-bench (tools/model_bench.py inl) runs benches/inl.sp with a code 0 to 255
-step added in one ngspice session for each of the 20 tt samples and the
-nominal run, writes the model's parameters from it, and runs the model in
-Icarus over the 256 codes. It prints the largest difference between the
-model's INL curve and the transistors' curve of the same session, and the
-model's own INL and DNL. `tools/model_bench.py sfdr` plays a 4096-sample
-record of 821 cycles (20.04 MHz) through the model with the nominal
-parameters. The logic bench (tools/logic_bench.py) runs the self-checking
-Icarus bench in tests/logic/ (every code, full-scale and one-LSB steps, the
-major carries, a seeded random run and reset mid-run, 1586 checks) and the
-reset test. The flow bench (flow/run_flow.py) runs the kit's stock OpenROAD
-flow on the logic and times the routed block at the slow and fast corners.
-The noise deck (benches/noise.sp) gives the output noise from a .noise
-analysis at codes 255 and 0.
+Five more benches are commands. The power bench (tools/power_bench.py) runs
+benches/power.sp with the converter opened down to its blocks and prints each
+block's power beside the total. The model bench (tools/model_bench.py inl)
+runs benches/inl.sp in one ngspice session for each of the 20 tt samples and
+the nominal run, writes the model's parameters from it (the time constant from
+the deck's code 255 to 0 step), and runs the model in Icarus over the 256
+codes. It prints the largest difference between the model's INL curve and the
+transistors' curve of the same session, and the model's own INL and DNL.
+`tools/model_bench.py sfdr` plays a 4096-sample record of 821 cycles (20.04
+MHz) through the model with the nominal parameters. The logic bench
+(tools/logic_bench.py) runs the self-checking Icarus bench in tests/logic/
+(every code, full-scale and one-LSB steps, the major carries, a seeded random
+run and reset mid-run, 1586 checks) and the reset test. The flow bench
+(flow/run_flow.py) runs the kit's stock OpenROAD flow on the logic and times
+the routed block at the slow and fast corners. The noise deck
+(benches/noise.sp) gives the output noise from a .noise analysis at codes 255
+and 0.
 
 ## Crossings
 
