@@ -365,3 +365,37 @@ crossing) and the latch can open 4.5 ns after the rising edge at 45% duty.
 The flow meets this with 78 ps to spare at the slow corner, with the output
 registers driving their ports without a buffer. A faster level shifter
 edge, or a latch that opens later, would widen it.
+
+## Distributed latch clock line and the operating point
+
+The floor plan (doc/floorplan.md) puts the latch clock lines along the
+switch row, fed at slot 9, so we first modelled each of CKA and CKAB in
+kalvi_core as a riser of 8.7 ohm and eighteen segments of 1.32 ohm and
+1.30 fF, with a tap node for each driver. With that line the operating point
+of the hold bench failed at the hold corner: plain Newton, dynamic and true
+gmin stepping and source stepping all failed, KLU reported singular matrices
+and the node voltages went to NaN, and the transient operating point then
+stopped with "timestep too small". The same happened at tt, and with Sparse
+1.3, with itl1 up to 2000, itl2 up to 500, gminfactor, gmin, rshunt and
+nodesets on the taps and on the drivers' internal nodes.
+
+The cause lies in the drivers' own DC solution rather than in the wire.
+A deck of dac_clkbuf alone converges in 17 Newton iterations, but dac_driver
+with it takes 108, and nineteen drivers on one clock node take 151, because
+a latch in reset leaves nodes such as gb_pull between two off PMOS. The old
+netlist reached its operating point only through dynamic gmin stepping
+(374 iterations at the hold corner). Splitting the CKAB gates of all
+nineteen drivers onto their own nodes with any resistance between them
+(10 milliohm failed in the small deck) took the solution past what gmin
+stepping recovers. Splitting a single driver, or the CKA taps alone, still
+converged. Even one 8.7 ohm riser on each line, together with the other new
+wire loads, failed at the hold corner.
+
+kalvi_core therefore holds each clock line as one node with its 26 fF and no
+resistance, and the other estimated loads keep their resistance. With that
+netlist the operating point converges at tt, ss_cold, ff_hot and the hold
+corner (checked as op runs of the hold deck's netlist). The clock skew across
+the latches cannot be simulated until the driver's DC solution is made
+robust, for example with a drawn switch row whose extraction holds the
+line's resistance (design review P8) and an operating point that does not
+depend on gmin stepping.
