@@ -900,14 +900,25 @@ def hold_driver(time, rise_margin, fall_margin, arrives=True):
     return tuple(np.interp(time, *zip(*wave)) for wave in (data, shift, shift_n))
 
 
-def hold_record(rise=None, fall=None, margin=0.4 * NANO, cka_closes=True):
+def shifted(time, wave, delay):
+    return np.interp(time - delay, time, wave)
+
+
+def hold_taps(time, cka, ckab, delays=None):
+    """CKA and CKAB at each of the 19 latches, tap k later than the lines by DELAYS[k] seconds."""
+    delays = delays or {}
+    return [(shifted(time, cka, delays.get(index, 0.0)), shifted(time, ckab, delays.get(index, 0.0)))
+            for index in range(km.SWITCHES)]
+
+
+def hold_record(rise=None, fall=None, margin=0.4 * NANO, cka_closes=True, delays=None):
     """Every driver at MARGIN, with the margins in RISE and FALL (driver: seconds) planted."""
     rise = rise or {}
     fall = fall or {}
     time, clk, cka, ckab = hold_clock(cka_closes)
     drivers = [hold_driver(time, rise.get(index, margin), fall.get(index, margin))
                for index in range(km.SWITCHES)]
-    return time, clk, cka, ckab, drivers
+    return time, clk, hold_taps(time, cka, ckab, delays), drivers
 
 
 def hold_of(record):
@@ -943,27 +954,33 @@ def test_hold_picks_worst_direction_in_either_order(rise_margin, fall_margin):
     assert figures["fall_margin_ns"] == pytest.approx(fall_margin, abs=2e-3)
 
 
+def test_hold_uses_each_drivers_own_clock_tap():
+    # driver 6's latch closes 60 ps late, so its data is 60 ps closer to it
+    figures = hold_of(hold_record(delays={6: 60e-12}))
+    assert figures["margin_ns"] == pytest.approx(0.34, abs=2e-3)
+
+
 def test_hold_new_data_that_never_arrives_fails():
-    time, clk, cka, ckab, drivers = hold_record()
+    time, clk, taps, drivers = hold_record()
     drivers[7] = hold_driver(time, 0.4 * NANO, 0.4 * NANO, arrives=False)
     with pytest.raises(km.MeasurementError, match="driver 7 never reaches"):
-        km.measure_hold(time, clk, cka, ckab, drivers)
+        km.measure_hold(time, clk, taps, drivers)
 
 
 def test_hold_driver_without_new_data_fails():
-    time, clk, cka, ckab, drivers = hold_record()
+    time, clk, taps, drivers = hold_record()
     data, shift, shift_n = drivers[11]
     drivers[11] = (np.zeros_like(data), shift, shift_n)
     with pytest.raises(km.MeasurementError, match="driver 11 never changes"):
-        km.measure_hold(time, clk, cka, ckab, drivers)
+        km.measure_hold(time, clk, taps, drivers)
 
 
 def test_hold_one_direction_only_fails():
-    time, clk, cka, ckab, drivers = hold_record()
+    time, clk, taps, drivers = hold_record()
     data, shift, shift_n = drivers[2]
     drivers[2] = (np.where(time > 40.2 * NANO, LOGIC, data), shift, shift_n)
     with pytest.raises(km.MeasurementError, match="driver 2 sees no falling data"):
-        km.measure_hold(time, clk, cka, ckab, drivers)
+        km.measure_hold(time, clk, taps, drivers)
 
 
 def test_hold_latch_clock_that_never_closes_fails():
@@ -972,20 +989,154 @@ def test_hold_latch_clock_that_never_closes_fails():
 
 
 def test_hold_latch_clock_with_ckab_stuck_high_fails():
-    time, clk, cka, ckab, drivers = hold_record()
+    time, clk, taps, drivers = hold_record()
+    taps[4] = (taps[4][0], np.full_like(time, HIGH))
     with pytest.raises(km.MeasurementError, match="CKA does not rise through CKAB"):
-        km.measure_hold(time, clk, cka, np.full_like(ckab, HIGH), drivers)
+        km.measure_hold(time, clk, taps, drivers)
 
 
 def test_hold_needs_nineteen_drivers():
-    time, clk, cka, ckab, drivers = hold_record()
+    time, clk, taps, drivers = hold_record()
     with pytest.raises(km.MeasurementError, match="18 drivers"):
-        km.measure_hold(time, clk, cka, ckab, drivers[:18])
+        km.measure_hold(time, clk, taps, drivers[:18])
 
 
-def write_hold_record(path, record):
-    time, clk, cka, ckab, drivers = record
-    columns = {"time": time, "v(clk)": clk, "v(xdut.xcore.cka)": cka, "v(xdut.xcore.ckab)": ckab}
+def test_hold_needs_nineteen_taps():
+    time, clk, taps, drivers = hold_record()
+    with pytest.raises(km.MeasurementError, match="18 clock taps"):
+        km.measure_hold(time, clk, taps[:18], drivers)
+
+
+# latch timing
+
+# In hold_clock CLK passes mid swing 50 ps into each edge. CKAB passes 0.45 V
+# 0.23 ns after the falling edge, and CKA passes CKAB 0.3375 ns after the
+# rising edge.
+OPEN_AFTER_CLK = (0.23 - 0.05) * NANO
+CLOSE_AFTER_CLK = HOLD_CLOSING - 0.05 * NANO
+
+
+def latch_timing_of(delays):
+    time, clk, cka, ckab = hold_clock()
+    return km.measure_latch_timing(time, clk, hold_taps(time, cka, ckab, delays))
+
+
+def test_latch_timing_known_delays():
+    figures = latch_timing_of({})
+    assert figures["latch_open_ns"] == pytest.approx(OPEN_AFTER_CLK / NANO, abs=1e-3)
+    assert figures["latch_close_ns"] == pytest.approx(CLOSE_AFTER_CLK / NANO, abs=1e-3)
+
+
+@pytest.mark.parametrize("early, late", [(2, 16), (16, 2)])
+def test_latch_timing_earliest_opening_and_latest_closing(early, late):
+    figures = latch_timing_of({early: -40e-12, late: 70e-12})
+    assert figures["latch_open_ns"] == pytest.approx(OPEN_AFTER_CLK / NANO - 0.040, abs=1e-3)
+    assert figures["latch_close_ns"] == pytest.approx(CLOSE_AFTER_CLK / NANO + 0.070, abs=1e-3)
+
+
+def test_latch_timing_ckab_that_stays_low_fails():
+    time, clk, cka, ckab = hold_clock()
+    taps = hold_taps(time, cka, ckab)
+    taps[13] = (taps[13][0], np.zeros_like(time))
+    with pytest.raises(km.MeasurementError, match="latch 13 does not open"):
+        km.measure_latch_timing(time, clk, taps)
+
+
+def test_latch_timing_needs_nineteen_taps():
+    time, clk, cka, ckab = hold_clock()
+    with pytest.raises(km.MeasurementError, match="18 clock taps"):
+        km.measure_latch_timing(time, clk, hold_taps(time, cka, ckab)[:18])
+
+
+def test_latch_timing_edge_cut_by_the_record_end_is_left_out():
+    time, clk, cka, ckab = hold_clock()
+    keep = time < 55.2 * NANO
+    taps = [(a[keep], b[keep]) for a, b in hold_taps(time, cka, ckab, {3: -20e-12})]
+    figures = km.measure_latch_timing(time[keep], clk[keep], taps)
+    assert figures["latch_open_ns"] == pytest.approx(OPEN_AFTER_CLK / NANO - 0.020, abs=1e-3)
+
+
+def test_latch_timing_without_any_opening_fails():
+    time, clk, cka, ckab = hold_clock()
+    keep = time < 35.2 * NANO
+    taps = [(a[keep], b[keep]) for a, b in hold_taps(time, cka, ckab)]
+    with pytest.raises(km.MeasurementError, match="open at no falling CLK edge"):
+        km.measure_latch_timing(time[keep], clk[keep], taps)
+
+
+# level shifters
+
+# hold_driver's logic input crosses VDDD/2 25 ps into its 50 ps edge, 0.1625 ns
+# before the closing plus margin, and its write gate ramps to 3 V over 1 ns.
+SHIFTER_FAST = 0.1625
+SHIFTER_RAMP_TO_90 = 0.75
+
+
+def shifters_of(rise=None, fall=None, margin=0.4 * NANO, vdda=HIGH, vddd=LOGIC):
+    time, _, _, drivers = hold_record(rise, fall, margin)
+    return km.measure_shifters(time, np.full_like(time, vdda), np.full_like(time, vddd), drivers)
+
+
+def test_shifters_known_delays():
+    figures = shifters_of()
+    assert figures["shifter_fast_ns"] == pytest.approx(0.4 + SHIFTER_FAST, abs=1e-3)
+    assert figures["shifter_slow_ns"] == pytest.approx(0.4 + SHIFTER_FAST + SHIFTER_RAMP_TO_90, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 0.7), (0.7, 0.9)])
+def test_shifters_slowest_driver_in_either_order(first, second):
+    figures = shifters_of(fall={3: first * NANO, 15: second * NANO})
+    assert figures["shifter_slow_ns"] == pytest.approx(0.9 + SHIFTER_FAST + SHIFTER_RAMP_TO_90, abs=1e-3)
+    assert figures["shifter_fast_ns"] == pytest.approx(0.4 + SHIFTER_FAST, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.2), (0.2, 0.1)])
+def test_shifters_fastest_driver_in_either_order(first, second):
+    figures = shifters_of(rise={0: first * NANO, 18: second * NANO})
+    assert figures["shifter_fast_ns"] == pytest.approx(0.1 + SHIFTER_FAST, abs=1e-3)
+    assert figures["shifter_slow_ns"] == pytest.approx(0.4 + SHIFTER_FAST + SHIFTER_RAMP_TO_90, abs=1e-3)
+
+
+def test_shifters_settle_at_ninety_percent_of_vdda():
+    # with VDDA at 3.3 V the 3 V ramp reaches 2.97 V only 0.99 ns into its rise
+    figures = shifters_of(vdda=3.3)
+    assert figures["shifter_slow_ns"] == pytest.approx(0.4 + SHIFTER_FAST + 0.84, abs=1e-3)
+
+
+def test_shifters_start_at_half_vddd():
+    # with VDDD read as 3 V the logic input (1.2 V swing) never crosses 1.5 V
+    with pytest.raises(km.MeasurementError, match="driver 0 sees no rising data"):
+        shifters_of(vddd=3.0)
+
+
+def test_shifters_gate_that_never_settles_fails():
+    time, _, _, drivers = hold_record()
+    data, shift, shift_n = drivers[8]
+    drivers[8] = (data, np.minimum(shift, 2.5), shift_n)
+    with pytest.raises(km.MeasurementError, match="driver 8 does not settle after its rising data"):
+        km.measure_shifters(time, np.full_like(time, HIGH), np.full_like(time, LOGIC), drivers)
+
+
+def test_shifters_missing_supply_fails():
+    time, _, _, drivers = hold_record()
+    with pytest.raises(km.MeasurementError, match="VDDA reads"):
+        km.measure_shifters(time, np.zeros_like(time), np.full_like(time, LOGIC), drivers)
+
+
+def test_shifters_need_nineteen_drivers():
+    time, _, _, drivers = hold_record()
+    with pytest.raises(km.MeasurementError, match="18 drivers"):
+        km.measure_shifters(time, np.full_like(time, HIGH), np.full_like(time, LOGIC), drivers[:18])
+
+
+# hold bench files
+
+def write_hold_record(path, record, vdda=HIGH, vddd=LOGIC):
+    time, clk, taps, drivers = record
+    cka, ckab = taps[0]
+    columns = {"time": time, "v(clk)": clk, "v(vdda)": np.full_like(time, vdda),
+               "v(vddd)": np.full_like(time, vddd), "v(xdut.xcore.cka)": cka,
+               "v(xdut.xcore.ckab)": ckab}
     for index, (name, (data, shift, shift_n)) in enumerate(zip(km.DRIVER_INPUTS, drivers)):
         columns[f"v(xdut.{name})"] = data
         columns[f"v(xdut.xcore.xdriver{index}.shift)"] = shift
@@ -994,27 +1145,39 @@ def write_hold_record(path, record):
     np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.8e", header=header, comments="")
 
 
-def test_hold_command_line_prints_margin(tmp_path):
-    write_hold_record(tmp_path / "hold.dat", hold_record(fall={9: 0.33 * NANO}))
-    result = subprocess.run([sys.executable, str(SCRIPT), "hold", "--dir", str(tmp_path)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(figures) == {"margin_ns", "rise_margin_ns", "fall_margin_ns"}
-    assert float(figures["margin_ns"]) == pytest.approx(0.33, abs=2e-3)
-
-
-def test_hold_command_line_fails_on_lost_driver_column(tmp_path):
-    record = hold_record()
-    write_hold_record(tmp_path / "hold.dat", record)
-    lines = (tmp_path / "hold.dat").read_text().splitlines()
-    header = lines[0].split()
-    dropped = header.index("v(xdut.xcore.xdriver18.shift_n)")
+def drop_column(path, name):
+    lines = path.read_text().splitlines()
+    dropped = lines[0].split().index(name)
     kept = [" ".join(word for index, word in enumerate(line.split()) if index != dropped)
             for line in lines]
-    (tmp_path / "hold.dat").write_text("\n".join(kept) + "\n")
-    result = subprocess.run([sys.executable, str(SCRIPT), "hold", "--dir", str(tmp_path)],
-                            capture_output=True, text=True)
+    path.write_text("\n".join(kept) + "\n")
+
+
+def run_script(bench, folder):
+    return subprocess.run([sys.executable, str(SCRIPT), bench, "--dir", str(folder)],
+                          capture_output=True, text=True)
+
+
+def test_hold_command_line_prints_every_figure(tmp_path):
+    write_hold_record(tmp_path / "hold.dat", hold_record(fall={9: 0.33 * NANO}, rise={4: 0.9 * NANO}))
+    result = run_script("hold", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in result.stdout.splitlines())}
+    assert set(figures) == {"margin_ns", "rise_margin_ns", "fall_margin_ns", "latch_open_ns",
+                            "latch_close_ns", "shifter_slow_ns", "shifter_fast_ns"}
+    assert figures["margin_ns"] == pytest.approx(0.33, abs=2e-3)
+    assert figures["latch_open_ns"] == pytest.approx(OPEN_AFTER_CLK / NANO, abs=1e-3)
+    assert figures["latch_close_ns"] == pytest.approx(CLOSE_AFTER_CLK / NANO, abs=1e-3)
+    assert figures["shifter_fast_ns"] == pytest.approx(0.33 + SHIFTER_FAST, abs=1e-3)
+    assert figures["shifter_slow_ns"] == pytest.approx(0.9 + SHIFTER_FAST + SHIFTER_RAMP_TO_90, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["v(xdut.xcore.xdriver18.shift_n)", "v(xdut.xcore.ckab)", "v(vdda)"])
+def test_hold_command_line_fails_on_lost_column(tmp_path, name):
+    write_hold_record(tmp_path / "hold.dat", hold_record())
+    drop_column(tmp_path / "hold.dat", name)
+    result = run_script("hold", tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
-    assert "xdriver18.shift_n" in result.stderr
+    assert name in result.stderr

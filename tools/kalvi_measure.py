@@ -497,15 +497,22 @@ BENCHES = {
 }
 
 
-# Hold
+# Hold and latch timing
 
 DRIVER_INPUTS = [f"b{bit}" for bit in range(4)] + [f"t{segment}" for segment in range(15)]
 
 # The write pair's NMOS (sg13_hv_nmos, 8u/0.45u) starts to conduct when its
 # gate passes this level. We take it a little under the lowest threshold over
 # the corners, so that new data counts as arrived as early as it can disturb
-# the latch.
+# the latch. The write tail (XM9, gate CKAB) is the same device, so the latch
+# counts as open where CKAB passes the same level.
 WRITE_THRESHOLD_V = 0.45
+SETTLED_FRACTION = 0.9
+
+
+def check_taps(taps):
+    if len(taps) != SWITCHES:
+        raise MeasurementError(f"the record holds {len(taps)} clock taps, not {SWITCHES}")
 
 
 def first_crossing(time, signal, level, rising, start, stop):
@@ -532,22 +539,120 @@ def latch_closing(time, cka, ckab, edge, stop):
     return closing
 
 
-def measure_hold(time, clk, cka, ckab, drivers, threshold=WRITE_THRESHOLD_V):
+def closings(time, clk, taps):
+    """Closing time of every latch at every rising CLK edge that is followed by a falling one."""
+    check_taps(taps)
+    rising, falling, _ = clock_edges(time, clk)
+    result = {}
+    for edge in rising:
+        later = falling[falling > edge]
+        if not len(later):
+            break
+        result[edge] = [latch_closing(time, cka, ckab, edge, later[0]) for cka, ckab in taps]
+    if not result:
+        raise MeasurementError("no rising CLK edge in the record is followed by a falling one")
+    return result
+
+
+def openings(time, clk, taps, opened):
+    """Opening time of every latch at every falling CLK edge, OPENED(cka, ckab, edge, stop) giving each.
+
+    An edge so near the end of the record that some latch has not opened by
+    then is left out. Anywhere else a latch that does not open fails.
+    """
+    check_taps(taps)
+    rising, falling, _ = clock_edges(time, clk)
+    result = {}
+    for edge in falling:
+        later = rising[rising > edge]
+        stop = later[0] if len(later) else time[-1]
+        times = [opened(cka, ckab, edge, stop) for cka, ckab in taps]
+        if None in times:
+            if len(later):
+                raise MeasurementError(f"latch {times.index(None)} does not open after the "
+                                       f"falling CLK edge at {edge / NS:.3f} ns")
+            continue
+        result[edge] = times
+    if not result:
+        raise MeasurementError("the latches open at no falling CLK edge in the record")
+    return result
+
+
+def measure_latch_timing(time, clk, taps, threshold=WRITE_THRESHOLD_V):
+    """Latch opening and closing delays from the CLK edges, as flow/kalvi_logic.sdc defines them.
+
+    latch_open_ns is the earliest time from a falling CLK edge to a CKAB tap
+    rising through THRESHOLD, latch_close_ns the latest time from a rising
+    CLK edge to a CKA tap rising through its CKAB tap.
+    """
+    def opened(cka, ckab, edge, stop):
+        return first_crossing(time, ckab, threshold, True, edge, stop)
+
+    opening = min(min(times) - edge for edge, times in openings(time, clk, taps, opened).items())
+    closing = max(max(times) - edge for edge, times in closings(time, clk, taps).items())
+    return {"latch_open_ns": opening / NS, "latch_close_ns": closing / NS}
+
+
+def supply_level(signal, name):
+    level = float(np.median(signal))
+    if level < 0.5:
+        raise MeasurementError(f"{name} reads {level:.3f} V in the record")
+    return level
+
+
+def measure_shifters(time, vdda, vddd, drivers, threshold=WRITE_THRESHOLD_V,
+                     settled=SETTLED_FRACTION):
+    """Level-shifter delays from each logic output to the write gate that turns on for its new value.
+
+    Every crossing of a driver's logic input through VDDD/2 starts a delay,
+    and the write gate that turns on (shift for a 1, shift_n for a 0) ends
+    it, at SETTLED of VDDA for shifter_slow_ns (the slowest over the 19
+    drivers and both directions) and at THRESHOLD for shifter_fast_ns (the
+    fastest).
+    """
+    if len(drivers) != SWITCHES:
+        raise MeasurementError(f"the record holds {len(drivers)} drivers, not {SWITCHES}")
+    high = settled * supply_level(vdda, "VDDA")
+    middle = 0.5 * supply_level(vddd, "VDDD")
+
+    slow, fast = -np.inf, np.inf
+    for index, (data, shift, shift_n) in enumerate(drivers):
+        for rising, gate, name in ((True, shift, "rising"), (False, shift_n, "falling")):
+            changes = crossings(time, data, middle, rising)
+            if not len(changes):
+                raise MeasurementError(f"driver {index} sees no {name} data")
+            returns = crossings(time, data, middle, not rising)
+            for change in changes:
+                later = returns[returns > change]
+                stop = later[0] if len(later) else time[-1]
+                full = first_crossing(time, gate, high, True, change, stop)
+                start = first_crossing(time, gate, threshold, True, change, stop)
+                if full is None or start is None:
+                    raise MeasurementError(f"the write gate of driver {index} does not settle "
+                                           f"after its {name} data at {change / NS:.3f} ns")
+                slow = max(slow, full - change)
+                fast = min(fast, start - change)
+    return {"shifter_slow_ns": slow / NS, "shifter_fast_ns": fast / NS}
+
+
+def measure_hold(time, clk, taps, drivers, threshold=WRITE_THRESHOLD_V):
     """Worst time from a latch closing to the new data launched on the same edge reaching its write pair.
 
     DRIVERS holds, for each of the 19 drivers, its logic input and the two
     level-shifter outputs (shift, shift_n) that drive the gates of its write
-    pair. For every rising CLK edge at which a logic input changes by the next
-    falling edge, the new data arrives where the write gate that turns on for
-    it (shift for a 1, shift_n for a 0) first rises through THRESHOLD. The
-    margin is that time less the closing time, so data that arrives while the
-    latch is still transparent gives a negative margin.
+    pair, and TAPS its own CKA and CKAB. For every rising CLK edge at which a
+    logic input changes by the next falling edge, the new data arrives where
+    the write gate that turns on for it (shift for a 1, shift_n for a 0)
+    first rises through THRESHOLD. The margin is that time less the closing
+    time of the driver's own latch, so data that arrives while the latch is
+    still transparent gives a negative margin.
     """
     if len(drivers) != SWITCHES:
         raise MeasurementError(f"the record holds {len(drivers)} drivers, not {SWITCHES}")
+    check_taps(taps)
     rising, falling, _ = clock_edges(time, clk)
 
-    closings = {}
+    closed = {}
     margins = {}
     for index, (data, shift, shift_n) in enumerate(drivers):
         low, high = data.min(), data.max()
@@ -563,8 +668,8 @@ def measure_hold(time, clk, cka, ckab, drivers, threshold=WRITE_THRESHOLD_V):
             after = np.interp(opening, time, data) > level
             if before == after:
                 continue
-            if edge not in closings:
-                closings[edge] = latch_closing(time, cka, ckab, edge, opening)
+            if (edge, index) not in closed:
+                closed[(edge, index)] = latch_closing(time, *taps[index], edge, opening)
             gate = shift if after else shift_n
             arrival = first_crossing(time, gate, threshold, True, edge, opening)
             if arrival is None:
@@ -572,7 +677,7 @@ def measure_hold(time, clk, cka, ckab, drivers, threshold=WRITE_THRESHOLD_V):
                     f"the new data of driver {index} never reaches its write pair after the "
                     f"CLK edge at {edge / NS:.3f} ns")
             margins[(index, after)] = min(margins.get((index, after), np.inf),
-                                          arrival - closings[edge])
+                                          arrival - closed[(edge, index)])
 
     for index in range(SWITCHES):
         for direction, name in ((True, "rising"), (False, "falling")):
@@ -585,14 +690,23 @@ def measure_hold(time, clk, cka, ckab, drivers, threshold=WRITE_THRESHOLD_V):
             "fall_margin_ns": min(fall) / NS}
 
 
-def bench_hold(table):
-    names = ["v(clk)", "v(xdut.xcore.cka)", "v(xdut.xcore.ckab)"]
+def hold_columns():
+    names = ["v(clk)", "v(vdda)", "v(vddd)", "v(xdut.xcore.cka)", "v(xdut.xcore.ckab)"]
     for index, name in enumerate(DRIVER_INPUTS):
         names += [f"v(xdut.{name})", f"v(xdut.xcore.xdriver{index}.shift)",
                   f"v(xdut.xcore.xdriver{index}.shift_n)"]
-    time, clk, cka, ckab, *columns = transient_columns(table, *names)
+    return names
+
+
+def bench_hold(table):
+    time, clk, vdda, vddd, cka, ckab, *columns = transient_columns(table, *hold_columns())
+    # one latch clock node for every driver until the line has its taps (doc/design_notes.md)
+    taps = [(cka, ckab)] * SWITCHES
     drivers = [tuple(columns[3 * index:3 * index + 3]) for index in range(SWITCHES)]
-    return measure_hold(time, clk, cka, ckab, drivers)
+    figures = measure_hold(time, clk, taps, drivers)
+    figures.update(measure_latch_timing(time, clk, taps))
+    figures.update(measure_shifters(time, vdda, vddd, drivers))
+    return figures
 
 
 BENCHES["hold"] = bench_hold
