@@ -23,37 +23,43 @@ set_input_delay -clock CLK -max 2.0 $data_inputs
 set_input_delay -clock CLK -min 0.1 $data_inputs
 
 # outputs
-# Each output carries 20 fF of wire (about 100 um, as in spice/kalvi_dac.spice)
-# and the level shifter's input gates in dac_driver (XM1, XM2 and the
-# 3u/0.45u XM3, about 10 fF).
+# Each output carries at most 11 fF of wire (118 um to slot 0 or 18, as in
+# spice/kalvi_dac.spice from doc/floorplan.md) and the level shifter's input
+# gates in dac_driver (XM1, XM2 and the 3u/0.45u XM3, about 10 fF). We keep
+# 20 fF for the wire, because the kit's figures hold no coupling to the
+# neighbouring tracks.
 set_load 0.030 [all_outputs]
 
 # The outputs are judged against the CLK port, not the tree inside this
 # block, because the latches get their clock from the port through
-# dac_clkbuf. The figures below were read from hold.dat of two runs of the
-# hold bench at commit e93b6b9 (logic and drivers from schematic, array
-# extracted): `signoff sim crossings/kalvi_crossings.toml hold --corner
-# ss_hot_low` (ss, 85 C, VDDA 2.97 V, VDDD 1.08 V) and `signoff sim
-# signoff/kalvi.toml hold --corner hold` (ff, -20 C, VDDA 2.97 V, VDDD 1.32 V).
+# dac_clkbuf. The four delays below are printed by the hold bench and held
+# to these numbers by the rows latch_open, shifter_slow, latch_close and
+# shifter_fast of signoff/kalvi.toml, so a change of the drivers or of the
+# wire loads (doc/floorplan.md) that moves one fails its row. They were read
+# from `signoff sim signoff/kalvi.toml hold --corner ss_hot` (ss, 85 C, VDDA
+# 2.97 V, VDDD 1.08 V) and `--corner hold` (ff, -20 C, VDDA 2.97 V, VDDD
+# 1.32 V), logic and drivers from schematic, array extracted, with the
+# estimated wire loads, and rounded towards the safe side.
 
 # Setup: new data must reach 90% of VDDA at the write gate before the latch
 # opens, so that every switch moves on the falling edge. The falling edge
 # comes as early as 45% of the period (CLK duty cycle 45 to 55%), and CKAB
-# rises through 0.45 V 0.437 ns after it at ss_hot_low. The slowest write
-# gate reaches 90% 4.147 ns after its logic output crosses VDDD/2 (falling
-# data, same run).
+# rises through 0.45 V 0.437 ns after it at ss_hot (0.4407 ns). The slowest
+# write gate reaches 90% 4.147 ns after its logic output crosses VDDD/2
+# (4.1326 ns, falling data).
 set duty_min 0.45
 set latch_open 0.437
 set shifter_slow 4.147
 set_output_delay -clock CLK -max \
     [expr {$clk_period - ($duty_min * $clk_period + $latch_open - $shifter_slow)}] [all_outputs]
 
-# Hold: the latch closes where CKA rises through CKAB, 0.493 ns after the
-# rising edge at the hold corner, and the fastest write gate passes 0.45 V
-# 0.862 ns after its logic output. The outputs may change early only as far
-# as still leaves the 0.3 ns that the hold_margin row asks for.
-set latch_close 0.493
-set shifter_fast 0.862
+# Hold: the latch closes where CKA rises through CKAB, 0.497 ns after the
+# rising edge at the hold corner (0.4963 ns), and the fastest write gate
+# passes 0.45 V 0.849 ns after its logic output crosses VDDD/2 (0.8495 ns).
+# The outputs may change early only as far as still leaves the 0.3 ns that
+# the hold_margin row asks for.
+set latch_close 0.497
+set shifter_fast 0.849
 set hold_margin 0.3
 set_output_delay -clock CLK -min \
     [expr {$shifter_fast - $latch_close - $hold_margin}] [all_outputs]
