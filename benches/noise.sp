@@ -23,8 +23,9 @@ rtrim3 vddd trim3 1k
 rload iout 0 37.5
 cload iout 0 5p
 
-* clock held low, so every latch passes its input
-vclk clk 0 0
+* CLK held low through its source resistance, so every latch passes its input
+vclk clksource 0 0
+rclk clksource clk 100
 rrst vddd rst_n 100
 
 * every switch control from one source, full scale first
@@ -53,19 +54,24 @@ xdut vdda vddd 0 clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 
 + trim0 trim1 trim2 trim3 iref iout kalvi_core
 
 * The noise is integrated over the first Nyquist band at 100 MS/s. The load
-* alone gives sqrt(4kTR) = 0.79 nV/rtHz, 5.6 uV rms over that band.
+* alone gives sqrt(4kTR) = 0.79 nV/rtHz, 5.6 uV rms over that band. A grid of
+* 20 points a decade from 1 kHz ends at 44.67 MHz, so the rest of the band up
+* to 50 MHz is integrated in a second, linear sweep and added in power.
 .control
 op
 let code255_v = v(iout)
 echo code255_v = $&code255_v
 noise v(iout) vdda dec 20 1k 50meg
-setplot noise2
-let noise_uv = 1e6 * onoise_total
-echo noise_uv = $&noise_uv
+let top_hz = noise1.frequency[length(noise1.frequency) - 1]
+set band_start = $&top_hz
 * 20 points a decade from 1 kHz puts 1 MHz at index 60
-setplot noise1
-let density_nv = 1e9 * onoise_spectrum[60]
+let density_nv = 1e9 * noise1.onoise_spectrum[60]
 echo density_1mhz_nv = $&density_nv
+noise v(iout) vdda lin 6 $band_start 50meg
+let noise_uv = 1e6 * sqrt(noise2.onoise_total^2 + noise4.onoise_total^2)
+echo noise_uv = $&noise_uv
+let band_top_hz = noise3.frequency[5]
+echo band_top_hz = $&band_top_hz
 
 * code 0, every switch pair on IOUTB, leaves the load's own noise
 alter vbits dc=0
@@ -73,8 +79,8 @@ op
 let code0_v = v(iout)
 echo code0_v = $&code0_v
 noise v(iout) vdda dec 20 1k 50meg
-setplot noise4
-let noise_code0_uv = 1e6 * onoise_total
+noise v(iout) vdda lin 6 $band_start 50meg
+let noise_code0_uv = 1e6 * sqrt(noise6.onoise_total^2 + noise8.onoise_total^2)
 echo noise_code0_uv = $&noise_code0_uv
 .endc
 .end
