@@ -191,9 +191,13 @@ points, ends at -12% and +12% within one point) and only then prints the
 trimmed error, held at the row's supply and temperature.
 
 The hold bench runs the whole converter at the project's own hold corner (ff,
--20 C, VDDA 2.97 V, VDDD 1.32 V) and at ff_hot, and prints the worst time
-over the nineteen drivers, in both directions, from the latch closing to new
-data reaching its write pair. Its row hold_margin asks for at least 0.3 ns.
+-20 C, VDDA 2.97 V, VDDD 1.32 V), at ff_hot and at ss_hot (ss, 85 C, VDDA
+2.97 V, VDDD 1.08 V), and prints the worst time over the nineteen drivers, in
+both directions, from the latch closing to new data reaching its write pair.
+Its row hold_margin asks for at least 0.3 ns. It also prints the four delays
+that flow/kalvi_logic.sdc rests on (latch_open, shifter_slow, latch_close and
+shifter_fast), and rows of the project's own hold each to the SDC's number,
+the setup pair at ss_hot and the hold pair at the hold corner.
 
 Five more benches are commands. The power bench
 (tools/power_bench.py) runs benches/power.sp with the converter opened down
@@ -288,3 +292,5 @@ alone for its last 365 s.
   reviews of the plan, their fixes and the runs that cover them.
 - [doc/design_notes.md](doc/design_notes.md): design failures met on the way,
   with cause and fix.
+- [doc/floorplan.md](doc/floorplan.md): the floor plan of the converter and
+  the wire loads estimated from it.
