@@ -554,8 +554,8 @@ def closings(time, clk, taps):
     return result
 
 
-def openings(time, clk, taps, opened):
-    """Opening time of every latch at every falling CLK edge, OPENED(cka, ckab, edge, stop) giving each.
+def openings(time, clk, taps, threshold):
+    """Time at which every latch opens (CKAB rises through THRESHOLD) at every falling CLK edge.
 
     An edge so near the end of the record that some latch has not opened by
     then is left out. Anywhere else a latch that does not open fails.
@@ -566,7 +566,7 @@ def openings(time, clk, taps, opened):
     for edge in falling:
         later = rising[rising > edge]
         stop = later[0] if len(later) else time[-1]
-        times = [opened(cka, ckab, edge, stop) for cka, ckab in taps]
+        times = [first_crossing(time, ckab, threshold, True, edge, stop) for _, ckab in taps]
         if None in times:
             if len(later):
                 raise MeasurementError(f"latch {times.index(None)} does not open after the "
@@ -585,10 +585,7 @@ def measure_latch_timing(time, clk, taps, threshold=WRITE_THRESHOLD_V):
     rising through THRESHOLD, latch_close_ns the latest time from a rising
     CLK edge to a CKA tap rising through its CKAB tap.
     """
-    def opened(cka, ckab, edge, stop):
-        return first_crossing(time, ckab, threshold, True, edge, stop)
-
-    opening = min(min(times) - edge for edge, times in openings(time, clk, taps, opened).items())
+    opening = min(min(times) - edge for edge, times in openings(time, clk, taps, threshold).items())
     closing = max(max(times) - edge for edge, times in closings(time, clk, taps).items())
     return {"latch_open_ns": opening / NS, "latch_close_ns": closing / NS}
 
