@@ -381,8 +381,9 @@ nodesets on the taps and on the drivers' internal nodes.
 
 The cause lies in the drivers' own DC solution rather than in the wire.
 A deck of dac_clkbuf alone converges in 17 Newton iterations, but dac_driver
-with it takes 108, and nineteen drivers on one clock node take 151, because
-a latch in reset leaves nodes such as gb_pull between two off PMOS. The old
+with it takes 108, and nineteen drivers on one clock node take 151. We
+suspect the nodes that a driver in reset leaves between two off devices
+(gb_pull sits between XM21 and XM22), but that was not proven. The old
 netlist reached its operating point only through dynamic gmin stepping
 (374 iterations at the hold corner). Splitting the CKAB gates of all
 nineteen drivers onto their own nodes with any resistance between them
@@ -399,3 +400,23 @@ the latches cannot be simulated until the driver's DC solution is made
 robust, for example with a drawn switch row whose extraction holds the
 line's resistance (design review P8) and an operating point that does not
 depend on gmin stepping.
+
+## SDC hold figures moved by the wire loads
+
+With the floor plan's wire loads the hold bench read latch_close 0.4963 ns
+and shifter_fast 0.8495 ns at the hold corner, so both rows failed against
+the SDC's 0.493 and 0.862 ns. The logic outputs now see 4.5 to 11 fF of line
+instead of 20 fF, so the level shifters start sooner, and CLK reaches the
+clock buffer through 53 ohm, so the latches close later. The SDC now takes
+0.497 and 0.849 ns, which lowers the outputs' minimum delay from 0.069 to
+0.052 ns, and the flow still meets hold by 0.108 ns (its worst path is
+inside the logic). The latch closes 3 ps later still at ff_hot (0.4993 ns),
+but there the fastest write gate is 98 ps slower, so the hold corner bounds
+the difference that the SDC uses.
+
+## Noise sweep start lost between plots
+
+The second noise sweep of the noise bench started from a vector of the
+first sweep's plot, and after the next analysis that vector was out of
+scope, so the code 0 sweep stopped with "Frequency of 0 is invalid". The
+start frequency is now kept in a control variable.

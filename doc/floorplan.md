@@ -129,8 +129,9 @@ middle, so B0 and T14 (slots 0 and 18) are the longest at 118 um and T5
 
 The clock lines are fed at slot 9 and should be one segment of R and C
 between neighbouring slots, with a tap node for each latch. That line was
-built and the operating point of every whole-converter bench then failed at
-the hold corner and at tt, so kalvi_core holds each clock line as one node
+built, and the operating point of the converter (the hold deck's netlist,
+which every whole-converter bench shares) then failed at the hold corner and
+at tt, so kalvi_core holds each clock line as one node
 with its 26 fF (riser and row) and no resistance (doc/design_notes.md). The
 benches therefore see no clock skew. By hand, the Elmore delay from slot 9 to
 an end slot, with about 25 fF of latch gate at each tap, is 1.5 ps, and the
