@@ -439,3 +439,58 @@ change, with and without pivrel=1e-2) and trtol=20 in the reset deck
 (ss_cold, 3 ns after RST_N falls). Each time a large current step moves the
 bias lines, and the IREF node, the gate of every NMOS mirror in dac_bias,
 is where Newton fails. This was not traced further.
+
+## Distributed latch clock line and the operating point
+
+The floor plan (doc/floorplan.md) puts the latch clock lines along the
+switch row, fed at slot 9, so we first modelled each of CKA and CKAB in
+kalvi_core as a riser of 8.7 ohm and eighteen segments of 1.32 ohm and
+1.30 fF, with a tap node for each driver. With that line the operating point
+of the hold bench failed at the hold corner: plain Newton, dynamic and true
+gmin stepping and source stepping all failed, KLU reported singular matrices
+and the node voltages went to NaN, and the transient operating point then
+stopped with "timestep too small". The same happened at tt, and with Sparse
+1.3, with itl1 up to 2000, itl2 up to 500, gminfactor, gmin, rshunt and
+nodesets on the taps and on the drivers' internal nodes.
+
+The cause lies in the drivers' own DC solution rather than in the wire.
+A deck of dac_clkbuf alone converges in 17 Newton iterations, but dac_driver
+with it takes 108, and nineteen drivers on one clock node take 151. We
+suspect the nodes that a driver in reset leaves between two off devices
+(gb_pull sits between XM21 and XM22), but that was not proven. The old
+netlist reached its operating point only through dynamic gmin stepping
+(374 iterations at the hold corner). Splitting the CKAB gates of all
+nineteen drivers onto their own nodes with any resistance between them
+(10 milliohm failed in the small deck) took the solution past what gmin
+stepping recovers. Splitting a single driver, or the CKA taps alone, still
+converged. Even one 8.7 ohm riser on each line, together with the other new
+wire loads, failed at the hold corner.
+
+kalvi_core therefore holds each clock line as one node with its 26 fF and no
+resistance, and the other estimated loads keep their resistance. With that
+netlist the operating point converges at tt, ss_cold, ff_hot and the hold
+corner (checked as op runs of the hold deck's netlist). The clock skew across
+the latches cannot be simulated until the driver's DC solution is made
+robust, for example with a drawn switch row whose extraction holds the
+line's resistance (design review P8) and an operating point that does not
+depend on gmin stepping.
+
+## SDC hold figures moved by the wire loads
+
+With the floor plan's wire loads the hold bench read latch_close 0.4963 ns
+and shifter_fast 0.8495 ns at the hold corner, so both rows failed against
+the SDC's 0.493 and 0.862 ns. The logic outputs now see 4.5 to 11 fF of line
+instead of 20 fF, so the level shifters start sooner, and CLK reaches the
+clock buffer through 53 ohm, so the latches close later. The SDC now takes
+0.497 and 0.849 ns, which lowers the outputs' minimum delay from 0.069 to
+0.052 ns, and the flow still meets hold by 0.108 ns (its worst path is
+inside the logic). The latch closes 3 ps later still at ff_hot (0.4993 ns),
+but there the fastest write gate is 98 ps slower, so the hold corner bounds
+the difference that the SDC uses.
+
+## Noise sweep start lost between plots
+
+The second noise sweep of the noise bench started from a vector of the
+first sweep's plot, and after the next analysis that vector was out of
+scope, so the code 0 sweep stopped with "Frequency of 0 is invalid". The
+start frequency is now kept in a control variable.
