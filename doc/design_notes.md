@@ -466,14 +466,22 @@ stepping recovers. Splitting a single driver, or the CKA taps alone, still
 converged. Even one 8.7 ohm riser on each line, together with the other new
 wire loads, failed at the hold corner.
 
-kalvi_core therefore holds each clock line as one node with its 26 fF and no
-resistance, and the other estimated loads keep their resistance. With that
-netlist the operating point converges at tt, ss_cold, ff_hot and the hold
-corner (checked as op runs of the hold deck's netlist). The clock skew across
-the latches cannot be simulated until the driver's DC solution is made
-robust, for example with a drawn switch row whose extraction holds the
-line's resistance (design review P8) and an operating point that does not
-depend on gmin stepping.
+The same line with every resistance replaced by a 0 V source reached its
+operating point like the one-node line (dynamic gmin stepping, 721
+iterations at the hold corner), so the resistance itself, not the number
+of nodes, is what breaks it. With rshunt=1e9 the transient operating point
+got through, but took 47 s against 8 s. Each resistance of the line is now
+shunted by 1 uH. At DC the inductor shorts the segment, so the operating
+point is that of the one-node line, and above about 2 MHz (R/2 pi L is
+1.4 MHz for the 8.7 ohm riser and 0.2 MHz for a 1.32 ohm segment) the
+segment is its resistance alone. During a 100 ps clock edge the inductor
+carries under 1e-7 of the segment's current. The hold bench then gives
+1.93 ps of skew at the hold corner, 1.89 ps at ff_hot and 1.71 ps at ss_hot,
+and the function bench 2.04 ps at tt, in line with the 1.5 ps Elmore delay
+of the row, and the latest tap closes 4 ps later than the one-node line did
+(0.5002 ns against 0.4963 ns at the hold corner), so the SDC's latch_close
+and its row moved to 0.501 ns. The estimated line is no extraction, and the
+skew row of the drawn switch row (design review P8) will replace it.
 
 ## SDC hold figures moved by the wire loads
 
