@@ -54,33 +54,24 @@ xdut vdda vddd 0 clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 
 + trim0 trim1 trim2 trim3 iref iout kalvi_core
 
 * The noise is integrated over the first Nyquist band at 100 MS/s. The load
-* alone gives sqrt(4kTR) = 0.79 nV/rtHz, 5.6 uV rms over that band. A grid of
-* 20 points a decade from 1 kHz ends at 44.67 MHz, so the rest of the band up
-* to 50 MHz is integrated in a second, linear sweep and added in power.
+* alone gives sqrt(4kTR) = 0.79 nV/rtHz, 5.6 uV rms over that band. The grid
+* of 20 points a decade starts at 997.6 Hz so that its 95th point falls on
+* 50 MHz exactly, and its 61st on 997.6 kHz.
+* Each noise analysis solves its own operating point, so the deck runs no
+* separate one, which here costs about 25 s.
 .control
-op
-let code255_v = v(iout)
-echo code255_v = $&code255_v
-noise v(iout) vdda dec 20 1k 50meg
-let top_hz = noise1.frequency[length(noise1.frequency) - 1]
-set band_start = $&top_hz
-* 20 points a decade from 1 kHz puts 1 MHz at index 60
+noise v(iout) vdda dec 20 997.6312 50.001meg
 let density_nv = 1e9 * noise1.onoise_spectrum[60]
 echo density_1mhz_nv = $&density_nv
-noise v(iout) vdda lin 6 $band_start 50meg
-let noise_uv = 1e6 * sqrt(noise2.onoise_total^2 + noise4.onoise_total^2)
+let noise_uv = 1e6 * noise2.onoise_total
 echo noise_uv = $&noise_uv
-let band_top_hz = noise3.frequency[5]
+let band_top_hz = noise1.frequency[length(noise1.frequency) - 1]
 echo band_top_hz = $&band_top_hz
 
 * code 0, every switch pair on IOUTB, leaves the load's own noise
 alter vbits dc=0
-op
-let code0_v = v(iout)
-echo code0_v = $&code0_v
-noise v(iout) vdda dec 20 1k 50meg
-noise v(iout) vdda lin 6 $band_start 50meg
-let noise_code0_uv = 1e6 * sqrt(noise6.onoise_total^2 + noise8.onoise_total^2)
+noise v(iout) vdda dec 20 997.6312 50.001meg
+let noise_code0_uv = 1e6 * noise4.onoise_total
 echo noise_code0_uv = $&noise_code0_uv
 .endc
 .end

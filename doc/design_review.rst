@@ -184,7 +184,15 @@ stays open until its run or test exists.
      - Every bench feeds CLK through its 100 ohm source resistance. A floor
        plan gives every net between blocks an estimated wire load, the
        latch clock line as a distributed RC driven from its middle.
-     - FLOORPLAN_COVERAGE
+     - doc/floorplan.md places the blocks and gives each net between them
+       its estimated wire load in spice/kalvi_core.spice and
+       spice/kalvi_dac.spice. The inl, noise and trim benches feed CLK through
+       100 ohm like the others. The latch clock lines have a tap for each
+       latch, and the hold and function benches print the clock skew across
+       them (SKEW_FIGURES). Each resistance of the clock line is shunted by
+       an inductor so that the operating point converges
+       (doc/design_notes.md), and the line is an estimate, not an
+       extraction (see P8).
    * - D5
      - The model's INL agreement passes model slips (the conductance sign
        flipped, one extra cycle of latency, the trim law inverted), because
@@ -233,7 +241,10 @@ stays open until its run or test exists.
      - medium
      - The hold bench prints those delays, and rows hold them to the SDC's
        numbers.
-     - TIMING_COVERAGE
+     - The project corner ss_hot and the rows latch_open and shifter_slow at
+       ss_hot and latch_close and shifter_fast at the hold corner, whose
+       limits are the SDC's own numbers (doc/design_notes.md gives how they
+       moved with the wire loads). TIMING_FIGURES
    * - D11
      - The benches took 8,949 s of CPU time, so a 2-core CI machine 2.3
        times slower would need about 175 minutes, past the 120 at which CI
@@ -247,7 +258,11 @@ stays open until its run or test exists.
        about 5% low.
      - low
      - Integrate to 50 MHz.
-     - NOISE_COVERAGE
+     - benches/noise.sp integrates one sweep of 20 points a decade that
+       ends at 50 MHz exactly. At tt the code 255 figure moved only from
+       62.9 to 63.1 uV, because its noise lies mostly at low frequency, and
+       the code 0 figure from 5.27 to 5.57 uV (single `signoff sim` runs on
+       the extracted array).
    * - P1
      - With the dummy load returning through VSSA, each full-scale edge
        steps VSSA by 18.7 mA and moves VDDA - VSSA by 69 mV with 100 pF of

@@ -61,49 +61,49 @@ xload IOUTB VSS dac_load
 
 * latch clock lines, the Metal4 riser from the buffer to slot 9 and the Metal3
 * line along the row, one segment between neighbouring slots, half of each
-* segment's capacitance at either end. Every resistance is shunted by 1 uH,
-* which shorts it at DC and leaves it alone above about 2 MHz, because the
+* segment's capacitance at either end. Every resistance is shunted by 100 nH,
+* which shorts it at DC and leaves it alone above about 15 MHz, because the
 * resistance alone stops the converter's operating point (doc/design_notes.md).
 * CKA
 rwire_cka_riser CKA CKA_9 8.7
-lwire_cka_riser CKA CKA_9 1u
+lwire_cka_riser CKA CKA_9 100n
 cwire_cka_riser CKA VSS 1.3f
 rwire_cka_9_8 CKA_9 CKA_8 1.32
-lwire_cka_9_8 CKA_9 CKA_8 1u
+lwire_cka_9_8 CKA_9 CKA_8 100n
 rwire_cka_8_7 CKA_8 CKA_7 1.32
-lwire_cka_8_7 CKA_8 CKA_7 1u
+lwire_cka_8_7 CKA_8 CKA_7 100n
 rwire_cka_7_6 CKA_7 CKA_6 1.32
-lwire_cka_7_6 CKA_7 CKA_6 1u
+lwire_cka_7_6 CKA_7 CKA_6 100n
 rwire_cka_6_5 CKA_6 CKA_5 1.32
-lwire_cka_6_5 CKA_6 CKA_5 1u
+lwire_cka_6_5 CKA_6 CKA_5 100n
 rwire_cka_5_4 CKA_5 CKA_4 1.32
-lwire_cka_5_4 CKA_5 CKA_4 1u
+lwire_cka_5_4 CKA_5 CKA_4 100n
 rwire_cka_4_3 CKA_4 CKA_3 1.32
-lwire_cka_4_3 CKA_4 CKA_3 1u
+lwire_cka_4_3 CKA_4 CKA_3 100n
 rwire_cka_3_2 CKA_3 CKA_2 1.32
-lwire_cka_3_2 CKA_3 CKA_2 1u
+lwire_cka_3_2 CKA_3 CKA_2 100n
 rwire_cka_2_1 CKA_2 CKA_1 1.32
-lwire_cka_2_1 CKA_2 CKA_1 1u
+lwire_cka_2_1 CKA_2 CKA_1 100n
 rwire_cka_1_0 CKA_1 CKA_0 1.32
-lwire_cka_1_0 CKA_1 CKA_0 1u
+lwire_cka_1_0 CKA_1 CKA_0 100n
 rwire_cka_9_10 CKA_9 CKA_10 1.32
-lwire_cka_9_10 CKA_9 CKA_10 1u
+lwire_cka_9_10 CKA_9 CKA_10 100n
 rwire_cka_10_11 CKA_10 CKA_11 1.32
-lwire_cka_10_11 CKA_10 CKA_11 1u
+lwire_cka_10_11 CKA_10 CKA_11 100n
 rwire_cka_11_12 CKA_11 CKA_12 1.32
-lwire_cka_11_12 CKA_11 CKA_12 1u
+lwire_cka_11_12 CKA_11 CKA_12 100n
 rwire_cka_12_13 CKA_12 CKA_13 1.32
-lwire_cka_12_13 CKA_12 CKA_13 1u
+lwire_cka_12_13 CKA_12 CKA_13 100n
 rwire_cka_13_14 CKA_13 CKA_14 1.32
-lwire_cka_13_14 CKA_13 CKA_14 1u
+lwire_cka_13_14 CKA_13 CKA_14 100n
 rwire_cka_14_15 CKA_14 CKA_15 1.32
-lwire_cka_14_15 CKA_14 CKA_15 1u
+lwire_cka_14_15 CKA_14 CKA_15 100n
 rwire_cka_15_16 CKA_15 CKA_16 1.32
-lwire_cka_15_16 CKA_15 CKA_16 1u
+lwire_cka_15_16 CKA_15 CKA_16 100n
 rwire_cka_16_17 CKA_16 CKA_17 1.32
-lwire_cka_16_17 CKA_16 CKA_17 1u
+lwire_cka_16_17 CKA_16 CKA_17 100n
 rwire_cka_17_18 CKA_17 CKA_18 1.32
-lwire_cka_17_18 CKA_17 CKA_18 1u
+lwire_cka_17_18 CKA_17 CKA_18 100n
 cwire_cka_0 CKA_0 VSS 0.65f
 cwire_cka_1 CKA_1 VSS 1.30f
 cwire_cka_2 CKA_2 VSS 1.30f
@@ -125,44 +125,44 @@ cwire_cka_17 CKA_17 VSS 1.30f
 cwire_cka_18 CKA_18 VSS 0.65f
 * CKAB
 rwire_ckab_riser CKAB CKAB_9 8.7
-lwire_ckab_riser CKAB CKAB_9 1u
+lwire_ckab_riser CKAB CKAB_9 100n
 cwire_ckab_riser CKAB VSS 1.3f
 rwire_ckab_9_8 CKAB_9 CKAB_8 1.32
-lwire_ckab_9_8 CKAB_9 CKAB_8 1u
+lwire_ckab_9_8 CKAB_9 CKAB_8 100n
 rwire_ckab_8_7 CKAB_8 CKAB_7 1.32
-lwire_ckab_8_7 CKAB_8 CKAB_7 1u
+lwire_ckab_8_7 CKAB_8 CKAB_7 100n
 rwire_ckab_7_6 CKAB_7 CKAB_6 1.32
-lwire_ckab_7_6 CKAB_7 CKAB_6 1u
+lwire_ckab_7_6 CKAB_7 CKAB_6 100n
 rwire_ckab_6_5 CKAB_6 CKAB_5 1.32
-lwire_ckab_6_5 CKAB_6 CKAB_5 1u
+lwire_ckab_6_5 CKAB_6 CKAB_5 100n
 rwire_ckab_5_4 CKAB_5 CKAB_4 1.32
-lwire_ckab_5_4 CKAB_5 CKAB_4 1u
+lwire_ckab_5_4 CKAB_5 CKAB_4 100n
 rwire_ckab_4_3 CKAB_4 CKAB_3 1.32
-lwire_ckab_4_3 CKAB_4 CKAB_3 1u
+lwire_ckab_4_3 CKAB_4 CKAB_3 100n
 rwire_ckab_3_2 CKAB_3 CKAB_2 1.32
-lwire_ckab_3_2 CKAB_3 CKAB_2 1u
+lwire_ckab_3_2 CKAB_3 CKAB_2 100n
 rwire_ckab_2_1 CKAB_2 CKAB_1 1.32
-lwire_ckab_2_1 CKAB_2 CKAB_1 1u
+lwire_ckab_2_1 CKAB_2 CKAB_1 100n
 rwire_ckab_1_0 CKAB_1 CKAB_0 1.32
-lwire_ckab_1_0 CKAB_1 CKAB_0 1u
+lwire_ckab_1_0 CKAB_1 CKAB_0 100n
 rwire_ckab_9_10 CKAB_9 CKAB_10 1.32
-lwire_ckab_9_10 CKAB_9 CKAB_10 1u
+lwire_ckab_9_10 CKAB_9 CKAB_10 100n
 rwire_ckab_10_11 CKAB_10 CKAB_11 1.32
-lwire_ckab_10_11 CKAB_10 CKAB_11 1u
+lwire_ckab_10_11 CKAB_10 CKAB_11 100n
 rwire_ckab_11_12 CKAB_11 CKAB_12 1.32
-lwire_ckab_11_12 CKAB_11 CKAB_12 1u
+lwire_ckab_11_12 CKAB_11 CKAB_12 100n
 rwire_ckab_12_13 CKAB_12 CKAB_13 1.32
-lwire_ckab_12_13 CKAB_12 CKAB_13 1u
+lwire_ckab_12_13 CKAB_12 CKAB_13 100n
 rwire_ckab_13_14 CKAB_13 CKAB_14 1.32
-lwire_ckab_13_14 CKAB_13 CKAB_14 1u
+lwire_ckab_13_14 CKAB_13 CKAB_14 100n
 rwire_ckab_14_15 CKAB_14 CKAB_15 1.32
-lwire_ckab_14_15 CKAB_14 CKAB_15 1u
+lwire_ckab_14_15 CKAB_14 CKAB_15 100n
 rwire_ckab_15_16 CKAB_15 CKAB_16 1.32
-lwire_ckab_15_16 CKAB_15 CKAB_16 1u
+lwire_ckab_15_16 CKAB_15 CKAB_16 100n
 rwire_ckab_16_17 CKAB_16 CKAB_17 1.32
-lwire_ckab_16_17 CKAB_16 CKAB_17 1u
+lwire_ckab_16_17 CKAB_16 CKAB_17 100n
 rwire_ckab_17_18 CKAB_17 CKAB_18 1.32
-lwire_ckab_17_18 CKAB_17 CKAB_18 1u
+lwire_ckab_17_18 CKAB_17 CKAB_18 100n
 cwire_ckab_0 CKAB_0 VSS 0.65f
 cwire_ckab_1 CKAB_1 VSS 1.30f
 cwire_ckab_2 CKAB_2 VSS 1.30f

@@ -40,6 +40,13 @@ def test_flatten_port_count_mismatch_fails():
         pb.flatten("xdut vdda 0 d0 kalvi_dac".split(), subckts())
 
 
+def test_flatten_renames_the_nets_of_an_inductor():
+    table = subckts()
+    table["kalvi_core"]["body"].append("lwire_cka vbp s0 1u".split())
+    lines = pb.flatten("xdut vdda 0 d0 iout kalvi_dac".split(), table)
+    assert "lwire_cka xdut_xcore_vbp xdut_xcore_s0 1u" in lines
+
+
 def test_flatten_unknown_element_fails():
     table = subckts()
     table["kalvi_core"]["body"].append("mweird a b c d model".split())

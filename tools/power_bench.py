@@ -62,13 +62,13 @@ def read_subckts(paths):
 
 
 def element_nodes(words):
-    """How many words after the name are nodes: all but the subcircuit name for X, two for R and C."""
+    """How many words after the name are nodes: all but the subcircuit name for X, two for R, L and C."""
     kind = words[0][0].lower()
     if kind == "x":
         return len(words) - 2
-    if kind in "rc":
+    if kind in "rlc":
         return 2
-    raise BenchError(f"cannot flatten element {words[0]}: only X, R and C lines are expected")
+    raise BenchError(f"cannot flatten element {words[0]}: only X, R, L and C lines are expected")
 
 
 def flatten(words, subckts, prefix=""):

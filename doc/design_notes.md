@@ -428,7 +428,12 @@ truncation error check no longer sets the step. At tt it read 0.0329 LSB at
 trtol=70, 0.0303 LSB at 200 and 0.0302 LSB at 500, with 10,674, 6,308 and
 4,238 time points (single runs by hand of the tt deck).
 At ss_cold and ff_hot the same deck read 0.0230 and 0.0457 LSB, against
-0.030 and 0.0438 LSB at trtol=70 in the CI run of f7b9072. The sfdr and
+0.030 and 0.0438 LSB at trtol=70 in the CI run of f7b9072. With the latch
+clock line shunted by 1 uH (see below), the ff_hot run stopped at a CLK edge
+with 'timestep too small', at 50 ns at trtol=500 in the first clean-clone CI
+run of this change (commit cba70c9) and at 620 ns at trtol=300. The same run
+with the line's resistances replaced by 0 V sources, or shunted by 100 nH,
+ran through at trtol=300 and 500, and 100 nH is what kalvi_core now uses. The sfdr and
 power decks also run at trtol=500 now, which read 59.11 dBc (59.00 dBc at
 trtol=200) and 72.26 mW (72.02 mW at trtol=70) at tt, single `signoff sim`
 runs on the extracted array.
@@ -471,11 +476,12 @@ operating point like the one-node line (dynamic gmin stepping, 721
 iterations at the hold corner), so the resistance itself, not the number
 of nodes, is what breaks it. With rshunt=1e9 the transient operating point
 got through, but took 47 s against 8 s. Each resistance of the line is now
-shunted by 1 uH. At DC the inductor shorts the segment, so the operating
-point is that of the one-node line, and above about 2 MHz (R/2 pi L is
-1.4 MHz for the 8.7 ohm riser and 0.2 MHz for a 1.32 ohm segment) the
+shunted by 100 nH. At DC the inductor shorts the segment, so the operating
+point is that of the one-node line, and above about 15 MHz (R/2 pi L is
+14 MHz for the 8.7 ohm riser and 2.1 MHz for a 1.32 ohm segment) the
 segment is its resistance alone. During a 100 ps clock edge the inductor
-carries under 1e-7 of the segment's current. The hold bench then gives
+carries under 1e-6 of the segment's current. A first value of 1 uH stopped
+the ff_hot function run at a CLK edge (see "CI past its CPU budget"). The hold bench then gives
 1.93 ps of skew at the hold corner, 1.89 ps at ff_hot and 1.71 ps at ss_hot,
 and the function bench 2.04 ps at tt, in line with the 1.5 ps Elmore delay
 of the row, and the latest tap closes 4 ps later than the one-node line did
@@ -502,3 +508,13 @@ The second noise sweep of the noise bench started from a vector of the
 first sweep's plot, and after the next analysis that vector was out of
 scope, so the code 0 sweep stopped with "Frequency of 0 is invalid". The
 start frequency is now kept in a control variable.
+
+## Noise sweeps cost more than the analysis
+
+To reach 50 MHz the noise bench first added a linear sweep from the end of
+its 20-points-a-decade grid (44.67 MHz) to 50 MHz at each code. Every noise
+analysis solves its own operating point, which takes dynamic gmin stepping
+here, so the bench went from 43 s to 160 s of CPU time in the clean-clone CI
+run of cba70c9. The grid now starts at 997.6 Hz, so that its 95th point is
+50 MHz exactly, and one sweep a code covers the band.
+
