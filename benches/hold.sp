@@ -16,7 +16,7 @@ xdut vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vdda) v(vddd) v(xdut.xcore.cka_0) v(xdut.xcore.ckab_0) v(xdut.xcore.cka_1) v(xdut.xcore.ckab_1) v(xdut.xcore.cka_2) v(xdut.xcore.ckab_2) v(xdut.xcore.cka_3) v(xdut.xcore.ckab_3) v(xdut.xcore.cka_4) v(xdut.xcore.ckab_4) v(xdut.xcore.cka_5) v(xdut.xcore.ckab_5) v(xdut.xcore.cka_6) v(xdut.xcore.ckab_6) v(xdut.xcore.cka_7) v(xdut.xcore.ckab_7) v(xdut.xcore.cka_8) v(xdut.xcore.ckab_8) v(xdut.xcore.cka_9) v(xdut.xcore.ckab_9) v(xdut.xcore.cka_10) v(xdut.xcore.ckab_10) v(xdut.xcore.cka_11) v(xdut.xcore.ckab_11) v(xdut.xcore.cka_12) v(xdut.xcore.ckab_12) v(xdut.xcore.cka_13) v(xdut.xcore.ckab_13) v(xdut.xcore.cka_14) v(xdut.xcore.ckab_14) v(xdut.xcore.cka_15) v(xdut.xcore.ckab_15) v(xdut.xcore.cka_16) v(xdut.xcore.ckab_16) v(xdut.xcore.cka_17) v(xdut.xcore.ckab_17) v(xdut.xcore.cka_18) v(xdut.xcore.ckab_18)
+save v(clk) v(vdda) v(vddd) v(xdut.xcore.cka) v(xdut.xcore.ckab)
 save v(xdut.b0) v(xdut.xcore.xdriver0.shift) v(xdut.xcore.xdriver0.shift_n)
 save v(xdut.b1) v(xdut.xcore.xdriver1.shift) v(xdut.xcore.xdriver1.shift_n)
 save v(xdut.b2) v(xdut.xcore.xdriver2.shift) v(xdut.xcore.xdriver2.shift_n)
@@ -37,6 +37,6 @@ save v(xdut.t12) v(xdut.xcore.xdriver16.shift) v(xdut.xcore.xdriver16.shift_n)
 save v(xdut.t13) v(xdut.xcore.xdriver17.shift) v(xdut.xcore.xdriver17.shift_n)
 save v(xdut.t14) v(xdut.xcore.xdriver18.shift) v(xdut.xcore.xdriver18.shift_n)
 run
-wrdata hold.dat v(clk) v(vdda) v(vddd) v(xdut.xcore.cka_0) v(xdut.xcore.ckab_0) v(xdut.xcore.cka_1) v(xdut.xcore.ckab_1) v(xdut.xcore.cka_2) v(xdut.xcore.ckab_2) v(xdut.xcore.cka_3) v(xdut.xcore.ckab_3) v(xdut.xcore.cka_4) v(xdut.xcore.ckab_4) v(xdut.xcore.cka_5) v(xdut.xcore.ckab_5) v(xdut.xcore.cka_6) v(xdut.xcore.ckab_6) v(xdut.xcore.cka_7) v(xdut.xcore.ckab_7) v(xdut.xcore.cka_8) v(xdut.xcore.ckab_8) v(xdut.xcore.cka_9) v(xdut.xcore.ckab_9) v(xdut.xcore.cka_10) v(xdut.xcore.ckab_10) v(xdut.xcore.cka_11) v(xdut.xcore.ckab_11) v(xdut.xcore.cka_12) v(xdut.xcore.ckab_12) v(xdut.xcore.cka_13) v(xdut.xcore.ckab_13) v(xdut.xcore.cka_14) v(xdut.xcore.ckab_14) v(xdut.xcore.cka_15) v(xdut.xcore.ckab_15) v(xdut.xcore.cka_16) v(xdut.xcore.ckab_16) v(xdut.xcore.cka_17) v(xdut.xcore.ckab_17) v(xdut.xcore.cka_18) v(xdut.xcore.ckab_18) v(xdut.b0) v(xdut.xcore.xdriver0.shift) v(xdut.xcore.xdriver0.shift_n) v(xdut.b1) v(xdut.xcore.xdriver1.shift) v(xdut.xcore.xdriver1.shift_n) v(xdut.b2) v(xdut.xcore.xdriver2.shift) v(xdut.xcore.xdriver2.shift_n) v(xdut.b3) v(xdut.xcore.xdriver3.shift) v(xdut.xcore.xdriver3.shift_n) v(xdut.t0) v(xdut.xcore.xdriver4.shift) v(xdut.xcore.xdriver4.shift_n) v(xdut.t1) v(xdut.xcore.xdriver5.shift) v(xdut.xcore.xdriver5.shift_n) v(xdut.t2) v(xdut.xcore.xdriver6.shift) v(xdut.xcore.xdriver6.shift_n) v(xdut.t3) v(xdut.xcore.xdriver7.shift) v(xdut.xcore.xdriver7.shift_n) v(xdut.t4) v(xdut.xcore.xdriver8.shift) v(xdut.xcore.xdriver8.shift_n) v(xdut.t5) v(xdut.xcore.xdriver9.shift) v(xdut.xcore.xdriver9.shift_n) v(xdut.t6) v(xdut.xcore.xdriver10.shift) v(xdut.xcore.xdriver10.shift_n) v(xdut.t7) v(xdut.xcore.xdriver11.shift) v(xdut.xcore.xdriver11.shift_n) v(xdut.t8) v(xdut.xcore.xdriver12.shift) v(xdut.xcore.xdriver12.shift_n) v(xdut.t9) v(xdut.xcore.xdriver13.shift) v(xdut.xcore.xdriver13.shift_n) v(xdut.t10) v(xdut.xcore.xdriver14.shift) v(xdut.xcore.xdriver14.shift_n) v(xdut.t11) v(xdut.xcore.xdriver15.shift) v(xdut.xcore.xdriver15.shift_n) v(xdut.t12) v(xdut.xcore.xdriver16.shift) v(xdut.xcore.xdriver16.shift_n) v(xdut.t13) v(xdut.xcore.xdriver17.shift) v(xdut.xcore.xdriver17.shift_n) v(xdut.t14) v(xdut.xcore.xdriver18.shift) v(xdut.xcore.xdriver18.shift_n)
+wrdata hold.dat v(clk) v(vdda) v(vddd) v(xdut.xcore.cka) v(xdut.xcore.ckab) v(xdut.b0) v(xdut.xcore.xdriver0.shift) v(xdut.xcore.xdriver0.shift_n) v(xdut.b1) v(xdut.xcore.xdriver1.shift) v(xdut.xcore.xdriver1.shift_n) v(xdut.b2) v(xdut.xcore.xdriver2.shift) v(xdut.xcore.xdriver2.shift_n) v(xdut.b3) v(xdut.xcore.xdriver3.shift) v(xdut.xcore.xdriver3.shift_n) v(xdut.t0) v(xdut.xcore.xdriver4.shift) v(xdut.xcore.xdriver4.shift_n) v(xdut.t1) v(xdut.xcore.xdriver5.shift) v(xdut.xcore.xdriver5.shift_n) v(xdut.t2) v(xdut.xcore.xdriver6.shift) v(xdut.xcore.xdriver6.shift_n) v(xdut.t3) v(xdut.xcore.xdriver7.shift) v(xdut.xcore.xdriver7.shift_n) v(xdut.t4) v(xdut.xcore.xdriver8.shift) v(xdut.xcore.xdriver8.shift_n) v(xdut.t5) v(xdut.xcore.xdriver9.shift) v(xdut.xcore.xdriver9.shift_n) v(xdut.t6) v(xdut.xcore.xdriver10.shift) v(xdut.xcore.xdriver10.shift_n) v(xdut.t7) v(xdut.xcore.xdriver11.shift) v(xdut.xcore.xdriver11.shift_n) v(xdut.t8) v(xdut.xcore.xdriver12.shift) v(xdut.xcore.xdriver12.shift_n) v(xdut.t9) v(xdut.xcore.xdriver13.shift) v(xdut.xcore.xdriver13.shift_n) v(xdut.t10) v(xdut.xcore.xdriver14.shift) v(xdut.xcore.xdriver14.shift_n) v(xdut.t11) v(xdut.xcore.xdriver15.shift) v(xdut.xcore.xdriver15.shift_n) v(xdut.t12) v(xdut.xcore.xdriver16.shift) v(xdut.xcore.xdriver16.shift_n) v(xdut.t13) v(xdut.xcore.xdriver17.shift) v(xdut.xcore.xdriver17.shift_n) v(xdut.t14) v(xdut.xcore.xdriver18.shift) v(xdut.xcore.xdriver18.shift_n)
 .endc
 .end

@@ -187,12 +187,12 @@ stays open until its run or test exists.
      - doc/floorplan.md places the blocks and gives each net between them
        its estimated wire load in spice/kalvi_core.spice and
        spice/kalvi_dac.spice. The inl, noise and trim benches feed CLK through
-       100 ohm like the others. The latch clock lines have a tap for each
-       latch, and the hold and function benches print the clock skew across
-       them (SKEW_FIGURES). Each resistance of the clock line is shunted by
-       an inductor so that the operating point converges
-       (doc/design_notes.md), and the line is an estimate, not an
-       extraction (see P8).
+       100 ohm like the others. Partly open: the latch clock lines are
+       still one node each with their capacitance, because a line with a
+       tap and a resistance for each latch stopped the operating point, and
+       with the resistances shunted by inductors the function and power
+       runs stopped at CLK edges (doc/design_notes.md). The benches print
+       no clock skew yet.
    * - D5
      - The model's INL agreement passes model slips (the conductance sign
        flipped, one extra cycle of latency, the trim law inverted), because

@@ -39,28 +39,26 @@ set_load 0.030 [all_outputs]
 # from `signoff sim signoff/kalvi.toml hold --corner ss_hot` (ss, 85 C, VDDA
 # 2.97 V, VDDD 1.08 V) and `--corner hold` (ff, -20 C, VDDA 2.97 V, VDDD
 # 1.32 V), logic and drivers from schematic, array extracted, with the
-# estimated wire loads and the latch clock line with its taps, and rounded
-# towards the safe side.
+# estimated wire loads, and rounded towards the safe side.
 
 # Setup: new data must reach 90% of VDDA at the write gate before the latch
 # opens, so that every switch moves on the falling edge. The falling edge
 # comes as early as 45% of the period (CLK duty cycle 45 to 55%), and CKAB
-# rises through 0.45 V 0.437 ns after it at ss_hot (0.4415 ns). The slowest
+# rises through 0.45 V 0.437 ns after it at ss_hot (0.4407 ns). The slowest
 # write gate reaches 90% 4.147 ns after its logic output crosses VDDD/2
-# (4.1331 ns, falling data).
+# (4.1326 ns, falling data).
 set duty_min 0.45
 set latch_open 0.437
 set shifter_slow 4.147
 set_output_delay -clock CLK -max \
     [expr {$clk_period - ($duty_min * $clk_period + $latch_open - $shifter_slow)}] [all_outputs]
 
-# Hold: the latch closes where CKA rises through CKAB, 0.501 ns after the
-# rising edge at the hold corner (0.5002 ns at the last tap), and the fastest
-# write gate passes 0.45 V 0.849 ns after its logic output crosses VDDD/2
-# (0.8493 ns).
+# Hold: the latch closes where CKA rises through CKAB, 0.497 ns after the
+# rising edge at the hold corner (0.4963 ns), and the fastest write gate
+# passes 0.45 V 0.849 ns after its logic output crosses VDDD/2 (0.8495 ns).
 # The outputs may change early only as far as still leaves the 0.3 ns that
 # the hold_margin row asks for.
-set latch_close 0.501
+set latch_close 0.497
 set shifter_fast 0.849
 set hold_margin 0.3
 set_output_delay -clock CLK -min \

@@ -62,21 +62,10 @@ def converter_record(codes, levels=None, tau=TAU, extra_cycles=2, tail=PERIOD,
     return {"time": time, "iout": iout, "clk": clk, "bits": bits, "switch": switch}
 
 
-def function_taps(time, clk, delays=None):
-    """CKA and CKAB at each latch, CKA following CLK at VDDA level 0.3 ns late and CKAB its complement."""
-    delays = delays or {}
-    cka = 3.0 * np.interp(time - 0.3e-9, time, clk) / LOGIC
-    return [(np.interp(time - delays.get(index, 0.0), time, cka),
-             np.interp(time - delays.get(index, 0.0), time, 3.0 - cka)) for index in range(19)]
-
-
-def write_record(path, record, taps=None):
+def write_record(path, record):
     columns = {"time": record["time"], "v(iout)": record["iout"], "v(clk)": record["clk"]}
     for bit, data in enumerate(record["bits"]):
         columns[f"v(d{bit})"] = data
-    for index, (cka, ckab) in enumerate(taps or []):
-        columns[f"v(xdut.xcore.cka_{index})"] = cka
-        columns[f"v(xdut.xcore.ckab_{index})"] = ckab
     header = " " + " ".join(f"{name:<15}" for name in columns)
     np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.8e", header=header, comments="")
 
@@ -827,32 +816,21 @@ def test_time_running_backwards_fails(tmp_path):
     record = converter_record(FUNCTION_CODES)
     record["time"] = record["time"].copy()
     record["time"][100], record["time"][101] = record["time"][101], record["time"][100]
-    write_record(tmp_path / "function.dat", record, function_taps(record["time"], record["clk"]))
+    write_record(tmp_path / "function.dat", record)
     with pytest.raises(km.MeasurementError, match="backwards"):
         km.measure_bench("function", tmp_path)
 
 
 def test_command_line_prints_figures(tmp_path):
-    record = converter_record(FUNCTION_CODES, function_levels({77: 0.3}))
-    write_record(tmp_path / "function.dat", record,
-                 function_taps(record["time"], record["clk"], {0: 6e-12, 18: -4e-12}))
+    write_record(tmp_path / "function.dat", converter_record(FUNCTION_CODES, function_levels({77: 0.3})))
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, str(SCRIPT), "function"], env=environment,
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(figures) == {"err_lsb", "span_v", "codes_sampled", "skew_open_ps", "skew_close_ps",
-                            "clock_skew_ps"}
+    assert set(figures) == {"err_lsb", "span_v", "codes_sampled"}
     assert float(figures["err_lsb"]) == pytest.approx(0.3, abs=0.02)
     assert figures["codes_sampled"] == str(len(set(FUNCTION_CODES)))
-    assert float(figures["clock_skew_ps"]) == pytest.approx(10.0, abs=0.5)
-
-
-def test_function_file_without_clock_taps_fails(tmp_path):
-    record = converter_record(FUNCTION_CODES)
-    write_record(tmp_path / "function.dat", record, function_taps(record["time"], record["clk"])[:18])
-    with pytest.raises(km.MeasurementError, match=r"cka_18\) is missing"):
-        km.measure_bench("function", tmp_path)
 
 
 def test_command_line_prints_step_excursions(tmp_path):
@@ -1143,51 +1121,6 @@ def test_latch_timing_without_any_opening_fails():
         km.measure_latch_timing(time[keep], clk[keep], taps)
 
 
-# clock skew
-
-def skew_of(delays):
-    time, clk, cka, ckab = hold_clock()
-    return km.measure_clock_skew(time, clk, hold_taps(time, cka, ckab, delays))
-
-
-def test_clock_skew_of_an_even_line_is_zero():
-    figures = skew_of({})
-    assert figures["clock_skew_ps"] == pytest.approx(0.0, abs=0.01)
-
-
-@pytest.mark.parametrize("early, late", [(0, 18), (18, 0), (9, 4)])
-def test_clock_skew_latest_less_earliest_in_either_order(early, late):
-    figures = skew_of({early: -4e-12, late: 8e-12, 12: 2e-12})
-    assert figures["skew_open_ps"] == pytest.approx(12.0, abs=0.05)
-    assert figures["skew_close_ps"] == pytest.approx(12.0, abs=0.05)
-    assert figures["clock_skew_ps"] == pytest.approx(12.0, abs=0.05)
-
-
-def test_clock_skew_reads_a_late_opening_alone():
-    time, clk, cka, ckab = hold_clock()
-    taps = hold_taps(time, cka, ckab)
-    late = np.where(np.gradient(ckab) > 0, shifted(time, ckab, 20e-12), ckab)
-    taps[5] = (taps[5][0], late)
-    figures = km.measure_clock_skew(time, clk, taps)
-    assert figures["skew_open_ps"] == pytest.approx(20.0, abs=0.5)
-    assert figures["skew_close_ps"] < 1.0
-    assert figures["clock_skew_ps"] == pytest.approx(figures["skew_open_ps"])
-
-
-def test_clock_skew_needs_nineteen_taps():
-    time, clk, cka, ckab = hold_clock()
-    with pytest.raises(km.MeasurementError, match="18 clock taps"):
-        km.measure_clock_skew(time, clk, hold_taps(time, cka, ckab)[:18])
-
-
-def test_clock_skew_of_a_latch_that_never_opens_fails():
-    time, clk, cka, ckab = hold_clock()
-    taps = hold_taps(time, cka, ckab)
-    taps[7] = (taps[7][0], np.zeros_like(time))
-    with pytest.raises(km.MeasurementError, match="latch 7 does not open"):
-        km.measure_clock_skew(time, clk, taps)
-
-
 # level shifters
 
 # hold_driver's logic input crosses VDDD/2 25 ps into its 50 ps edge, 0.1625 ns
@@ -1257,11 +1190,10 @@ def test_shifters_need_nineteen_drivers():
 
 def write_hold_record(path, record, vdda=HIGH, vddd=LOGIC):
     time, clk, taps, drivers = record
+    cka, ckab = taps[0]
     columns = {"time": time, "v(clk)": clk, "v(vdda)": np.full_like(time, vdda),
-               "v(vddd)": np.full_like(time, vddd)}
-    for index, (cka, ckab) in enumerate(taps):
-        columns[f"v(xdut.xcore.cka_{index})"] = cka
-        columns[f"v(xdut.xcore.ckab_{index})"] = ckab
+               "v(vddd)": np.full_like(time, vddd), "v(xdut.xcore.cka)": cka,
+               "v(xdut.xcore.ckab)": ckab}
     for index, (name, (data, shift, shift_n)) in enumerate(zip(km.DRIVER_INPUTS, drivers)):
         columns[f"v(xdut.{name})"] = data
         columns[f"v(xdut.xcore.xdriver{index}.shift)"] = shift
@@ -1284,24 +1216,21 @@ def run_script(bench, folder):
 
 
 def test_hold_command_line_prints_every_figure(tmp_path):
-    write_hold_record(tmp_path / "hold.dat", hold_record(fall={9: 0.33 * NANO}, rise={4: 0.9 * NANO},
-                                                         delays={2: 3e-12, 11: -2e-12}))
+    write_hold_record(tmp_path / "hold.dat", hold_record(fall={9: 0.33 * NANO}, rise={4: 0.9 * NANO}))
     result = run_script("hold", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = {name: float(value) for name, value in
                (line.split(" = ") for line in result.stdout.splitlines())}
     assert set(figures) == {"margin_ns", "rise_margin_ns", "fall_margin_ns", "latch_open_ns",
-                            "latch_close_ns", "shifter_slow_ns", "shifter_fast_ns", "skew_open_ps",
-                            "skew_close_ps", "clock_skew_ps"}
-    assert figures["clock_skew_ps"] == pytest.approx(5.0, abs=0.2)
+                            "latch_close_ns", "shifter_slow_ns", "shifter_fast_ns"}
     assert figures["margin_ns"] == pytest.approx(0.33, abs=2e-3)
-    assert figures["latch_open_ns"] == pytest.approx(OPEN_AFTER_CLK / NANO - 0.002, abs=2e-4)
-    assert figures["latch_close_ns"] == pytest.approx(CLOSE_AFTER_CLK / NANO + 0.003, abs=2e-4)
+    assert figures["latch_open_ns"] == pytest.approx(OPEN_AFTER_CLK / NANO, abs=1e-3)
+    assert figures["latch_close_ns"] == pytest.approx(CLOSE_AFTER_CLK / NANO, abs=1e-3)
     assert figures["shifter_fast_ns"] == pytest.approx(0.33 + SHIFTER_FAST, abs=1e-3)
     assert figures["shifter_slow_ns"] == pytest.approx(0.9 + SHIFTER_FAST + SHIFTER_RAMP_TO_90, abs=1e-3)
 
 
-@pytest.mark.parametrize("name", ["v(xdut.xcore.xdriver18.shift_n)", "v(xdut.xcore.ckab_7)", "v(vdda)"])
+@pytest.mark.parametrize("name", ["v(xdut.xcore.xdriver18.shift_n)", "v(xdut.xcore.ckab)", "v(vdda)"])
 def test_hold_command_line_fails_on_lost_column(tmp_path, name):
     write_hold_record(tmp_path / "hold.dat", hold_record())
     drop_column(tmp_path / "hold.dat", name)

@@ -496,11 +496,8 @@ DATA_BITS = [f"v(d{bit})" for bit in range(8)]
 
 
 def bench_function(table):
-    time, iout, clk, *columns = transient_columns(table, "v(iout)", "v(clk)", *DATA_BITS,
-                                                  *clock_tap_columns())
-    figures = measure_function(time, iout, clk, columns[:len(DATA_BITS)])
-    figures.update(measure_clock_skew(time, clk, clock_taps(columns[len(DATA_BITS):])))
-    return figures
+    time, iout, clk, *bits = transient_columns(table, "v(iout)", "v(clk)", *DATA_BITS)
+    return measure_function(time, iout, clk, bits)
 
 
 def bench_inl(folder):
@@ -628,31 +625,6 @@ def measure_latch_timing(time, clk, taps, threshold=WRITE_THRESHOLD_V):
     return {"latch_open_ns": opening / NS, "latch_close_ns": closing / NS}
 
 
-def measure_clock_skew(time, clk, taps):
-    """Spread of the latch clock across the 19 taps, worst over the CLK edges of the record.
-
-    At each falling CLK edge the latches open where CKAB rises through its
-    mid swing, and at each rising edge they close where CKA rises through
-    CKAB. The skew of an edge is the latest tap less the earliest.
-    """
-    check_taps(taps)
-    low = min(ckab.min() for _, ckab in taps)
-    high = max(ckab.max() for _, ckab in taps)
-    opening = max(max(times) - min(times)
-                  for times in openings(time, clk, taps, 0.5 * (low + high)).values())
-    closing = max(max(times) - min(times) for times in closings(time, clk, taps).values())
-    return {"skew_open_ps": opening * 1e12, "skew_close_ps": closing * 1e12,
-            "clock_skew_ps": max(opening, closing) * 1e12}
-
-
-def clock_tap_columns():
-    return [f"v(xdut.xcore.{line}_{index})" for index in range(SWITCHES) for line in ("cka", "ckab")]
-
-
-def clock_taps(columns):
-    return [tuple(columns[2 * index:2 * index + 2]) for index in range(SWITCHES)]
-
-
 def supply_level(signal, name):
     level = float(np.median(signal))
     if level < 0.5:
@@ -751,7 +723,7 @@ def measure_hold(time, clk, taps, drivers, threshold=WRITE_THRESHOLD_V):
 
 
 def hold_columns():
-    names = ["v(clk)", "v(vdda)", "v(vddd)"] + clock_tap_columns()
+    names = ["v(clk)", "v(vdda)", "v(vddd)", "v(xdut.xcore.cka)", "v(xdut.xcore.ckab)"]
     for index, name in enumerate(DRIVER_INPUTS):
         names += [f"v(xdut.{name})", f"v(xdut.xcore.xdriver{index}.shift)",
                   f"v(xdut.xcore.xdriver{index}.shift_n)"]
@@ -759,14 +731,13 @@ def hold_columns():
 
 
 def bench_hold(table):
-    time, clk, vdda, vddd, *columns = transient_columns(table, *hold_columns())
-    taps = clock_taps(columns[:2 * SWITCHES])
-    drivers = [tuple(columns[2 * SWITCHES + 3 * index:2 * SWITCHES + 3 * index + 3])
-               for index in range(SWITCHES)]
+    time, clk, vdda, vddd, cka, ckab, *columns = transient_columns(table, *hold_columns())
+    # one latch clock node for every driver until the line has its taps (doc/design_notes.md)
+    taps = [(cka, ckab)] * SWITCHES
+    drivers = [tuple(columns[3 * index:3 * index + 3]) for index in range(SWITCHES)]
     figures = measure_hold(time, clk, taps, drivers)
     figures.update(measure_latch_timing(time, clk, taps))
     figures.update(measure_shifters(time, vdda, vddd, drivers))
-    figures.update(measure_clock_skew(time, clk, taps))
     return figures
 
 

@@ -203,10 +203,7 @@ both directions, from the latch closing to new data reaching its write pair.
 Its row hold_margin asks for at least 0.3 ns. It also prints the four delays
 that flow/kalvi_logic.sdc rests on (latch_open, shifter_slow, latch_close and
 shifter_fast), and rows of the project's own hold each to the SDC's number,
-the setup pair at ss_hot and the hold pair at the hold corner. The hold and
-function benches also print the clock skew across the nineteen latch clock
-taps, which the floor plan's estimated line (doc/floorplan.md) gives each
-latch.
+the setup pair at ss_hot and the hold pair at the hold corner.
 
 Five more benches are commands. The power bench (tools/power_bench.py) runs
 benches/power.sp with the converter opened down to its blocks and prints each

@@ -429,11 +429,10 @@ trtol=70, 0.0303 LSB at 200 and 0.0302 LSB at 500, with 10,674, 6,308 and
 4,238 time points (single runs by hand of the tt deck).
 At ss_cold and ff_hot the same deck read 0.0230 and 0.0457 LSB, against
 0.030 and 0.0438 LSB at trtol=70 in the CI run of f7b9072. With the latch
-clock line shunted by 1 uH (see below), the ff_hot run stopped at a CLK edge
-with 'timestep too small', at 50 ns at trtol=500 in the first clean-clone CI
-run of this change (commit cba70c9) and at 620 ns at trtol=300. The same run
-with the line's resistances replaced by 0 V sources, or shunted by 100 nH,
-ran through at trtol=300 and 500, and 100 nH is what kalvi_core now uses. The sfdr and
+clock line split into taps (see "Distributed latch clock line and the
+operating point"), the ff_hot run at trtol=500 stopped at a CLK edge with
+'timestep too small', so the deck holds that trtol only with the one-node
+clock line that kalvi_core has now. The sfdr and
 power decks also run at trtol=500 now, which read 59.11 dBc (59.00 dBc at
 trtol=200) and 72.26 mW (72.02 mW at trtol=70) at tt, single `signoff sim`
 runs on the extracted array.
@@ -473,21 +472,29 @@ wire loads, failed at the hold corner.
 
 The same line with every resistance replaced by a 0 V source reached its
 operating point like the one-node line (dynamic gmin stepping, 721
-iterations at the hold corner), so the resistance itself, not the number
-of nodes, is what breaks it. With rshunt=1e9 the transient operating point
-got through, but took 47 s against 8 s. Each resistance of the line is now
-shunted by 100 nH. At DC the inductor shorts the segment, so the operating
-point is that of the one-node line, and above about 15 MHz (R/2 pi L is
-14 MHz for the 8.7 ohm riser and 2.1 MHz for a 1.32 ohm segment) the
-segment is its resistance alone. During a 100 ps clock edge the inductor
-carries under 1e-6 of the segment's current. A first value of 1 uH stopped
-the ff_hot function run at a CLK edge (see "CI past its CPU budget"). The hold bench then gives
-1.93 ps of skew at the hold corner, 1.89 ps at ff_hot and 1.71 ps at ss_hot,
-and the function bench 2.04 ps at tt, in line with the 1.5 ps Elmore delay
-of the row, and the latest tap closes 4 ps later than the one-node line did
-(0.5002 ns against 0.4963 ns at the hold corner), so the SDC's latch_close
-and its row moved to 0.501 ns. The estimated line is no extraction, and the
-skew row of the drawn switch row (design review P8) will replace it.
+iterations at the hold corner), so the resistance itself, not the number of
+nodes, is what breaks it. With rshunt=1e9 the transient operating point got
+through, but took 47 s against 8 s. We then shunted each resistance of the
+line by an inductor, which shorts it at DC and leaves it alone at the
+clock's frequencies. With 1 uH the operating point converged, the hold bench
+gave 1.93 ps of skew at the hold corner and the function bench 2.04 ps at
+tt, and the latest tap closed 4 ps later than the one-node line (0.5002 ns
+against 0.4963 ns). But in the clean-clone CI run of cba70c9 the ff_hot
+function run at trtol=500 stopped at the CLK edge at 50 ns with 'timestep
+too small', and by hand at trtol=300 it stopped at 620 ns. With 100 nH the
+ff_hot run went through, but in the CI run of acfd68b the tt function run
+and the power run, both at trtol=500, stopped 0.1 ns after the CLK edge at
+50 ns. A tighter truncation check might carry the line (trtol=200 ran
+through the first 120 ns at ff_hot, and no full run was made), but the
+function, power and sfdr decks at trtol=200 would put the bench CPU time
+back over 5,000 s.
+
+kalvi_core therefore holds each clock line as one node with its 26 fF and no
+resistance, and the other estimated loads keep their resistance. The
+benches print no clock skew, and the SDC keeps latch_close at 0.497 ns from
+the one-node line. The skew needs either a driver whose operating point
+does not rest on gmin stepping or the drawn switch row's own extraction
+with resistance (design review P8).
 
 ## SDC hold figures moved by the wire loads
 

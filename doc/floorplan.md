@@ -117,8 +117,8 @@ level). Each R below includes its vias.
 | IOUT, row to pin | TopMetal1, 10 | 255 | 0.5 | 40, and 0.8 pF of pad and protection | C alone |
 | IOUTB, row to dummy load | TopMetal1, 10 | 280 | 0.6 | 44 | C alone |
 | Tk, Bk, logic to level shifter | Metal3 and Metal4, 0.3 | 48 + 7.8 per slot from the middle | 56.5 to 80.6 | 4.5 to 11.0 | R, half the C at each end |
-| CKA, CKAB riser, buffer to slot 9 | Metal4, 2.0 | 24 | 8.7 | 2.6 | R shunted by 100 nH, half the C at each end |
-| CKA, CKAB along the row | Metal3, 1.0 | 12.8 a segment, 230.4 in all | 1.32 a segment | 1.30 a segment | R shunted by 100 nH, half the C at each end |
+| CKA, CKAB riser, buffer to slot 9 | Metal4, 2.0 | 24 | 8.7 | 2.6 | C alone, see below |
+| CKA, CKAB along the row | Metal3, 1.0 | 12.8 a segment, 230.4 in all | 1.32 a segment | 1.30 a segment | C alone, see below |
 | CLK, pin to dac_clkbuf | Metal4, 1.0 | 220 | 53 | 21.8 | R, half the C at each end |
 | RST_N, pin to dac_clkbuf | Metal4, 1.0 | 220 | | 22 | C alone |
 
@@ -127,14 +127,15 @@ inputs and run sideways 7.8 um for every slot between the line and the
 middle, so B0 and T14 (slots 0 and 18) are the longest at 118 um and T5
 (slot 9) the shortest.
 
-The clock lines are fed at slot 9 and have one segment of R and C between
-neighbouring slots, with a tap node for each latch (CKA_k and CKAB_k in
-kalvi_core). Each resistance is shunted by 100 nH so that the converter's
-operating point sees one node, because the resistance alone stopped it
-(doc/design_notes.md). The hold and function benches print the skew across
-the taps, about 2 ps, against 1.5 ps for the Elmore delay from slot 9 to an
-end slot with about 25 fF of latch gate at each tap. The riser adds about
-4 ps to every latch.
+The clock lines are fed at slot 9 and should be one segment of R and C
+between neighbouring slots, with a tap node for each latch. That line was
+built, and the operating point of the converter (the hold deck's netlist,
+which every whole-converter bench shares) then failed at the hold corner and
+at tt, so kalvi_core holds each clock line as one node
+with its 26 fF (riser and row) and no resistance (doc/design_notes.md). The
+benches therefore see no clock skew. By hand, the Elmore delay from slot 9 to
+an end slot, with about 25 fF of latch gate at each tap, is 1.5 ps, and the
+riser adds about 4 ps to every latch.
 
 A line is taken as a capacitance alone where its resistance cannot matter.
 VBP and VBC are DC nodes on 5.4 pF of decoupling in the bias. IOUT and IOUTB
