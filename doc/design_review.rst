@@ -244,7 +244,10 @@ stays open until its run or test exists.
      - The project corner ss_hot and the rows latch_open and shifter_slow at
        ss_hot and latch_close and shifter_fast at the hold corner, whose
        limits are the SDC's own numbers (doc/design_notes.md gives how they
-       moved with the wire loads). TIMING_FIGURES
+       moved with the wire loads). In the clean-clone CI run of d7c8344 they
+       read 0.441 and 4.133 ns at ss_hot and 0.4963 and 0.8495 ns at the hold
+       corner, against 0.437, 4.147, 0.497 and 0.849 ns, and the flow met
+       flow_setup by 0.0775 ns and flow_hold by 0.108 ns.
    * - D11
      - The benches took 8,949 s of CPU time, so a 2-core CI machine 2.3
        times slower would need about 175 minutes, past the 120 at which CI
@@ -252,7 +255,10 @@ stays open until its run or test exists.
      - high
      - One transient for both inl sweeps and the model's step, a cheaper
        trim search, a looser truncation error check for the function deck.
-     - CPU_COVERAGE
+     - The README's run table, from the clean-clone CI run of d7c8344: the
+       benches took 4,883 s of sampled CPU time (8,949 s before) and the
+       run 13 min 12 s on 8 cores. The sampling can miss up to 2 s of each
+       process, so the margin under 5,000 s is thin (README, Run times).
    * - D12
      - The noise grid ends at 44.67 MHz, so the printed noise figures are
        about 5% low.
@@ -275,7 +281,10 @@ stays open until its run or test exists.
        adds its benches.
      - high
      - Cuts from inl, function, trim and model first.
-     - CPU_COVERAGE
+     - The README's run table, from the clean-clone CI run of d7c8344: the
+       benches took 4,883 s of sampled CPU time (8,949 s before) and the
+       run 13 min 12 s on 8 cores. The sampling can miss up to 2 s of each
+       process, so the margin under 5,000 s is thin (README, Run times).
    * - P3
      - One channel's full scale spreads with sigma about 0.37%, so three
        channels differ by more than 1% in 26% of samples.

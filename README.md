@@ -26,44 +26,42 @@ before the rising one, so one switch of each pair is always on.
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
-078c197 on 2026-12-24 (8 cores, empty HOME), which ran `signoff run` on
-signoff/kalvi.toml and signoff/dac_array.toml. Both ended `SIGNOFF PASS`, and
-signoff/pending was empty. The commits after it change documents only. A
-second clean-clone `.ci/run`, of f7b9072 on 2026-12-25, also ended
-`SIGNOFF PASS` on both, and its worst figure of every row and its four
-fault figures are equal to those below to the digits given. The array is
-simulated from its capacitance-only extraction in every bench that holds it
-(the run folders' netlists hold "dac_array, extracted by Magic" and no
-schematic copy, although signoff's notes call the stretch rows schematic
-figures). The other analog blocks are schematics, the logic runs as kit
-standard-cell transistors, and the model rows come from the real-number
-model. Each figure is the worst over the corners and samples that its row
-names.
+d7c8344 on 2026-12-25 (8 cores, empty HOME, CI=true, a copy of the shared
+folder beside it), which ran `signoff run` on signoff/kalvi.toml and
+signoff/dac_array.toml. Both ended `SIGNOFF PASS`, and signoff/pending was
+empty. The array is simulated from its capacitance-only extraction in every
+bench that holds it, although signoff's table calls these figures schematic
+ones, because the other analog blocks are schematics with the floor plan's
+estimated wire loads (doc/floorplan.md). The logic runs as kit standard-cell
+transistors, and the model rows come from the real-number model. Each figure
+is the worst over the corners and samples that its row names.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_tt, sampled error against the endpoint line at 100 MS/s | at most 0.5 LSB | 0.033 LSB | tt | extracted array |
+| function_tt, sampled error against the endpoint line at 100 MS/s | at most 0.5 LSB | 0.030 LSB | tt | extracted array |
 | function, the same at every corner | at most 0.5 LSB | 0.044 LSB | ff_hot | extracted array |
 | inl, mid trim code, 20 mismatch samples a corner | at most 1 LSB | 0.082 LSB | ss_cold sample 11 | extracted array |
 | dnl, the same runs | at most 0.5 LSB | 0.052 LSB | ss_cold sample 11 | extracted array |
-| fs_trimmed, code chosen at 27 C and nominal supplies | at most 2 % | 0.33 % | ss_cold, -20 C, 2.97 V | extracted array |
+| fs_trimmed, code chosen at 27 C and nominal supplies | at most 2 % | 0.34 % | ss_cold, -20 C, 2.97 V | extracted array |
 | fs_untrimmed, mid trim code (no limit) | | 1.27 to 1.37 % | ss_cold, tt, ff_hot | extracted array |
-| settle, code 0 to 255 within 1.4 mV | at most 10 ns | 4.70 ns | ss_cold | extracted array |
-| step undershoot below code 0 / overshoot above the final value (no limit) | | 81.3 / 60.5 mV | ss_cold | extracted array |
+| settle, code 0 to 255 within 1.4 mV | at most 10 ns | 4.76 ns | ss_cold | extracted array |
+| step undershoot below code 0 / overshoot above the final value (no limit) | | 80.2 / 60.8 mV | ss_cold | extracted array |
 | sfdr, 5.47 MHz full-scale sine | at least 50 dBc | 59.0 dBc | tt | extracted array |
-| power at 100 MS/s with load and logic | at most 130 mW | 72.0 mW | tt | extracted array |
-| model_inl, model INL against transistor INL of the same seed | at most 0.2 LSB | 0.0015 LSB | tt sample 14 | model and extracted array |
+| power at 100 MS/s with load and logic | at most 130 mW | 72.2 mW | tt | extracted array |
+| model_inl, model INL against transistor INL of the same seed | at most 0.2 LSB | 0.0013 LSB | tt sample 7 | model and extracted array |
 | model_sfdr_20mhz, 20.04 MHz full-scale sine (stretch) | at least 55 dBc | 68.3 dBc | tt | model |
 | model_dnl, model DNL without mismatch (project row) | at most 0.5 LSB | 0.0007 LSB | tt | model |
 | logic_bench, failures of the self-checking Icarus bench | 0 | 0 | | RTL and model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | RTL and model |
 | flow_setup / flow_hold, routed logic with 5% derate | at least 0 ns | 0.0775 / 0.108 ns | slow / fast | OpenROAD flow |
 | flow_route, routing violations | 0 | 0 | | OpenROAD flow |
-| glitch at the major carry (no limit) | | 37.8 pV s | tt | extracted array |
-| output_noise, 1 kHz to 50 MHz at code 255, estimate from .noise (no limit) | | 62.9 uV | tt | extracted array |
+| glitch at the major carry (no limit) | | 37.6 pV s | tt | extracted array |
+| output_noise, 1 kHz to 50 MHz at code 255, estimate from .noise (no limit) | | 63.1 uV | tt | extracted array |
 | reset, output with CLK stopped high on 255 | at most 1.4 mV | 0.00015 mV | ff_hot | extracted array |
-| trim_step_min / trim_step_max | 1.2 to 2.0 % | 1.5997 / 1.6003 % | ff_hot / tt | extracted array |
-| hold_margin, latch closing to new data (project row) | at least 0.3 ns | 0.533 ns | hold (0.642 ns at ff_hot) | extracted array |
+| trim_step_min / trim_step_max | 1.2 to 2.0 % | 1.591 / 1.611 % | ss_cold | extracted array |
+| hold_margin, latch closing to new data (project row) | at least 0.3 ns | 0.491 ns | hold (0.588 ns at ff_hot) | extracted array |
+| latch_open / shifter_slow, the SDC's setup delays (project rows) | at least 0.437 / at most 4.147 ns | 0.441 / 4.133 ns | ss_hot | extracted array |
+| latch_close / shifter_fast, the SDC's hold delays (project rows) | at most 0.497 / at least 0.849 ns | 0.4963 / 0.8495 ns | hold | extracted array |
 | segment_match in signoff/dac_array.toml (project row) | at most 0.9 % | 0.28 % | ss_cold sample 10 | extracted array |
 | array_area (no limit) | | 101,381 um2 | | drawn layout |
 
@@ -80,7 +78,8 @@ were all caught in the same run.
 
 The [datasheet](doc/datasheet.md) gives the figures as minimum, typical and
 maximum over the corners, the power split, the areas, the trim procedure and
-the model's use, with its plots.
+the model's use, with its plots. Its figures come from the earlier
+clean-clone run of 078c197 and were not brought up to this run.
 
 ![INL and DNL of the 60 mismatch samples](doc/plots/inl.png)
 
@@ -240,57 +239,57 @@ the project's own, and the inl bench's settling wait was too short at ss,
 
 ## Run times
 
-The clean-clone `.ci/run` of f7b9072 on 2026-12-25 took 27 minutes 22 s of
-wall time (1,642 s) on 8 cores (AMD EPYC, 32 MB of L3, under KVM), so it
-meets the 30 minutes that CI aims at on this machine. The kalvi spec stage
-took 1,464 s and its faults stage 156 s. The shell that started `.ci/run`
-reported 9,245 s of user and 55 s of system CPU time for all of its children
-(the `times` builtin), and the sum of the benches below is 8,949 s. The table
+The clean-clone `.ci/run` of d7c8344 on 2026-12-25 took 13 minutes 12 s of
+wall time (792 s) on 8 cores (AMD EPYC, under KVM). The shell that started
+`.ci/run` reported 5,194 s of user and 50 s of system CPU time for all of its
+children (the `times` builtin), which includes the build, the layout, the
+rule script, the 333 pytest tests, DRC, LVS and the extractions. The table
 gives the CPU seconds of each bench, summed over its processes from /proc
-every 2 s (so each process is low by up to 2 s, and one that lives less than
-2 s can be missed), and the wall time of each run from the first to the last
-sample of its processes. Every ngspice run is one thread.
+every 2 s, so each process is low by up to 2 s and one that lives less than
+2 s can be missed. The wall time is that of one run, from the first to the
+last sample of its processes. Every ngspice run is one thread.
 
 | Bench | Runs | Wall time a run | CPU sum |
 |---|---|---|---|
-| inl | 20 samples at each of 3 corners | 26 to 64 s | 2,095 s |
-| function | tt, ss_cold, ff_hot | 582 to 592 s | 1,695 s |
-| trim | 15 (3 corners, each at its own condition and the 4 temperature and supply extremes), each a search and a held run | 84 to 100 s | 1,358 s |
-| model | 20 samples and the nominal run at tt | 48 to 72 s | 1,264 s |
-| sfdr | tt | 798 s | 795 s |
-| reset | tt, ss_cold, ff_hot | 101 to 117 s | 323 s |
-| power | tt | 290 s | 290 s |
-| hold | hold, ff_hot | 99 to 109 s | 207 s |
-| step | ss_cold | 169 s | 169 s |
-| glitch | tt | 163 s | 159 s |
-| flow | once | 74 s | 62 s |
-| model_sfdr | tt | 60 s | 57 s |
-| noise | tt | 42 s | 43 s |
-| logic | once | under 2 s | 1 s |
-| fault trim_slices_swapped (trim_step_min) | its build, then tt, ss_cold, ff_hot | up to 70 s | 220 s |
-| fault b0_b1_lines_crossed (model_dnl) | its build, then tt | 44 s | 58 s |
-| fault thermometer_off_by_one (logic_bench) | once | under 2 s | under 2 s (shorter than the sampling period, so not sampled) |
-| dac_array: segments | 20 samples at each of 3 corners | 2 to 6 s | 142 s |
-| dac_array: LVS fault bus_via_last_column | once | 12 s | 11 s |
+| inl | 20 samples at each of 3 corners | 14 to 35 s | 1,016 s |
+| function | tt, ss_cold, ff_hot | 299 to 325 s | 869 s |
+| trim | 15 (3 corners, each at its own condition and the 4 temperature and supply extremes), each a search and a held run | 40 to 48 s | 633 s |
+| sfdr | tt | 638 s | 610 s |
+| model | 20 samples and the nominal run at tt | 14 to 18 s | 337 s |
+| hold | hold, ff_hot, ss_hot | 89 to 103 s | 282 s |
+| reset | tt, ss_cold, ff_hot | 91 to 99 s | 278 s |
+| step | ss_cold | 184 s | 162 s |
+| power | tt | 170 s | 148 s |
+| glitch | tt | 166 s | 144 s |
+| flow | once | 67 s | 50 s |
+| noise | tt | 22 s | 23 s |
+| model_sfdr | tt | 16 s | 16 s |
+| logic | once | under 2 s | not sampled |
+| fault trim_slices_swapped (trim_step_min) | its build, then tt, ss_cold, ff_hot | 101 s | 146 s |
+| fault b0_b1_lines_crossed (model_dnl) | its build, then tt | 26 s | 28 s |
+| fault thermometer_off_by_one (logic_bench) | once | under 2 s | 1 s |
+| dac_array: segments | 20 samples at each of 3 corners | 2 to 6 s | 126 s |
+| dac_array: LVS fault bus_via_last_column | once | 14 s | 14 s |
 
-Outside the benches, DRC, the two extractions, the layout, the build and the
-291 pytest tests took 81 s of sampled CPU time.
+The benches sum to 4,883 s, within the 5,000 s budget, and with DRC (31 s),
+the two cell extractions (24 s) and signoff's own processes (31 s) the
+sampled total is 4,969 s. The margin is thin, because the 2 s sampling can
+miss as much as 2 s of each of the roughly 250 bench processes, and the
+shell's children total of 5,244 s leaves at most about 280 s for the build,
+the layout and the tests. A 2-core machine of this speed would need at
+least 44 minutes (half the CPU time, if both cores were busy to the end),
+and one 2.3 times slower about 101 minutes, under the 120 minutes after
+which CI stops. Neither was run. The run of f7b9072 before these changes
+took 8,949 s in the same benches.
 
-With 9,300 s of CPU time, a 2-core machine of this speed would need at least
-78 minutes (half the CPU time, if both cores were busy to the end), under the
-120 minutes after which CI stops; this was not run. The earlier clean-clone
-run of 078c197 on a slower machine (8 cores, AMD EPYC at 2.0 GHz, 8 MB of
-L3) took 60 minutes 19 s of wall time, with 20,845 s summed over the same
-benches and the same figures; there a 2-core machine would need about 175
-minutes. The function, inl, trim and model benches take 72% of the bench
-time. Copies of the inl deck of ss_cold sample 11 from the run of 078c197,
-run outside CI with a coarser time step (40 ns and 50 ns instead of 20 ns),
-took only 7% and 11% less wall time, because most of the run goes into the
-start-up before the ramp, so the decks were left as they are.
-
-Signoff starts the runs in the order of the locked rows, so sfdr, the longest
-single run, started 650 s into the spec stage of the run of f7b9072 and ran
-alone for its last 365 s.
+The cuts came from the four largest benches (doc/design_notes.md, "CI past
+its CPU budget"). The inl deck holds both of its sweeps in one transient
+that pays for the power-up once, the model bench reads its step inside that
+same transient, the trim search steps its codes in Gray order and reads
+code 255 alone, and the function, sfdr and power decks run a looser
+truncation error check. Signoff starts the runs in the order of the locked
+rows, which now list sfdr and function first, so the longest runs no longer
+end the spec stage alone.
 
 ## Design documents
 
