@@ -280,7 +280,11 @@ the layout and the tests. A 2-core machine of this speed would need at
 least 44 minutes (half the CPU time, if both cores were busy to the end),
 and one 2.3 times slower about 101 minutes, under the 120 minutes after
 which CI stops. Neither was run. The run of f7b9072 before these changes
-took 8,949 s in the same benches.
+took 8,949 s in the same benches. A second clean-clone run, of 9b0f4c9
+(documents only), wrote both values.csv files equal byte for byte to these
+and took 13 minutes 53 s, and there the shell's children took 5,538 s of
+user and 51 s of system time, 7% more than above. Its benches were not
+sampled, but on such a run the bench sum may well pass 5,000 s.
 
 The cuts came from the four largest benches (doc/design_notes.md, "CI past
 its CPU budget"). The inl deck holds both of its sweeps in one transient
