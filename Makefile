@@ -12,7 +12,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-CELLS := dac_unit dac_switch dac_driver dac_clkbuf dac_bias dac_load
+CELLS := dac_unit dac_driver dac_clkbuf dac_bias dac_load
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC_NETLIST := build/logic/kalvi_logic.spice
 CONFIGS := $(wildcard signoff/*.toml)
@@ -20,7 +20,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all deps build check-generated test measure-test rules layout layout-plot signoff pending plots gradient clean
 
-all: deps build
+all: deps build layout
 	signoff sim signoff/kalvi.toml function --corner tt
 
 deps:
@@ -50,6 +50,9 @@ check-generated:
 	python3 spice/gen_dac_array.py build/generated/dac_array.spice build/generated/dac_array_placement.txt
 	cmp build/generated/dac_array.spice spice/dac_array.spice
 	cmp build/generated/dac_array_placement.txt layout/dac_array_placement.txt
+	python3 spice/gen_core.py build/generated/kalvi_core.spice build/generated/kalvi_dac.spice
+	cmp build/generated/kalvi_core.spice spice/kalvi_core.spice
+	cmp build/generated/kalvi_dac.spice spice/kalvi_dac.spice
 	python3 benches/gen_stimuli.py build/generated/stimuli
 	diff -r build/generated/stimuli benches/stimuli
 

@@ -1,7 +1,7 @@
 Kalvi array: thermometer segment currents at full scale, drawn array alone
 * the converter's own bias mirror and switch pairs, as fixtures around the array
 .include $ROOT/build/xschem/dac_bias.spice
-.include $ROOT/build/xschem/dac_switch.spice
+.include $ROOT/spice/dac_switch.spice
 
 * supplies and reference
 vdda vdda 0 {vdd}
@@ -20,25 +20,25 @@ xbias iref trim3 trim2 trim1 trim0 vbp vbc vdda vddd 0 dac_bias
 xdut vdda 0 vbp vbc s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 dac_array
 
 * every switch pair steered to IOUT (code 255), each line's current read on its own way
-xsw0 s0 0 vdda on0 ioutb dac_switch
-xsw1 s1 0 vdda on1 ioutb dac_switch
-xsw2 s2 0 vdda on2 ioutb dac_switch
-xsw3 s3 0 vdda on3 ioutb dac_switch
-xsw4 s4 0 vdda on4 ioutb dac_switch
-xsw5 s5 0 vdda on5 ioutb dac_switch
-xsw6 s6 0 vdda on6 ioutb dac_switch
-xsw7 s7 0 vdda on7 ioutb dac_switch
-xsw8 s8 0 vdda on8 ioutb dac_switch
-xsw9 s9 0 vdda on9 ioutb dac_switch
-xsw10 s10 0 vdda on10 ioutb dac_switch
-xsw11 s11 0 vdda on11 ioutb dac_switch
-xsw12 s12 0 vdda on12 ioutb dac_switch
-xsw13 s13 0 vdda on13 ioutb dac_switch
-xsw14 s14 0 vdda on14 ioutb dac_switch
-xsw15 s15 0 vdda on15 ioutb dac_switch
-xsw16 s16 0 vdda on16 ioutb dac_switch
-xsw17 s17 0 vdda on17 ioutb dac_switch
-xsw18 s18 0 vdda on18 ioutb dac_switch
+xsw0 s0 0 vdda on0 ioutb dac_switch units=1
+xsw1 s1 0 vdda on1 ioutb dac_switch units=2
+xsw2 s2 0 vdda on2 ioutb dac_switch units=4
+xsw3 s3 0 vdda on3 ioutb dac_switch units=8
+xsw4 s4 0 vdda on4 ioutb dac_switch units=16
+xsw5 s5 0 vdda on5 ioutb dac_switch units=16
+xsw6 s6 0 vdda on6 ioutb dac_switch units=16
+xsw7 s7 0 vdda on7 ioutb dac_switch units=16
+xsw8 s8 0 vdda on8 ioutb dac_switch units=16
+xsw9 s9 0 vdda on9 ioutb dac_switch units=16
+xsw10 s10 0 vdda on10 ioutb dac_switch units=16
+xsw11 s11 0 vdda on11 ioutb dac_switch units=16
+xsw12 s12 0 vdda on12 ioutb dac_switch units=16
+xsw13 s13 0 vdda on13 ioutb dac_switch units=16
+xsw14 s14 0 vdda on14 ioutb dac_switch units=16
+xsw15 s15 0 vdda on15 ioutb dac_switch units=16
+xsw16 s16 0 vdda on16 ioutb dac_switch units=16
+xsw17 s17 0 vdda on17 ioutb dac_switch units=16
+xsw18 s18 0 vdda on18 ioutb dac_switch units=16
 vmeas0 on0 iout 0
 vmeas1 on1 iout 0
 vmeas2 on2 iout 0

@@ -32,7 +32,8 @@ def power_codes():
 
 
 def glitch_codes():
-    return [0, 127, 127, 128, 128, 127, 127, 128, 128, 127, 127, 128, 128, 127, 127]
+    """A full-scale edge each way, for the converter's delay and the VOFF droop, then a major carry each way."""
+    return [0, 255, 255, 0, 0, 127, 127, 128, 128, 127, 127]
 
 
 def step_codes():

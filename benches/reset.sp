@@ -12,6 +12,10 @@ rclk clksource clk 100
 vrst rstsource 0 pwl(0 0 12n 0 12.1n {vddd} 70n {vddd} 70.1n 0)
 rrst rstsource rst_n 100
 
+* Operating point: the DC solution with CLK and RST_N low, so every latch is
+* transparent and has one solution. It takes dynamic gmin stepping, because
+* Newton cannot start the kit's current-fed diodes from zero volts
+* (doc/design_notes.md, "Latch without a loop while transparent").
 xdut vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref iout kalvi_dac
 
 .tran 20p 100n 0 1n

@@ -15,6 +15,10 @@ rclk clksource clk 100
 vrst rstsource 0 pwl(0 0 12n 0 12.1n {vddd})
 rrst rstsource rst_n 100
 
+* Operating point: the DC solution with CLK and RST_N low, so every latch is
+* transparent and has one solution. It takes dynamic gmin stepping, because
+* Newton cannot start the kit's current-fed diodes from zero volts
+* (doc/design_notes.md, "Latch without a loop while transparent").
 xdut vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref iout kalvi_dac
 
 * The hold after the step is flat and runs at a 1 ns step ceiling. The settling
@@ -25,8 +29,8 @@ xdut vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(iout) v(clk)
+save v(iout) v(clk) v(xdut.xcore.ioutb) v(xdut.xcore.voff) v(xdut.xcore.s0_switch) v(xdut.xcore.s1_switch) v(xdut.xcore.s2_switch) v(xdut.xcore.s3_switch) v(xdut.xcore.s4_switch) v(xdut.xcore.s5_switch) v(xdut.xcore.s6_switch) v(xdut.xcore.s7_switch) v(xdut.xcore.s8_switch) v(xdut.xcore.s9_switch) v(xdut.xcore.s10_switch) v(xdut.xcore.s11_switch) v(xdut.xcore.s12_switch) v(xdut.xcore.s13_switch) v(xdut.xcore.s14_switch) v(xdut.xcore.s15_switch) v(xdut.xcore.s16_switch) v(xdut.xcore.s17_switch) v(xdut.xcore.s18_switch)
 run
-wrdata step.dat v(iout) v(clk)
+wrdata step.dat v(iout) v(clk) v(xdut.xcore.ioutb) v(xdut.xcore.voff) v(xdut.xcore.s0_switch) v(xdut.xcore.s1_switch) v(xdut.xcore.s2_switch) v(xdut.xcore.s3_switch) v(xdut.xcore.s4_switch) v(xdut.xcore.s5_switch) v(xdut.xcore.s6_switch) v(xdut.xcore.s7_switch) v(xdut.xcore.s8_switch) v(xdut.xcore.s9_switch) v(xdut.xcore.s10_switch) v(xdut.xcore.s11_switch) v(xdut.xcore.s12_switch) v(xdut.xcore.s13_switch) v(xdut.xcore.s14_switch) v(xdut.xcore.s15_switch) v(xdut.xcore.s16_switch) v(xdut.xcore.s17_switch) v(xdut.xcore.s18_switch)
 .endc
 .end

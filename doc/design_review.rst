@@ -157,8 +157,10 @@ stays open until its run or test exists.
      - high
      - Switch pairs sized to their weight, the gate's off level on a rail
        VOFF from a replica of the S node, about 1.6 V of swing.
-     - Open. The rows glitch_budget, step_edges, s_line_min, junction_bias
-       and voff_droop come with the new switch pairs and drivers.
+     - The rows glitch_budget (tt, ss_cold, ff_hot), step_edges (ss_cold),
+       s_line_min and junction_bias (glitch run at three corners, step run
+       at ss_cold) and voff_droop (three corners), all of the clean-clone
+       CI run named in the README.
    * - D2
      - The rsil dummy load is about 50 ohm at ss and 85 C, so at code 0
        IOUTB sits near 0.95 V and its on switch enters triode, and VBC
@@ -309,14 +311,17 @@ stays open until its run or test exists.
      - medium
      - Both stay open-loop, and an amplifier, if one is needed, gets
        phase-margin and start-up rows.
-     - Open. Read at review when VOFF and the VBC replica are designed.
+     - VOFF (spice/dac_voff.spice) is a replica unit into a resistor and a
+       follower of switch replicas, with no amplifier and no loop, read in
+       this review. The VBC replica is later work.
    * - P7
      - The S-line row at 0 V guards only the well-to-substrate junction, so
        an S line at 0.5 V under IOUTB at 0.88 V forward-biases a drain-to-
        well junction by 0.38 V and passes.
      - medium
      - The row junction_bias.
-     - Open. The row comes with the new switch pairs.
+     - The rows junction_bias and junction_bias_step, over the glitch runs
+       at three corners and the step run at ss_cold.
    * - P8
      - With capacitance-only extraction the latch clock line is one node,
        so a clock skew row on it reads 0 ps whatever is drawn.
@@ -325,7 +330,7 @@ stays open until its run or test exists.
        resistance.
      - Open, later work on the drawn switch row. Until then the hold and
        function benches print the skew of the floor plan's estimated clock
-       line, which is no extraction.
+       line, which is no extraction, and the row latch_skew holds it.
    * - P9
      - The converter's configuration runs no DRC or LVS, so a strap of the
        assembled core too close to a neighbour would land unseen.
@@ -341,3 +346,89 @@ stays open until its run or test exists.
        fitted on a 0 to 128 edge and compared on the 0 to 255 step and a
        short random record.
      - Open, later work on the model rows.
+
+Review of the CI-budget landing
+-------------------------------
+
+The landing that brought CI within its budget was run again from a clean
+clone and read block by block. Findings D13 to D15 and N1 are faults of that
+landing, and P11 to P15 faults of the work planned from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D13
+     - The operating point is reached only through dynamic gmin stepping,
+       and any resistance between the latches' CKAB gates or one 8.7 ohm
+       clock riser stops it, so the clock line had no resistance and the
+       benches saw no skew.
+     - high
+     - The latch has no loop while it is transparent, and every
+       whole-converter bench starts with CLK and RST_N low, so every latch
+       has one DC solution. The clock lines are tapped as the floor plan
+       draws them. The remaining gmin stepping comes from the kit's PSP
+       models, which export no limiting, on every current-fed diode
+       (doc/design_notes.md).
+     - Every whole-converter bench of the clean-clone CI run holds the
+       tapped line, and the row latch_skew (tt and the hold corner) reads
+       its skew.
+   * - D14
+     - Setup is met by 78 ps, because the level shifters take 4.13 ns at
+       ss_hot so that hold is met.
+     - medium
+     - A fast level shifter with a short inverter delay in front of the
+       latch, and a clock buffer whose CKA and CKAB come from one node.
+     - The rows setup_slack (at least 0.5 ns at the slow corner) and
+       hold_margin (hold and ff_hot), and the four SDC rows.
+   * - D15
+     - The floor plan's wire loads are 190 hand-typed lines.
+     - low
+     - spice/gen_core.py types out kalvi_core and kalvi_dac from the floor
+       plan's lengths, widths and vias.
+     - `make build` compares both netlists with the script's output.
+   * - N1
+     - `make` on a fresh clone stops at once, because the function bench
+       needs the drawn array and `make` does not draw it.
+     - medium
+     - `make` draws the array first.
+     - A fresh clone with an empty HOME, in the clean-clone CI run.
+   * - P11
+     - Extraction renumbers devices, so once the switch row is a listed
+       cell the inl, model and power benches read nothing.
+     - high
+     - Those benches move to IOUT, IOUTB and the supply pins first.
+     - Open, later work on the drawn switch row.
+   * - P12
+     - Model rows fitted and compared at three corners in CI would cost
+       1,900 to 3,400 s more.
+     - high
+     - One command bench at tt, the rest as recorded make targets.
+     - Open, later work on the model.
+   * - P13
+     - Decoupling sized from the charge alone rings with the package at
+       about 80 mV peak to peak.
+     - medium
+     - Size for the ring, or damp it.
+     - Open, later work on the package and decoupling.
+   * - P14
+     - The glitch figure counts the converter's own 0.9 ns delay, about
+       3 pV s at a 1 LSB carry, as glitch.
+     - medium
+     - The impulse is taken against an ideal 1 LSB first-order step at the
+       converter's own delay, read from a full-scale edge of the same run.
+     - The row glitch_budget, and tests/test_switching_measure.py (a clean
+       delayed step reads zero, a 2 pV s triangle reads 2 pV s).
+   * - P15
+     - A skew row at 10 ps cannot fail, since the centre-fed line gives
+       1.6 ps and an end-fed one 5.9 ps.
+     - medium
+     - A limit at twice the centre-fed figure.
+     - The row latch_skew at 1.5 ps (the centre-fed line reads at most
+       0.74 ps), and the planted fault clock_line_end_fed, which feeds the
+       line from slot 0 and must fail it.

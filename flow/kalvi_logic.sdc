@@ -25,7 +25,7 @@ set_input_delay -clock CLK -min 0.1 $data_inputs
 # outputs
 # Each output carries at most 11 fF of wire (118 um to slot 0 or 18, as in
 # spice/kalvi_dac.spice from doc/floorplan.md) and the level shifter's input
-# gates in dac_driver (XM1, XM2 and the 3u/0.45u XM3, about 10 fF). We keep
+# gates in dac_driver (XM1, XM2 and the 4u/0.45u XM3, about 12 fF). We keep
 # 20 fF for the wire, because the kit's figures hold no coupling to the
 # neighbouring tracks.
 set_load 0.030 [all_outputs]
@@ -37,29 +37,32 @@ set_load 0.030 [all_outputs]
 # shifter_fast of signoff/kalvi.toml, so a change of the drivers or of the
 # wire loads (doc/floorplan.md) that moves one fails its row. They were read
 # from `signoff sim signoff/kalvi.toml hold --corner ss_hot` (ss, 85 C, VDDA
-# 2.97 V, VDDD 1.08 V) and `--corner hold` (ff, -20 C, VDDA 2.97 V, VDDD
-# 1.32 V), logic and drivers from schematic, array extracted, with the
-# estimated wire loads, and rounded towards the safe side.
+# 2.97 V, VDDD 1.08 V), `--corner hold` (ff, -20 C, VDDA 2.97 V, VDDD
+# 1.32 V) and `--corner ff_hot`, logic and drivers from schematic, array
+# extracted, with the estimated wire loads and the tapped latch clock line,
+# and rounded towards the safe side.
 
-# Setup: new data must reach 90% of VDDA at the write gate before the latch
+# Setup: new data must have settled at both write gates of the latch (the
+# NMOS one above 90% and the PMOS one below 10% of VDDA) before the latch
 # opens, so that every switch moves on the falling edge. The falling edge
 # comes as early as 45% of the period (CLK duty cycle 45 to 55%), and CKAB
-# rises through 0.45 V 0.437 ns after it at ss_hot (0.4407 ns). The slowest
-# write gate reaches 90% 4.147 ns after its logic output crosses VDDD/2
-# (4.1326 ns, falling data).
+# rises through 0.40 V 1.13 ns after it at ss_hot (1.1364 ns). The slower
+# write gate settles 1.98 ns after its logic output crosses VDDD/2
+# (1.9738 ns).
 set duty_min 0.45
-set latch_open 0.437
-set shifter_slow 4.147
+set latch_open 1.13
+set shifter_slow 1.98
 set_output_delay -clock CLK -max \
     [expr {$clk_period - ($duty_min * $clk_period + $latch_open - $shifter_slow)}] [all_outputs]
 
-# Hold: the latch closes where CKA rises through CKAB, 0.497 ns after the
-# rising edge at the hold corner (0.4963 ns), and the fastest write gate
-# passes 0.45 V 0.849 ns after its logic output crosses VDDD/2 (0.8495 ns).
-# The outputs may change early only as far as still leaves the 0.3 ns that
-# the hold_margin row asks for.
-set latch_close 0.497
-set shifter_fast 0.849
+# Hold: the latch closes where CKA rises through CKAB, at most 0.445 ns after
+# the rising edge (0.4445 ns at ff_hot, 0.3603 ns at the hold corner), and
+# the first write gate to turn on passes its threshold at least 0.663 ns
+# after its logic output crosses VDDD/2 (0.6631 ns at the hold corner,
+# 0.7458 ns at ff_hot). The outputs may change early only as far as still
+# leaves the 0.3 ns that the hold_margin row asks for.
+set latch_close 0.445
+set shifter_fast 0.663
 set hold_margin 0.3
 set_output_delay -clock CLK -min \
     [expr {$shifter_fast - $latch_close - $hold_margin}] [all_outputs]

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import kalvi_measure as km  # noqa: E402
+import switching_measure as sm  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "measure"
 SCRIPT = ROOT / "tools" / "kalvi_measure.py"
@@ -62,10 +63,33 @@ def converter_record(codes, levels=None, tau=TAU, extra_cycles=2, tail=PERIOD,
     return {"time": time, "iout": iout, "clk": clk, "bits": bits, "switch": switch}
 
 
-def write_record(path, record):
+def function_taps(time, clk, delays=None):
+    """CKA and CKAB at each latch: CKA follows CLK 0.3 ns late at 3 V, CKAB is its complement."""
+    delays = delays or {}
+    cka = 3.0 * np.interp(time - 0.3e-9, time, clk) / LOGIC
+    return [(np.interp(time - delays.get(index, 0.0), time, cka),
+             np.interp(time - delays.get(index, 0.0), time, 3.0 - cka)) for index in range(19)]
+
+
+def tap_columns(taps):
+    columns = {f"v(xdut.xcore.cka_tap{index})": cka for index, (cka, _) in enumerate(taps)}
+    columns.update({f"v(xdut.xcore.ckab_tap{index})": ckab for index, (_, ckab) in enumerate(taps)})
+    return columns
+
+
+def output_columns(record, line=0.6, voff=1.0):
+    """IOUTB, VOFF and the 19 switch lines of a glitch or step record, all flat but IOUTB."""
+    flat = np.ones_like(record["time"])
+    columns = {"v(xdut.xcore.ioutb)": 0.7 - record["iout"], "v(xdut.xcore.voff)": voff * flat}
+    columns.update({f"v(xdut.xcore.s{index}_switch)": line * flat for index in range(19)})
+    return columns
+
+
+def write_record(path, record, extra=None, bits=True):
     columns = {"time": record["time"], "v(iout)": record["iout"], "v(clk)": record["clk"]}
-    for bit, data in enumerate(record["bits"]):
+    for bit, data in enumerate(record["bits"] if bits else []):
         columns[f"v(d{bit})"] = data
+    columns.update(extra or {})
     header = " " + " ".join(f"{name:<15}" for name in columns)
     np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.8e", header=header, comments="")
 
@@ -816,43 +840,70 @@ def test_time_running_backwards_fails(tmp_path):
     record = converter_record(FUNCTION_CODES)
     record["time"] = record["time"].copy()
     record["time"][100], record["time"][101] = record["time"][101], record["time"][100]
-    write_record(tmp_path / "function.dat", record)
+    write_record(tmp_path / "function.dat", record, tap_columns(function_taps(record["time"], record["clk"])))
     with pytest.raises(km.MeasurementError, match="backwards"):
         km.measure_bench("function", tmp_path)
 
 
 def test_command_line_prints_figures(tmp_path):
-    write_record(tmp_path / "function.dat", converter_record(FUNCTION_CODES, function_levels({77: 0.3})))
+    record = converter_record(FUNCTION_CODES, function_levels({77: 0.3}))
+    taps = function_taps(record["time"], record["clk"], {0: 6e-12, 18: -4e-12})
+    write_record(tmp_path / "function.dat", record, tap_columns(taps))
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, str(SCRIPT), "function"], env=environment,
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(figures) == {"err_lsb", "span_v", "codes_sampled"}
+    assert list(figures) == ["err_lsb", "span_v", "codes_sampled", "latch_skew_ps"]
     assert float(figures["err_lsb"]) == pytest.approx(0.3, abs=0.02)
     assert figures["codes_sampled"] == str(len(set(FUNCTION_CODES)))
+    assert float(figures["latch_skew_ps"]) == pytest.approx(10.0, abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["v(xdut.xcore.cka_tap0)", "v(xdut.xcore.ckab_tap18)"])
+def test_function_file_without_a_clock_tap_fails(tmp_path, name):
+    record = converter_record(FUNCTION_CODES)
+    write_record(tmp_path / "function.dat", record, tap_columns(function_taps(record["time"], record["clk"])))
+    drop_column(tmp_path / "function.dat", name)
+    result = run_script("function", tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert f"{name} is missing" in result.stderr
+
+
+def test_function_taps_follow_the_bench_column_order():
+    # all CKA taps, then all CKAB taps, right after the data bits
+    record = converter_record(FUNCTION_CODES)
+    names = list(tap_columns(function_taps(record["time"], record["clk"])))
+    assert names[:2] == ["v(xdut.xcore.cka_tap0)", "v(xdut.xcore.cka_tap1)"]
+    assert names[19] == "v(xdut.xcore.ckab_tap0)"
+    assert names == sm.CLOCK_TAPS
 
 
 def test_command_line_prints_step_excursions(tmp_path):
-    write_record(tmp_path / "step.dat", excursion_record(80e-3, 60e-3))
+    record = excursion_record(80e-3, 60e-3)
+    write_record(tmp_path / "step.dat", record, output_columns(record), bits=False)
     result = subprocess.run([sys.executable, str(SCRIPT), "step", "--dir", str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(figures) == {"settle_ns", "final_v", "span_v", "undershoot_mv", "overshoot_mv"}
+    assert list(figures) == ["settle_ns", "final_v", "span_v", "undershoot_mv", "overshoot_mv", "edge_mv",
+                             "s_line_min_v", "junction_bias_v", "voff_droop_mv"]
     assert float(figures["undershoot_mv"]) == pytest.approx(80, abs=0.3)
     assert float(figures["overshoot_mv"]) == pytest.approx(60, abs=0.3)
+    assert float(figures["edge_mv"]) == pytest.approx(80, abs=0.3)
 
 
 def test_command_line_fails_on_frozen_step(tmp_path):
     record = step_record()
     record["iout"] = np.zeros_like(record["iout"])
-    write_record(tmp_path / "step.dat", record)
+    write_record(tmp_path / "step.dat", record, output_columns(record), bits=False)
     result = subprocess.run([sys.executable, str(SCRIPT), "step", "--dir", str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stdout == ""
     assert result.stderr.startswith("step: ")
+    assert "never rises" in result.stderr
 
 
 # reset
@@ -937,24 +988,47 @@ def hold_clock(cka_closes=True):
 
 
 HOLD_CLOSING = 0.3375 * NANO
+# set_n and reset_n come one inverter ahead of shift and shift_n
+NMOS_LAG = 0.15 * NANO
+BOTH_GATES = ("nmos", "pmos")
 
 
-def hold_driver(time, rise_margin, fall_margin, arrives=True):
-    """Logic input and write gates of one driver, rising at the edge at 40 ns and falling at 50 ns.
+def gate_wave(up, down, swing, nmos, for_one, switches):
+    """One write gate in 1 ns ramps, turned on at UP if it serves new data 1 and at DOWN if it serves 0.
 
-    Each new write gate ramps from 0 V to 3 V over 1 ns, so it passes the
-    write threshold 0.15 ns into its ramp.
+    Old data 0 leaves the gates for 0 on from the start, and a gate that
+    never SWITCHES stays as it started.
     """
-    lead = km.WRITE_THRESHOLD_V / HIGH * NANO
+    on, off = (swing, 0.0) if nmos else (0.0, swing)
+    after_up, after_down = (on, off) if for_one else (off, on)
+    if not switches:
+        return [(0.0, after_down), (HOLD_STOP, after_down)]
+    return [(0.0, after_down), (up, after_down), (up + NANO, after_up), (down, after_up),
+            (down + NANO, after_down), (HOLD_STOP, after_down)]
+
+
+def hold_driver(time, rise_margin, fall_margin, arrives=BOTH_GATES, nmos_after=NMOS_LAG, pmos_after=0.0,
+                swing=HIGH):
+    """Logic input and write gates (shift, shift_n, set_n, reset_n) of one driver.
+
+    The input rises at the CLK edge at 40 ns and falls at the one at 50 ns.
+    The NMOS gate that turns on for the new data rises through the write
+    threshold NMOS_AFTER after the closing plus the margin, and the PMOS one
+    falls through SWING less the threshold PMOS_AFTER after it. The gates of
+    a kind left out of ARRIVES never switch.
+    """
+    lead = km.WRITE_THRESHOLD_V / swing * NANO
     data = [(0.0, 0.0), (40.15 * NANO, 0.0), (40.2 * NANO, LOGIC),
             (50.15 * NANO, LOGIC), (50.2 * NANO, 0.0), (HOLD_STOP, 0.0)]
     up = 40 * NANO + HOLD_CLOSING + rise_margin - lead
     down = 50 * NANO + HOLD_CLOSING + fall_margin - lead
-    shift = [(0.0, 0.0), (up, 0.0), (up + NANO, HIGH if arrives else 0.0),
-             (down, HIGH if arrives else 0.0), (down + NANO, 0.0), (HOLD_STOP, 0.0)]
-    shift_n = [(0.0, HIGH), (up, HIGH), (up + NANO, 0.0), (down, 0.0), (down + NANO, HIGH),
-               (HOLD_STOP, HIGH)]
-    return tuple(np.interp(time, *zip(*wave)) for wave in (data, shift, shift_n))
+    nmos = "nmos" in arrives
+    pmos = "pmos" in arrives
+    gates = [gate_wave(up + nmos_after, down + nmos_after, swing, True, True, nmos),
+             gate_wave(up + nmos_after, down + nmos_after, swing, True, False, nmos),
+             gate_wave(up + pmos_after, down + pmos_after, swing, False, True, pmos),
+             gate_wave(up + pmos_after, down + pmos_after, swing, False, False, pmos)]
+    return tuple(np.interp(time, *zip(*wave)) for wave in [data] + gates)
 
 
 def shifted(time, wave, delay):
@@ -968,18 +1042,22 @@ def hold_taps(time, cka, ckab, delays=None):
             for index in range(km.SWITCHES)]
 
 
-def hold_record(rise=None, fall=None, margin=0.4 * NANO, cka_closes=True, delays=None):
-    """Every driver at MARGIN, with the margins in RISE and FALL (driver: seconds) planted."""
+def hold_record(rise=None, fall=None, margin=0.4 * NANO, cka_closes=True, delays=None, **gates):
+    """Every driver at MARGIN, with the margins in RISE and FALL (driver: seconds) planted.
+
+    GATES go to every hold_driver.
+    """
     rise = rise or {}
     fall = fall or {}
     time, clk, cka, ckab = hold_clock(cka_closes)
-    drivers = [hold_driver(time, rise.get(index, margin), fall.get(index, margin))
+    drivers = [hold_driver(time, rise.get(index, margin), fall.get(index, margin), **gates)
                for index in range(km.SWITCHES)]
     return time, clk, hold_taps(time, cka, ckab, delays), drivers
 
 
-def hold_of(record):
-    return km.measure_hold(*record)
+def hold_of(record, vdda=HIGH):
+    time, clk, taps, drivers = record
+    return km.measure_hold(time, clk, np.full_like(time, vdda), taps, drivers)
 
 
 def test_hold_known_positive_margin():
@@ -1017,27 +1095,61 @@ def test_hold_uses_each_drivers_own_clock_tap():
     assert figures["margin_ns"] == pytest.approx(0.34, abs=2e-3)
 
 
+@pytest.mark.parametrize("nmos_after, pmos_after", [(0.15, 0.0), (0.0, 0.15)])
+def test_hold_data_arrives_at_the_earlier_write_gate(nmos_after, pmos_after):
+    # the later gate, or one gate alone, would read 0.55 ns in one of the two orders
+    figures = hold_of(hold_record(nmos_after=nmos_after * NANO, pmos_after=pmos_after * NANO))
+    assert figures["rise_margin_ns"] == pytest.approx(0.4, abs=2e-3)
+    assert figures["fall_margin_ns"] == pytest.approx(0.4, abs=2e-3)
+
+
+@pytest.mark.parametrize("arrives, margin", [(("nmos",), 0.45), (("pmos",), 0.3)])
+def test_hold_data_on_one_write_gate_alone_arrives(arrives, margin):
+    time, clk, taps, drivers = hold_record(margin=0.6 * NANO)
+    drivers[5] = hold_driver(time, 0.3 * NANO, 0.3 * NANO, arrives=arrives)
+    figures = hold_of((time, clk, taps, drivers))
+    assert figures["margin_ns"] == pytest.approx(margin, abs=2e-3)
+
+
+def test_hold_pmos_gate_arrives_at_vdda_less_the_threshold():
+    # set_n passes 2.6 V at the planted margin but 0.4 V only 0.73 ns later,
+    # after shift has risen through 0.4 V at 0.5 ns
+    figures = hold_of(hold_record(nmos_after=0.5 * NANO))
+    assert figures["margin_ns"] == pytest.approx(0.4, abs=2e-3)
+
+
+def test_hold_pmos_level_follows_vdda_in_the_record():
+    # gates swinging to 3.3 V pass 2.6 V 91 ps after they pass 2.9 V
+    figures = hold_of(hold_record(swing=3.3), vdda=3.3)
+    assert figures["margin_ns"] == pytest.approx(0.4, abs=2e-3)
+
+
+def test_hold_missing_vdda_fails():
+    with pytest.raises(km.MeasurementError, match="VDDA reads"):
+        hold_of(hold_record(), vdda=0.0)
+
+
 def test_hold_new_data_that_never_arrives_fails():
     time, clk, taps, drivers = hold_record()
-    drivers[7] = hold_driver(time, 0.4 * NANO, 0.4 * NANO, arrives=False)
+    drivers[7] = hold_driver(time, 0.4 * NANO, 0.4 * NANO, arrives=())
     with pytest.raises(km.MeasurementError, match="driver 7 never reaches"):
-        km.measure_hold(time, clk, taps, drivers)
+        hold_of((time, clk, taps, drivers))
 
 
 def test_hold_driver_without_new_data_fails():
     time, clk, taps, drivers = hold_record()
-    data, shift, shift_n = drivers[11]
-    drivers[11] = (np.zeros_like(data), shift, shift_n)
+    data, *gates = drivers[11]
+    drivers[11] = (np.zeros_like(data), *gates)
     with pytest.raises(km.MeasurementError, match="driver 11 never changes"):
-        km.measure_hold(time, clk, taps, drivers)
+        hold_of((time, clk, taps, drivers))
 
 
 def test_hold_one_direction_only_fails():
     time, clk, taps, drivers = hold_record()
-    data, shift, shift_n = drivers[2]
-    drivers[2] = (np.where(time > 40.2 * NANO, LOGIC, data), shift, shift_n)
+    data, *gates = drivers[2]
+    drivers[2] = (np.where(time > 40.2 * NANO, LOGIC, data), *gates)
     with pytest.raises(km.MeasurementError, match="driver 2 sees no falling data"):
-        km.measure_hold(time, clk, taps, drivers)
+        hold_of((time, clk, taps, drivers))
 
 
 def test_hold_latch_clock_that_never_closes_fails():
@@ -1049,27 +1161,27 @@ def test_hold_latch_clock_with_ckab_stuck_high_fails():
     time, clk, taps, drivers = hold_record()
     taps[4] = (taps[4][0], np.full_like(time, HIGH))
     with pytest.raises(km.MeasurementError, match="CKA does not rise through CKAB"):
-        km.measure_hold(time, clk, taps, drivers)
+        hold_of((time, clk, taps, drivers))
 
 
 def test_hold_needs_nineteen_drivers():
     time, clk, taps, drivers = hold_record()
     with pytest.raises(km.MeasurementError, match="18 drivers"):
-        km.measure_hold(time, clk, taps, drivers[:18])
+        hold_of((time, clk, taps, drivers[:18]))
 
 
 def test_hold_needs_nineteen_taps():
     time, clk, taps, drivers = hold_record()
     with pytest.raises(km.MeasurementError, match="18 clock taps"):
-        km.measure_hold(time, clk, taps[:18], drivers)
+        hold_of((time, clk, taps[:18], drivers))
 
 
 # latch timing
 
-# In hold_clock CLK passes mid swing 50 ps into each edge. CKAB passes 0.45 V
-# 0.23 ns after the falling edge, and CKA passes CKAB 0.3375 ns after the
-# rising edge.
-OPEN_AFTER_CLK = (0.23 - 0.05) * NANO
+# In hold_clock CLK passes mid swing 50 ps into each edge. CKAB rises through
+# the write threshold 0.2 ns plus its share of the 0.2 ns ramp after the
+# falling edge, and CKA passes CKAB 0.3375 ns after the rising edge.
+OPEN_AFTER_CLK = (0.2 + 0.2 * km.WRITE_THRESHOLD_V / HIGH - 0.05) * NANO
 CLOSE_AFTER_CLK = HOLD_CLOSING - 0.05 * NANO
 
 
@@ -1124,26 +1236,29 @@ def test_latch_timing_without_any_opening_fails():
 # level shifters
 
 # hold_driver's logic input crosses VDDD/2 25 ps into its 50 ps edge, 0.1625 ns
-# before the closing plus margin, and its write gate ramps to 3 V over 1 ns.
+# before the closing plus margin. A write gate ramps over 3 V in 1 ns, so it
+# settles 0.9 ns into its ramp, which starts a threshold's share of it before
+# the gate arrives.
 SHIFTER_FAST = 0.1625
-SHIFTER_RAMP_TO_90 = 0.75
+SHIFTER_RAMP_TO_SETTLED = 0.9 - km.WRITE_THRESHOLD_V / HIGH
+SHIFTER_SLOW = SHIFTER_FAST + NMOS_LAG / NANO + SHIFTER_RAMP_TO_SETTLED
 
 
-def shifters_of(rise=None, fall=None, margin=0.4 * NANO, vdda=HIGH, vddd=LOGIC):
-    time, _, _, drivers = hold_record(rise, fall, margin)
+def shifters_of(rise=None, fall=None, margin=0.4 * NANO, vdda=HIGH, vddd=LOGIC, **gates):
+    time, _, _, drivers = hold_record(rise, fall, margin, **gates)
     return km.measure_shifters(time, np.full_like(time, vdda), np.full_like(time, vddd), drivers)
 
 
 def test_shifters_known_delays():
     figures = shifters_of()
     assert figures["shifter_fast_ns"] == pytest.approx(0.4 + SHIFTER_FAST, abs=1e-3)
-    assert figures["shifter_slow_ns"] == pytest.approx(0.4 + SHIFTER_FAST + SHIFTER_RAMP_TO_90, abs=1e-3)
+    assert figures["shifter_slow_ns"] == pytest.approx(0.4 + SHIFTER_SLOW, abs=1e-3)
 
 
 @pytest.mark.parametrize("first, second", [(0.9, 0.7), (0.7, 0.9)])
 def test_shifters_slowest_driver_in_either_order(first, second):
     figures = shifters_of(fall={3: first * NANO, 15: second * NANO})
-    assert figures["shifter_slow_ns"] == pytest.approx(0.9 + SHIFTER_FAST + SHIFTER_RAMP_TO_90, abs=1e-3)
+    assert figures["shifter_slow_ns"] == pytest.approx(0.9 + SHIFTER_SLOW, abs=1e-3)
     assert figures["shifter_fast_ns"] == pytest.approx(0.4 + SHIFTER_FAST, abs=1e-3)
 
 
@@ -1151,13 +1266,24 @@ def test_shifters_slowest_driver_in_either_order(first, second):
 def test_shifters_fastest_driver_in_either_order(first, second):
     figures = shifters_of(rise={0: first * NANO, 18: second * NANO})
     assert figures["shifter_fast_ns"] == pytest.approx(0.1 + SHIFTER_FAST, abs=1e-3)
-    assert figures["shifter_slow_ns"] == pytest.approx(0.4 + SHIFTER_FAST + SHIFTER_RAMP_TO_90, abs=1e-3)
+    assert figures["shifter_slow_ns"] == pytest.approx(0.4 + SHIFTER_SLOW, abs=1e-3)
 
 
-def test_shifters_settle_at_ninety_percent_of_vdda():
-    # with VDDA at 3.3 V the 3 V ramp reaches 2.97 V only 0.99 ns into its rise
-    figures = shifters_of(vdda=3.3)
-    assert figures["shifter_slow_ns"] == pytest.approx(0.4 + SHIFTER_FAST + 0.84, abs=1e-3)
+@pytest.mark.parametrize("nmos_after, pmos_after", [(0.25, 0.0), (0.0, 0.25)])
+def test_shifters_fast_from_the_earlier_gate_and_slow_from_the_later(nmos_after, pmos_after):
+    figures = shifters_of(nmos_after=nmos_after * NANO, pmos_after=pmos_after * NANO)
+    assert figures["shifter_fast_ns"] == pytest.approx(0.4 + SHIFTER_FAST, abs=1e-3)
+    assert figures["shifter_slow_ns"] == pytest.approx(0.4 + SHIFTER_FAST + 0.25 + SHIFTER_RAMP_TO_SETTLED,
+                                                       abs=1e-3)
+
+
+@pytest.mark.parametrize("nmos_after, pmos_after, settling",
+                         [(0.15, 0.0, 0.15 + 0.99), (0.0, 0.15, 0.15 + 0.89)])
+def test_shifters_settle_at_ninety_and_ten_percent_of_vdda(nmos_after, pmos_after, settling):
+    # with VDDA at 3.3 V a 3 V ramp reaches 2.97 V 0.99 ns into its rise and 0.33 V 0.89 ns into its fall
+    figures = shifters_of(vdda=3.3, nmos_after=nmos_after * NANO, pmos_after=pmos_after * NANO)
+    lead = km.WRITE_THRESHOLD_V / HIGH
+    assert figures["shifter_slow_ns"] == pytest.approx(0.4 + SHIFTER_FAST - lead + settling, abs=1e-3)
 
 
 def test_shifters_start_at_half_vddd():
@@ -1166,11 +1292,14 @@ def test_shifters_start_at_half_vddd():
         shifters_of(vddd=3.0)
 
 
-def test_shifters_gate_that_never_settles_fails():
+@pytest.mark.parametrize("gate, direction", [(1, "rising"), (4, "falling")])
+def test_shifters_gate_that_never_settles_fails(gate, direction):
+    # shift stops at 2.5 V, or reset_n at 0.5 V
     time, _, _, drivers = hold_record()
-    data, shift, shift_n = drivers[8]
-    drivers[8] = (data, np.minimum(shift, 2.5), shift_n)
-    with pytest.raises(km.MeasurementError, match="driver 8 does not settle after its rising data"):
+    gates = list(drivers[8])
+    gates[gate] = np.minimum(gates[gate], 2.5) if gate == 1 else np.maximum(gates[gate], 0.5)
+    drivers[8] = tuple(gates)
+    with pytest.raises(km.MeasurementError, match=f"driver 8 do not settle after its {direction} data"):
         km.measure_shifters(time, np.full_like(time, HIGH), np.full_like(time, LOGIC), drivers)
 
 
@@ -1190,14 +1319,13 @@ def test_shifters_need_nineteen_drivers():
 
 def write_hold_record(path, record, vdda=HIGH, vddd=LOGIC):
     time, clk, taps, drivers = record
-    cka, ckab = taps[0]
     columns = {"time": time, "v(clk)": clk, "v(vdda)": np.full_like(time, vdda),
-               "v(vddd)": np.full_like(time, vddd), "v(xdut.xcore.cka)": cka,
-               "v(xdut.xcore.ckab)": ckab}
-    for index, (name, (data, shift, shift_n)) in enumerate(zip(km.DRIVER_INPUTS, drivers)):
+               "v(vddd)": np.full_like(time, vddd)}
+    columns.update(tap_columns(taps))
+    for index, (name, (data, *gates)) in enumerate(zip(km.DRIVER_INPUTS, drivers)):
         columns[f"v(xdut.{name})"] = data
-        columns[f"v(xdut.xcore.xdriver{index}.shift)"] = shift
-        columns[f"v(xdut.xcore.xdriver{index}.shift_n)"] = shift_n
+        for gate, wave in zip(("shift", "shift_n", "set_n", "reset_n"), gates):
+            columns[f"v(xdut.xcore.xdriver{index}.{gate})"] = wave
     header = " " + " ".join(columns)
     np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.8e", header=header, comments="")
 
@@ -1216,21 +1344,25 @@ def run_script(bench, folder):
 
 
 def test_hold_command_line_prints_every_figure(tmp_path):
-    write_hold_record(tmp_path / "hold.dat", hold_record(fall={9: 0.33 * NANO}, rise={4: 0.9 * NANO}))
+    write_hold_record(tmp_path / "hold.dat", hold_record(fall={9: 0.33 * NANO}, rise={4: 0.9 * NANO},
+                                                         delays={2: 3e-12, 11: -2e-12}))
     result = run_script("hold", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = {name: float(value) for name, value in
                (line.split(" = ") for line in result.stdout.splitlines())}
-    assert set(figures) == {"margin_ns", "rise_margin_ns", "fall_margin_ns", "latch_open_ns",
-                            "latch_close_ns", "shifter_slow_ns", "shifter_fast_ns"}
+    assert list(figures) == ["margin_ns", "rise_margin_ns", "fall_margin_ns", "latch_open_ns",
+                             "latch_close_ns", "shifter_slow_ns", "shifter_fast_ns", "latch_skew_ps"]
     assert figures["margin_ns"] == pytest.approx(0.33, abs=2e-3)
-    assert figures["latch_open_ns"] == pytest.approx(OPEN_AFTER_CLK / NANO, abs=1e-3)
-    assert figures["latch_close_ns"] == pytest.approx(CLOSE_AFTER_CLK / NANO, abs=1e-3)
+    assert figures["latch_open_ns"] == pytest.approx(OPEN_AFTER_CLK / NANO - 0.002, abs=2e-4)
+    assert figures["latch_close_ns"] == pytest.approx(CLOSE_AFTER_CLK / NANO + 0.003, abs=2e-4)
+    assert figures["latch_skew_ps"] == pytest.approx(5.0, abs=0.05)
     assert figures["shifter_fast_ns"] == pytest.approx(0.33 + SHIFTER_FAST, abs=1e-3)
-    assert figures["shifter_slow_ns"] == pytest.approx(0.9 + SHIFTER_FAST + SHIFTER_RAMP_TO_90, abs=1e-3)
+    assert figures["shifter_slow_ns"] == pytest.approx(0.9 + SHIFTER_SLOW, abs=1e-3)
 
 
-@pytest.mark.parametrize("name", ["v(xdut.xcore.xdriver18.shift_n)", "v(xdut.xcore.ckab)", "v(vdda)"])
+@pytest.mark.parametrize("name", ["v(xdut.xcore.xdriver18.shift_n)", "v(xdut.xcore.xdriver3.set_n)",
+                                  "v(xdut.xcore.xdriver12.reset_n)", "v(xdut.xcore.cka_tap0)",
+                                  "v(xdut.xcore.ckab_tap7)", "v(vdda)"])
 def test_hold_command_line_fails_on_lost_column(tmp_path, name):
     write_hold_record(tmp_path / "hold.dat", hold_record())
     drop_column(tmp_path / "hold.dat", name)
@@ -1238,3 +1370,28 @@ def test_hold_command_line_fails_on_lost_column(tmp_path, name):
     assert result.returncode == 1
     assert result.stdout == ""
     assert name in result.stderr
+
+
+def test_hold_command_line_gives_each_driver_its_own_tap(tmp_path):
+    # driver 6's latch closes 60 ps late, so its data is 60 ps closer to it
+    write_hold_record(tmp_path / "hold.dat", hold_record(delays={6: 60e-12}))
+    result = run_script("hold", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures["margin_ns"] == pytest.approx(0.34, abs=2e-3)
+    assert figures["latch_skew_ps"] == pytest.approx(60.0, abs=0.05)
+
+
+def test_hold_file_with_one_latch_clock_node_fails(tmp_path):
+    time, clk, taps, drivers = hold_record()
+    write_hold_record(tmp_path / "hold.dat", (time, clk, taps, drivers))
+    lines = (tmp_path / "hold.dat").read_text().splitlines()
+    names = lines[0].split()
+    kept = [index for index, name in enumerate(names) if "_tap" not in name or name.endswith("tap0)")]
+    renamed = [names[index].replace("_tap0", "") for index in kept]
+    rows = [" ".join(line.split()[index] for index in kept) for line in lines[1:]]
+    (tmp_path / "hold.dat").write_text("\n".join([" ".join(renamed)] + rows) + "\n")
+    result = run_script("hold", tmp_path)
+    assert result.returncode == 1
+    assert "v(xdut.xcore.cka_tap0) is missing" in result.stderr

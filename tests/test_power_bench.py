@@ -47,6 +47,21 @@ def test_flatten_renames_the_nets_of_an_inductor():
     assert "lwire_cka xdut_xcore_vbp xdut_xcore_s0 1u" in lines
 
 
+def test_flatten_keeps_the_parameters_of_a_block_and_renames_only_its_nets():
+    table = subckts()
+    table["kalvi_core"]["body"].append("xgate4 s0 vbp g4 gb4 voff vss dac_gate units=16".split())
+    lines = pb.flatten("xdut vdda 0 d0 iout kalvi_dac".split(), table)
+    assert ("xgate4 xdut_xcore_s0 xdut_xcore_vbp xdut_xcore_g4 xdut_xcore_gb4 xdut_xcore_voff 0 "
+            "dac_gate units=16") in lines
+
+
+def test_flatten_opens_a_top_level_given_parameters():
+    table = subckts()
+    table["kalvi_core"]["ports"].append("units")
+    with pytest.raises(pb.BenchError, match="ports"):
+        pb.flatten("xdut vdda 0 d0 iout kalvi_dac".split(), table)
+
+
 def test_flatten_unknown_element_fails():
     table = subckts()
     table["kalvi_core"]["body"].append("mweird a b c d model".split())
@@ -70,7 +85,9 @@ run
 def full_table():
     table = subckts()
     body = table["kalvi_core"]["body"]
-    body.append("xdriver0 t vdda g dac_driver".split())
+    body.append("xdriver0 t vdda q qb dac_driver".split())
+    body.append("xgate0 q qb g gb voff vss dac_gate units=1".split())
+    body.append("xvoff vbp voff vdda vss dac_voff".split())
     body.append("xclkbuf clk vdda cka dac_clkbuf".split())
     return table
 
@@ -78,7 +95,8 @@ def full_table():
 def test_deck_probes_every_group_after_run():
     deck = pb.build_deck(DECK, full_table()).splitlines()
     probe = next(line for line in deck if line.startswith(".probe"))
-    for name in ["rload", "xload", "xarray", "xswitch0", "xdriver0", "xclkbuf", "xbias", "xlogic"]:
+    for name in ["rload", "xload", "xarray", "xswitch0", "xgate0", "xdriver0", "xvoff", "xclkbuf",
+                 "xbias", "xlogic"]:
         assert f"p({name})" in probe
     run = deck.index("run")
     assert deck[run + 1] == "let load_power = xload:power + rload:power"
@@ -106,8 +124,10 @@ def test_deck_with_a_missing_include_fails():
 
 
 def test_deck_missing_group_fails():
+    table = full_table()
+    table["kalvi_core"]["body"] = [words for words in table["kalvi_core"]["body"] if words[0] != "xdriver0"]
     with pytest.raises(pb.BenchError, match="drivers"):
-        pb.build_deck(DECK, subckts())
+        pb.build_deck(DECK, table)
 
 
 def test_deck_without_single_dut_fails():
@@ -133,7 +153,7 @@ def printed(values):
 
 
 VALUES = {"power_mw": 72.0, "analog_mw": 71.7, "digital_mw": 0.27, "load": 13.3, "array": 37.0,
-          "switches": 12.5, "drivers": 5.6, "clock": 2.1, "bias": 1.5, "logic": 0.17}
+          "switches": 12.5, "gates": 1.2, "drivers": 4.4, "voff": 0.3, "clock": 2.1, "bias": 1.5, "logic": 0.17}
 
 
 def test_figures_in_order_and_in_mw():

@@ -390,27 +390,41 @@ def measure_sfdr(time, iout, clk, periods=128, points=16, signal_bin=7, top_bin=
             "fundamental_v": amplitude}
 
 
-def measure_glitch(time, iout, clk, settled=1 * NS, window=5 * NS):
-    """Worst glitch impulse over the one-LSB output edges."""
-    _, falling, _ = clock_edges(time, clk)
-    lsb = FULL_SCALE_V / (CODES - 1)
+def output_edges(time, iout, falling, settled=1 * NS, window=5 * NS):
+    """The output around every falling CLK edge with WINDOW of record after it.
 
+    Each edge comes as (edge, end, before, after): END is the next falling
+    edge or the end of the record, BEFORE the mean output over SETTLED ahead
+    of the edge and AFTER the mean over SETTLED ahead of END.
+    """
     ends = list(falling[1:]) + [time[-1]]
-    worst = 0.0
-    judged = 0
-    for index, edge in enumerate(falling):
+    edges = []
+    for edge, end in zip(falling, ends):
         if edge - settled < time[0] or edge + window > time[-1]:
             continue
         before = window_mean(time, iout, edge - settled, edge)
-        after = window_mean(time, iout, ends[index] - settled, ends[index])
-        if not 0.5 * lsb <= abs(after - before) <= 2 * lsb:
-            continue
-        impulse = absolute_integral(time, iout - after, edge, edge + window)
-        worst = max(worst, impulse)
-        judged += 1
-    if not judged:
+        after = window_mean(time, iout, end - settled, end)
+        edges.append((edge, end, before, after))
+    return edges
+
+
+def carry_edges(time, iout, falling, settled=1 * NS, window=5 * NS):
+    """The output edges that move the output by 0.5 to 2 LSB."""
+    lsb = FULL_SCALE_V / (CODES - 1)
+    edges = [edge for edge in output_edges(time, iout, falling, settled, window)
+             if 0.5 * lsb <= abs(edge[3] - edge[2]) <= 2 * lsb]
+    if not edges:
         raise MeasurementError("no output edge moves the output by 0.5 to 2 LSB")
-    return {"glitch_pvs": worst / 1e-12, "glitch_edges": judged}
+    return edges
+
+
+def measure_glitch(time, iout, clk, settled=1 * NS, window=5 * NS):
+    """Worst glitch impulse over the one-LSB output edges, against the level after each edge."""
+    _, falling, _ = clock_edges(time, clk)
+    edges = carry_edges(time, iout, falling, settled, window)
+    worst = max(absolute_integral(time, iout - after, edge, edge + window)
+                for edge, _, _, after in edges)
+    return {"glitch_pvs": worst / 1e-12, "glitch_edges": len(edges)}
 
 
 # Trim
@@ -495,11 +509,6 @@ def fs_error_pct(v):
 DATA_BITS = [f"v(d{bit})" for bit in range(8)]
 
 
-def bench_function(table):
-    time, iout, clk, *bits = transient_columns(table, "v(iout)", "v(clk)", *DATA_BITS)
-    return measure_function(time, iout, clk, bits)
-
-
 def bench_inl(folder):
     on, off = state_sweeps(read_table(os.path.join(folder, "inl.dat")))
     return measure_inl_curves(switch_curves(on), switch_curves(off))
@@ -510,25 +519,26 @@ def bench_reset(table):
     return measure_reset(time, iout, clk, reset)
 
 
-def bench_step(table):
-    return measure_step(*transient_columns(table, "v(iout)", "v(clk)"))
-
-
 def bench_sfdr(table):
     return measure_sfdr(*transient_columns(table, "v(iout)", "v(clk)"))
 
 
-def bench_glitch(table):
-    return measure_glitch(*transient_columns(table, "v(iout)", "v(clk)"))
+def switching_bench(name):
+    """A bench of switching_measure, which imports this module, so it is looked up when it runs."""
+    def measure(table):
+        import switching_measure
+        return switching_measure.BENCHES[name](table)
+    return measure
 
 
 BENCHES = {
-    "function": bench_function,
+    "function": switching_bench("function"),
     "inl": bench_inl,
-    "step": bench_step,
+    "step": switching_bench("step"),
     "sfdr": bench_sfdr,
-    "glitch": bench_glitch,
+    "glitch": switching_bench("glitch"),
     "reset": bench_reset,
+    "hold": switching_bench("hold"),
 }
 
 
@@ -536,12 +546,14 @@ BENCHES = {
 
 DRIVER_INPUTS = [f"b{bit}" for bit in range(4)] + [f"t{segment}" for segment in range(15)]
 
-# The write pair's NMOS (sg13_hv_nmos, 8u/0.45u) starts to conduct when its
-# gate passes this level. We take it a little under the lowest threshold over
-# the corners, so that new data counts as arrived as early as it can disturb
-# the latch. The write tail (XM9, gate CKAB) is the same device, so the latch
-# counts as open where CKAB passes the same level.
-WRITE_THRESHOLD_V = 0.45
+# A write gate counts as conducting once the NMOS one (shift, shift_n) rises
+# through this level or the PMOS one (set_n, reset_n) falls through VDDA less
+# it. It sits just under the hv NMOS threshold and the hv PMOS |VT| at every
+# corner, the lowest being 0.42 V and 0.47 V at ff, 85 C, so new data counts
+# as arrived as early as it can disturb the latch. The write tail (gate CKAB)
+# is an hv NMOS too, so the latch counts as open where CKAB passes the same
+# level.
+WRITE_THRESHOLD_V = 0.40
 SETTLED_FRACTION = 0.9
 
 
@@ -632,61 +644,91 @@ def supply_level(signal, name):
     return level
 
 
-def measure_shifters(time, vdda, vddd, drivers, threshold=WRITE_THRESHOLD_V,
-                     settled=SETTLED_FRACTION):
-    """Level-shifter delays from each logic output to the write gate that turns on for its new value.
+def write_gates(driver, one):
+    """The NMOS and the PMOS write gate that turn on for new data ONE of a driver tuple."""
+    _, shift, shift_n, set_n, reset_n = driver
+    return (shift, set_n) if one else (shift_n, reset_n)
 
-    Every crossing of a driver's logic input through VDDD/2 starts a delay,
-    and the write gate that turns on (shift for a 1, shift_n for a 0) ends
-    it, at SETTLED of VDDA for shifter_slow_ns (the slowest over the 19
-    drivers and both directions) and at THRESHOLD for shifter_fast_ns (the
-    fastest).
+
+def write_arrival(time, driver, one, vdda, threshold, start, stop):
+    """First time inside (start, stop) at which either write gate for new data ONE starts to conduct.
+
+    The NMOS gate conducts from THRESHOLD rising, the PMOS gate from VDDA
+    less THRESHOLD falling. None if neither gets there.
     """
+    nmos, pmos = write_gates(driver, one)
+    times = [first_crossing(time, nmos, threshold, True, start, stop),
+             first_crossing(time, pmos, vdda - threshold, False, start, stop)]
+    times = [moment for moment in times if moment is not None]
+    return min(times) if times else None
+
+
+def check_drivers(drivers):
     if len(drivers) != SWITCHES:
         raise MeasurementError(f"the record holds {len(drivers)} drivers, not {SWITCHES}")
-    high = settled * supply_level(vdda, "VDDA")
+
+
+def measure_shifters(time, vdda, vddd, drivers, threshold=WRITE_THRESHOLD_V,
+                     settled=SETTLED_FRACTION):
+    """Level-shifter delays from each logic input to the write gates that turn on for its new value.
+
+    Every crossing of a driver's logic input through VDDD/2 starts a delay.
+    shifter_fast_ns ends it where the new data first reaches a write gate
+    (the NMOS gate rising through THRESHOLD or the PMOS gate falling through
+    VDDA less THRESHOLD, whichever comes first), and is the fastest over the
+    19 drivers and both directions. shifter_slow_ns ends it where both gates
+    have settled, the NMOS gate above SETTLED of VDDA and the PMOS gate below
+    1 - SETTLED of VDDA, and is the slowest.
+    """
+    check_drivers(drivers)
+    supply = supply_level(vdda, "VDDA")
     middle = 0.5 * supply_level(vddd, "VDDD")
 
     slow, fast = -np.inf, np.inf
-    for index, (data, shift, shift_n) in enumerate(drivers):
-        for rising, gate, name in ((True, shift, "rising"), (False, shift_n, "falling")):
-            changes = crossings(time, data, middle, rising)
+    for index, driver in enumerate(drivers):
+        data = driver[0]
+        for one, name in ((True, "rising"), (False, "falling")):
+            changes = crossings(time, data, middle, one)
             if not len(changes):
                 raise MeasurementError(f"driver {index} sees no {name} data")
-            returns = crossings(time, data, middle, not rising)
+            returns = crossings(time, data, middle, not one)
+            nmos, pmos = write_gates(driver, one)
             for change in changes:
                 later = returns[returns > change]
                 stop = later[0] if len(later) else time[-1]
-                full = first_crossing(time, gate, high, True, change, stop)
-                start = first_crossing(time, gate, threshold, True, change, stop)
-                if full is None or start is None:
-                    raise MeasurementError(f"the write gate of driver {index} does not settle "
+                nmos_settled = first_crossing(time, nmos, settled * supply, True, change, stop)
+                pmos_settled = first_crossing(time, pmos, (1 - settled) * supply, False, change, stop)
+                start = write_arrival(time, driver, one, supply, threshold, change, stop)
+                if nmos_settled is None or pmos_settled is None or start is None:
+                    raise MeasurementError(f"the write gates of driver {index} do not settle "
                                            f"after its {name} data at {change / NS:.3f} ns")
-                slow = max(slow, full - change)
+                slow = max(slow, nmos_settled - change, pmos_settled - change)
                 fast = min(fast, start - change)
     return {"shifter_slow_ns": slow / NS, "shifter_fast_ns": fast / NS}
 
 
-def measure_hold(time, clk, taps, drivers, threshold=WRITE_THRESHOLD_V):
-    """Worst time from a latch closing to the new data launched on the same edge reaching its write pair.
+def measure_hold(time, clk, vdda, taps, drivers, threshold=WRITE_THRESHOLD_V):
+    """Worst time from a latch closing to the new data launched on the same edge reaching its write stage.
 
-    DRIVERS holds, for each of the 19 drivers, its logic input and the two
-    level-shifter outputs (shift, shift_n) that drive the gates of its write
-    pair, and TAPS its own CKA and CKAB. For every rising CLK edge at which a
-    logic input changes by the next falling edge, the new data arrives where
-    the write gate that turns on for it (shift for a 1, shift_n for a 0)
-    first rises through THRESHOLD. The margin is that time less the closing
-    time of the driver's own latch, so data that arrives while the latch is
-    still transparent gives a negative margin.
+    DRIVERS holds, for each of the 19 drivers, its logic input and the four
+    level-shifted gates of its write stage (shift, shift_n, set_n, reset_n),
+    and TAPS its own CKA and CKAB. For every rising CLK edge at which a logic
+    input changes by the next falling edge, the new data arrives at the
+    earlier of the NMOS write gate that turns on for it (shift for a 1,
+    shift_n for a 0) rising through THRESHOLD and the PMOS one (set_n for a
+    1, reset_n for a 0) falling through VDDA less THRESHOLD. The margin is
+    that time less the closing time of the driver's own latch, so data that
+    arrives while the latch is still transparent gives a negative margin.
     """
-    if len(drivers) != SWITCHES:
-        raise MeasurementError(f"the record holds {len(drivers)} drivers, not {SWITCHES}")
+    check_drivers(drivers)
     check_taps(taps)
+    supply = supply_level(vdda, "VDDA")
     rising, falling, _ = clock_edges(time, clk)
 
     closed = {}
     margins = {}
-    for index, (data, shift, shift_n) in enumerate(drivers):
+    for index, driver in enumerate(drivers):
+        data = driver[0]
         low, high = data.min(), data.max()
         if high - low < 0.5:
             raise MeasurementError(f"the logic input of driver {index} never changes")
@@ -702,11 +744,10 @@ def measure_hold(time, clk, taps, drivers, threshold=WRITE_THRESHOLD_V):
                 continue
             if (edge, index) not in closed:
                 closed[(edge, index)] = latch_closing(time, *taps[index], edge, opening)
-            gate = shift if after else shift_n
-            arrival = first_crossing(time, gate, threshold, True, edge, opening)
+            arrival = write_arrival(time, driver, after, supply, threshold, edge, opening)
             if arrival is None:
                 raise MeasurementError(
-                    f"the new data of driver {index} never reaches its write pair after the "
+                    f"the new data of driver {index} never reaches its write stage after the "
                     f"CLK edge at {edge / NS:.3f} ns")
             margins[(index, after)] = min(margins.get((index, after), np.inf),
                                           arrival - closed[(edge, index)])
@@ -720,28 +761,6 @@ def measure_hold(time, clk, taps, drivers, threshold=WRITE_THRESHOLD_V):
     return {"margin_ns": min(margins.values()) / NS,
             "rise_margin_ns": min(rise) / NS,
             "fall_margin_ns": min(fall) / NS}
-
-
-def hold_columns():
-    names = ["v(clk)", "v(vdda)", "v(vddd)", "v(xdut.xcore.cka)", "v(xdut.xcore.ckab)"]
-    for index, name in enumerate(DRIVER_INPUTS):
-        names += [f"v(xdut.{name})", f"v(xdut.xcore.xdriver{index}.shift)",
-                  f"v(xdut.xcore.xdriver{index}.shift_n)"]
-    return names
-
-
-def bench_hold(table):
-    time, clk, vdda, vddd, cka, ckab, *columns = transient_columns(table, *hold_columns())
-    # one latch clock node for every driver until the line has its taps (doc/design_notes.md)
-    taps = [(cka, ckab)] * SWITCHES
-    drivers = [tuple(columns[3 * index:3 * index + 3]) for index in range(SWITCHES)]
-    figures = measure_hold(time, clk, taps, drivers)
-    figures.update(measure_latch_timing(time, clk, taps))
-    figures.update(measure_shifters(time, vdda, vddd, drivers))
-    return figures
-
-
-BENCHES["hold"] = bench_hold
 
 
 def measure_bench(bench, folder):
@@ -775,4 +794,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run main from the module as imported. switching_measure imports kalvi_measure, and
+    # a MeasurementError raised there would not be the class caught in this __main__ copy.
+    import kalvi_measure
+    sys.exit(kalvi_measure.main())

@@ -17,7 +17,9 @@ GROUPS = {
     "load": [r"rload", r"xload"],
     "array": [r"xarray"],
     "switches": [r"xswitch\d+"],
+    "gates": [r"xgate\d+"],
     "drivers": [r"xdriver\d+"],
+    "voff": [r"xvoff"],
     "clock": [r"xclkbuf"],
     "bias": [r"xbias"],
     "logic": [r"xlogic"],
@@ -62,10 +64,11 @@ def read_subckts(paths):
 
 
 def element_nodes(words):
-    """How many words after the name are nodes: all but the subcircuit name for X, two for R, L and C."""
+    """How many words after the name are nodes: all but the subcircuit name and its parameters for X,
+    two for R, L and C."""
     kind = words[0][0].lower()
     if kind == "x":
-        return len(words) - 2
+        return len([word for word in words if "=" not in word]) - 2
     if kind in "rlc":
         return 2
     raise BenchError(f"cannot flatten element {words[0]}: only X, R, L and C lines are expected")
@@ -73,11 +76,14 @@ def element_nodes(words):
 
 def flatten(words, subckts, prefix=""):
     """Element lines of instance WORDS with the top-level subcircuits opened, local nets prefixed."""
-    master = words[-1].lower()
-    if words[0][0].lower() != "x" or master not in TOP:
+    if words[0][0].lower() != "x":
+        return [" ".join(words)]
+    positional = [word for word in words if "=" not in word]
+    master = positional[-1].lower()
+    if master not in TOP:
         return [" ".join(words)]
     ports = subckts[master]["ports"]
-    nodes = [node.lower() for node in words[1:-1]]
+    nodes = [node.lower() for node in positional[1:-1]]
     if len(nodes) != len(ports):
         raise BenchError(f"{words[0]} connects {len(nodes)} nets to the {len(ports)} ports of {master}")
     local = f"{prefix}{words[0].lower()}_"

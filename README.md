@@ -19,9 +19,12 @@ The logic registers D on the rising edge of CLK and registers the decoded
 switch controls on the next rising edge. Every control is then level shifted
 to 3.3 V and held in its own latch, which is transparent while CLK is low. All
 nineteen switch pairs therefore move together on the falling edge of CLK,
-timed by one 3.3 V clock line, and the delay from D to IOUT is one and a half
-clock periods. The latch output stage lets the falling gate of a pair move
-before the rising one, so one switch of each pair is always on.
+timed by one 3.3 V clock line fed from the middle of the switch row, and the
+delay from D to IOUT is one and a half clock periods. Each switch pair is
+sized to its weight (3.75 um a unit), and its gate stage swings the gates
+between VSS and VOFF, an internal rail about 0.25 V above the switches'
+common source, rather than the full 3.3 V. The falling gate of a pair moves
+ahead of the rising one, so one switch of each pair is always on.
 
 ## Results
 
@@ -103,7 +106,7 @@ are unset.
 Two commands matter:
 
 ```
-make        # installs what is missing, builds, and runs the function bench at tt
+make        # installs what is missing, builds, draws the array, and runs the function bench at tt
 make test   # what .ci/run calls: builds, draws, checks the rules, runs the tests and signoff on each configuration, prints signoff/pending
 ```
 
@@ -120,8 +123,8 @@ signoff sim signoff/kalvi.toml BENCH --corner tt   # one bench at one corner
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells (dac_unit, dac_switch, dac_driver, dac_clkbuf, dac_bias, dac_load) |
-| spice/ | the array (typed out by gen_dac_array.py), kalvi_core and the top level kalvi_dac |
+| xschem/ | leaf cells drawn as schematics (dac_unit, dac_driver, dac_clkbuf, dac_bias, dac_load) |
+| spice/ | the hand-written cells that take their weight as a parameter (dac_switch, dac_gate) and the VOFF rail (dac_voff), the array (typed out by gen_dac_array.py), and kalvi_core and the top level kalvi_dac with the floor plan's wire loads (typed out by gen_core.py) |
 | layout/ | the array's Magic script, its placement (typed out by gen_dac_array.py) and the rule script |
 | rtl/, synth/ | the logic and its synthesis to a SPICE netlist of kit cells |
 | model/ | the real-number model of the converter |
@@ -198,11 +201,26 @@ because code 0 leaves a few nV on IOUT, and the held run reads both.
 The hold bench runs the whole converter at the project's own hold corner (ff,
 -20 C, VDDA 2.97 V, VDDD 1.32 V), at ff_hot and at ss_hot (ss, 85 C, VDDA
 2.97 V, VDDD 1.08 V), and prints the worst time over the nineteen drivers, in
-both directions, from the latch closing to new data reaching its write pair.
-Its row hold_margin asks for at least 0.3 ns. It also prints the four delays
-that flow/kalvi_logic.sdc rests on (latch_open, shifter_slow, latch_close and
+both directions, from the latch closing at the driver's own clock tap to new
+data reaching its write stage (the NMOS write gate through 0.40 V or the PMOS
+one through VDDA - 0.40 V, whichever comes first). Its row hold_margin asks
+for at least 0.3 ns. It also prints the four delays that
+flow/kalvi_logic.sdc rests on (latch_open, shifter_slow, latch_close and
 shifter_fast), and rows of the project's own hold each to the SDC's number,
-the setup pair at ss_hot and the hold pair at the hold corner.
+the setup pair at ss_hot and the hold pair at the hold corner and ff_hot.
+The hold and function benches print the latch clock skew, the largest
+difference in closing time over the nineteen taps of the clock line, which
+the rows latch_skew (hold corner) and latch_skew_tt hold to 1.5 ps.
+
+The glitch bench starts with a full-scale edge each way and then holds a
+major carry each way (127 to 128 and back). It prints the converter's delay,
+read from the rising full-scale edge, and the impulse of each carry against
+an ideal 1 LSB first-order step (37.5 ohm with 5.84 pF) placed at that delay,
+which the row glitch_budget holds. The old figure, which counted the delay as
+glitch, stays beside it for the locked stretch row. The glitch and step
+benches also print the lowest of the nineteen switch common-source lines, the
+largest forward bias of any switch's drain-to-well junction and the largest
+move of VOFF on a full-scale edge.
 
 Five more benches are commands. The power bench (tools/power_bench.py) runs
 benches/power.sp with the converter opened down to its blocks and prints each

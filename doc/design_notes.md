@@ -494,7 +494,8 @@ resistance, and the other estimated loads keep their resistance. The
 benches print no clock skew, and the SDC keeps latch_close at 0.497 ns from
 the one-node line. The skew needs either a driver whose operating point
 does not rest on gmin stepping or the drawn switch row's own extraction
-with resistance (design review P8).
+with resistance (design review P8). The driver was then redesigned, and the
+tapped line is back (see "Latch without a loop while transparent").
 
 ## SDC hold figures moved by the wire loads
 
@@ -525,3 +526,186 @@ here, so the bench went from 43 s to 160 s of CPU time in the clean-clone CI
 run of cba70c9. The grid now starts at 997.6 Hz, so that its 95th point is
 50 MHz exactly, and one sweep a code covers the band.
 
+## Latch without a loop while transparent
+
+The retiming latch wrote through an NMOS pair on a tail gated by CKAB against
+a cross-coupled PMOS pair that was never switched off, so its regenerative
+loop stayed active at the operating point, and a resistance between the CKAB
+gates of the nineteen latches stopped the converter's operating point. The
+latch is now a clocked CMOS stage. Q is pulled up through a head gated by CKA
+and a PMOS gated by set_n, and pulled down through an NMOS gated by shift_n
+and a tail gated by CKAB (QB likewise from reset_n and shift). A weak
+cross-coupled pair on its own head and tail, gated the other way round,
+holds the state while the latch is opaque and is off while it is
+transparent. With CLK low, or RST_N low, every latch is then a plain gate of
+its input and has one DC solution.
+
+With the latch clock lines tapped as the floor plan draws them (an 8.7 ohm
+riser to slot 9 and 1.32 ohm and 1.30 fF between neighbouring taps), a deck
+of the logic, the clock buffer and nineteen drivers reached its operating
+point at tt, ss_cold, ff_hot, ss_hot and the hold corner, and again with
+0.2 ohm in series with every supply and ground (dynamic gmin stepping each
+time, 176 to 564 iterations). The whole converter with the tapped line
+reaches it in every bench of signoff/kalvi.toml. The closing skew over the
+nineteen taps is 0.59 to 0.74 ps, under the 1.6 ps that the floor plan's
+Elmore estimate gave with the old drivers' 10u write tails on every tap.
+
+Plain Newton still does not find the operating point, and we traced why in
+small decks. The kit's PSP models are compiled Verilog-A that export no
+limiting, so Newton from all-zero node voltages throws every current-fed
+diode to kilovolts on its first iteration (IREF to 9,994 V in dac_bias). A
+100 uA source into one hv NMOS diode needs gmin stepping at three of five
+corners on its own, while the same diode fed from VDDA through 10 kohm
+converges in six iterations. Defining the off trim slices' nodes, a start-up
+or clamp on IREF and a clamp on VBP all failed to remove it, and so did
+nodesets short of the answer itself. The logic alone needs gmin stepping
+too (201 iterations at the hold corner). We therefore keep dynamic gmin
+stepping, but every whole-converter bench starts with CLK low and RST_N low,
+so every latch is transparent and the solution it converges to is unique.
+Each deck says so in a comment. A power-up from zero with the supplies
+ramped (`tran uic`), as the inl deck does, reaches the same bias within
+0.01% and needs no stepping at all, but it costs about 300 ns of bias
+settling in every run.
+
+## Level shifter fast, hold kept by the latch
+
+The level shifter's cross-coupled pull-ups were 0.5u/2u so that new data
+reached the latch late enough for the hold race, and at ss_hot the slowest
+write gate took 4.13 ns, which left the logic 0.79 ns and the flow 78 ps of
+setup slack. The shifter now has 4u pull-downs and 0.5u/1.2u pull-ups, and
+each of its outputs drives two hv inverters in a row (level to set_n to
+shift). The first inverter is skewed 2u/0.5u, so it fires late in the
+shifter's slow rise and the delay sits in front of sharp edges. The clock
+buffer takes CKA and CKAB from the same node of a larger level shifter, CKA
+through one inverter and CKAB through two, so the old slow closing edge of
+CKAB is gone.
+
+A first cut with one inverter per side and the old clock buffer gave
+shifter_slow 1.11 ns at ss_hot but a hold margin of -0.23 ns at the hold
+corner, because CKAB passed 0.45 V only 0.84 ns after CLK while the data
+came at 0.27 ns. With pull-ups of 0.5u/1u the margin was 0.33 ns at the hold
+corner and 0.32 ns at ff_hot, with the data taken at the PMOS write gate
+(below). At 0.5u/1.2u it is 0.44 ns at both, and shifter_slow is 1.97 ns at
+ss_hot, so the flow's setup slack at the slow corner is 2.88 ns.
+
+The latch's inputs now drive PMOS gates as well, and set_n falls about
+0.15 ns before shift rises, so the hold bench takes the data's arrival at
+the earlier of the NMOS write gate rising through 0.40 V and the PMOS write
+gate falling through VDDA - 0.40 V. The level was 0.45 V, but the hv NMOS
+passes 0.1 uA W/L at 0.42 V at ff, 85 C with 2.97 V across it.
+
+## Hold at the level shifters' crossing
+
+With the fast level shifter, `make crossings` read a hold margin of 0.12 ns
+at the shifter crossing (ss, -20 C, VDDA 3.63 V, VDDD 1.08 V), where the old
+driver had kept 0.98 ns. The clock buffer's own level shifter closes the
+latches when M7, with 1.08 V of gate drive, pulls shift_n down against the
+cross-coupled M10, and at 3.63 V a 16u M10 held it off, so the latches closed
+1.25 ns after the CLK edge against 0.36 ns at the hold corner. M9 and M10
+are now 8u. By hand, on the decks of that run, the latches then close at
+0.86 ns and the margin is 0.50 ns at the shifter crossing, 0.47 ns at the
+hold corner and 0.82 ns at ss_hot, and the carry glitch at ss_cold fell from
+4.43 to 4.28 pV s. The weaker M10 opens the latches later at ss_hot (1.20 ns
+after the falling edge against 1.14 ns), which only widens the logic's setup
+window.
+
+## Switch pairs sized to weight, and a low gate swing
+
+All nineteen pairs were 60u and every gate swung the full 3.3 V, so at the
+major carry the falling gates dragged the small weights' S lines below
+ground. Each pair now takes 3.75u for each unit of its weight, and its gates
+swing between VSS and VOFF, a rail about 0.25 V above the S node of a
+replica switch (spice/dac_voff.spice), instead of VDDA. The gate stage
+(spice/dac_gate.spice) moved out of the driver and scales with its pair.
+
+A plain inverter from VOFF (0.5u NMOS, 1.5u PMOS a unit) let the gates cross
+at about 0 V and kicked GB to -0.34 V, so S4 to S10 fell to 0.96 V, the
+output undershot 48 mV at tt, and the PMOS stages' turn-on charge pulled
+VOFF down 256 mV (reduced deck of bias, array, switches and gate stages with
+ideal latch outputs). The gate stage is now four hv NMOS a pair: a pull-down
+gated by Q (or QB) and a follower from VOFF gated by the other output, so
+both gates of a pair move on the same latch edge and their kicks cancel on
+VOFF. A 0.3u pull-down a unit crossed the gates at 0.8 V and lifted S by
+0.35 V, and 0.5u crosses them near 0.6 V. Even then a single pair undershot
+33 to 43 mV, because G falls about 1 V before the switch conducts. A cmim
+capacitor of about 0.94 fF a unit from each gate to the other side's drain
+returns that charge, and cut the undershoot to 2.5 to 5 mV in that deck.
+
+In the whole converter the gate stages met the real latches, and three more
+things showed. The latch's rising output led its falling one by 0.04 ns,
+because CKA opens the PMOS head before CKAB opens the NMOS tail, so for a
+moment both inputs of a gate stage were high and its follower fought its
+pull-down. That drew 6 pC from VOFF on a full-scale edge (a 64 mV droop) and
+delayed the rising gate, so the ss_cold step undershot 23 mV. The latch's
+PMOS write devices are now half the head's width, and the falling output
+leads. With 0.5u followers the rising gate still trailed the falling one by
+0.11 ns (19 mV of undershoot at tt), so they are 0.7u a unit. Wider
+followers loaded the latch more, and since the latch is the same in every
+slot, the small weights' latches switched ahead of the segments: with 1u
+followers the carry glitch read 5.7 pV s at tt (3.9 with 0.5u) and 7.9 pV s
+at ss_cold. Each gate
+stage now pads its latch's outputs with 0.9u of hv NMOS gate for every unit
+it lacks, towards the load of a 16-unit stage. The full pad (1.5u) gave
+6.2 pV s at ss_cold, 0.9u 4.4 pV s and 0.6u 5.0 pV s (runs of the glitch
+deck cut at 132 ns, tt and ss_cold).
+
+## VOFF rail
+
+VOFF comes from one replica unit (copies of the unit's M1 and cascode) into
+3.4 kohm of rppd, which sets 0.25 V, and a follower made of sixteen switch
+replicas at one unit's density, so VOFF sits one switch VSG above that
+offset. Sixteen copies of M1 source the follower's current. The extra
+0.05 V over the plan's 0.2 V covers the rise of S when an on switch drains
+into 0.88 V and leaves saturation. There is no amplifier and no loop.
+
+A single 40 pF MOS capacitor rolled off near 100 MHz, because the kit's
+model gives every instance a fixed gate resistance of about 35 ohm, so the
+capacitor is split into many cells. 95 pF held the reduced deck's 4 pC to
+45 mV, but the whole converter drew more, and the droop on a full-scale edge
+read 68 mV at ff_hot. It is now 140 pF (31,800 um2 of hv gate), which gives
+43 mV at ff_hot. The follower recovers with a time constant of about 20 ns,
+so under full-scale toggling at 100 MS/s VOFF sits lower by an estimated
+0.1 V, and the off switch's margin (VOFF - S, 0.17 V at ff_hot) shrinks.
+This was not simulated on its own.
+
+## Glitch against the converter's own delay
+
+The glitch figure integrated |V(IOUT) - final| from the falling CLK edge for
+5 ns, so the converter's own delay, about 0.9 ns before the output moves,
+counted as about 3 pV s at a 1 LSB carry. The glitch_budget row takes the
+impulse against an ideal 1 LSB first-order step with the load's time
+constant (37.5 ohm and 5.84 pF), placed at the converter's delay read from
+the full-scale edge of the same run. The glitch bench therefore starts with
+a full-scale edge each way before four major carries. The old figure stays
+beside it for the locked stretch row.
+
+## Whole-converter decks stopped where the level shifters flip
+
+With the new drivers, the function and power decks at trtol=500 stopped
+41.3 ns into the run, as the nineteen level shifters flipped for the first
+code, with 'timestep too small' at IREF. More Newton iterations (itl4 up to
+100), maxord=2, xmu=0.4, gmin=1e-11, rshunt and a tenfold capacitance on
+IREF all stopped at the same point, and abstol=1e-10 stopped at 211 ns. With the VOFF block
+replaced by an ideal source the stop stayed, and with the bias replaced by
+ideal VBP and VBC sources it stayed too, with IOUT named instead, so IREF is
+only the node that ngspice names and the cause lies in the drivers' flip,
+which we did not trace further. At trtol=400 the function deck ran past
+41.3 ns but stopped at 401 ns at tt and 372 ns at ss_cold. At trtol=300 the
+function deck ran through at all three corners (346, 358 and 324 s of CPU at
+tt, ss_cold and ff_hot, single runs by hand) with err_lsb within 0.005 LSB
+of the runs at 200, so the function, power and sfdr decks now run at 300.
+
+## Wire loads typed by a script
+
+The floor plan's wire loads were 190 hand-typed lines of R and C. They are
+now typed out by spice/gen_core.py from the lengths, widths and via counts
+of the floor plan, with the tech LEF's sheet resistance and capacitance, and
+`make build` compares both netlists with what the script writes. The values
+equal the hand-typed ones within rounding (28.58 ohm against 29 for a gate
+line).
+
+## The first make on a fresh clone
+
+`make` ran the function bench at tt, which needs the drawn array, but did
+not draw it, so on a fresh clone it stopped at once. It now draws the array
+first.

@@ -5,7 +5,10 @@ logic sits at the bottom edge with the data pins, the switch row runs under
 the array on the array's own bus pitch, and the bias sits above the array at
 its VBP and VBC pins. The dummy load takes the free strip left of the array.
 Nothing here is drawn yet except the array. The wire loads in
-spice/kalvi_core.spice and spice/kalvi_dac.spice are estimated from this plan.
+spice/kalvi_core.spice and spice/kalvi_dac.spice are estimated from this plan
+and typed out by spice/gen_core.py, which holds the lengths, widths and via
+counts of the table below, and `make build` checks that the two netlists
+equal what the script writes.
 
 ```
  y (um)
@@ -45,6 +48,7 @@ lowest bus, runs from (70, 248.4) to (326.4, 643.8).
 | kalvi_logic | 128.2 | 0 | 140 | 140 | DIE_AREA of flow/config.mk, centred on the array |
 | T and B channel | 76.6 | 140 | 243.2 | 10 | 19 tracks on Metal3 |
 | dac_clkbuf | 174.2 | 150 | 48 | 30 | centred under slot 9 (x 198.2) |
+| dac_voff | 230 | 150 | 60 | 30 | replica and follower only, its 95 pF of decoupling (21,600 um2 of hv gate) has no place yet |
 | switch row | 76.6 | 184 | 243.2 | 62 | 19 slots of 12.8 um, slot k holds driver k and switch pair k |
 | dac_array | 70 | 248.4 | 256.4 | 395.4 | units from (92, 284) to (304.4, 636.8) |
 | dac_bias | 128.2 | 647.8 | 140 | 80 | two 60 x 60 um cmim decoupling capacitors |
@@ -54,13 +58,13 @@ lowest bus, runs from (70, 248.4) to (326.4, 643.8).
 The switch row's slot pitch is 12.8 um, which is eight of the array's 1.6 um
 bus pitches, and slot k sits under the column span of bus Sk. Inside a slot,
 from the bottom, lie the level shifter (184 to 198), the latch (198 to 210)
-with CKA and CKAB crossing the row over it, the output stage (210 to 220) and
+with CKA and CKAB crossing the row over it, the gate stage (210 to 220) and
 the switch pair (220 to 244) in its own n-well. A pair's n-well must keep
 1.8 um from its neighbour's (NW.b1, a different net) and enclose the thick
-oxide P+ by 0.62 um (NW.c1), which leaves 9.76 um for the devices. The 60 um
-switches fit as ten fingers of 6 um (8.9 um across). The schematic's twelve
-fingers of 5 um (about 10.6 um) do not fit the slot and must be refolded when
-the row is drawn. Each pair's S riser climbs on Metal4 in the free strip at
+oxide P+ by 0.62 um (NW.c1), which leaves 9.76 um for the devices. A switch
+takes one finger of 3.75 um for each unit of its weight, so the 60 um pairs of
+the segments have sixteen fingers a device and must be folded into two rows
+when the row is drawn. Each pair's S riser climbs on Metal4 in the free strip at
 the right of a unit column (x 9.6 to 11.8 in the unit), where no column track
 comes down to the buses.
 
@@ -111,14 +115,15 @@ level). Each R below includes its vias.
 
 | Net | Layer, width (um) | Length (um) | R (ohm) | C (fF) | Model |
 |---|---|---|---|---|---|
-| Gk, GBk, output stage to switch pair | Metal2, 0.3 | 25, matched | 29 | 2.4 | R, half the C at each end |
+| Gk, GBk, gate stage to switch pair | Metal2, 0.3 | 25, matched | 29 | 2.4 | R, half the C at each end |
 | Sk, bus to switch pair | Metal4, 2.0 | 55 at most | 12.8 | 5.9 | R, half the C at each end |
 | VBP, VBC | Metal3, 0.5 | 16 | 3.3 | 1.5 | C alone |
 | IOUT, row to pin | TopMetal1, 10 | 255 | 0.5 | 40, and 0.8 pF of pad and protection | C alone |
 | IOUTB, row to dummy load | TopMetal1, 10 | 280 | 0.6 | 44 | C alone |
 | Tk, Bk, logic to level shifter | Metal3 and Metal4, 0.3 | 48 + 7.8 per slot from the middle | 56.5 to 80.6 | 4.5 to 11.0 | R, half the C at each end |
-| CKA, CKAB riser, buffer to slot 9 | Metal4, 2.0 | 24 | 8.7 | 2.6 | C alone, see below |
-| CKA, CKAB along the row | Metal3, 1.0 | 12.8 a segment, 230.4 in all | 1.32 a segment | 1.30 a segment | C alone, see below |
+| CKA, CKAB riser, buffer to slot 9 | Metal4, 2.0 | 24 | 8.7 | 2.6 | R, half the C at each end |
+| CKA, CKAB along the row | Metal3, 1.0 | 12.8 a segment, 230.4 in all | 1.32 a segment | 1.30 a segment | R, half the C at each end, a tap for each latch |
+| VOFF along the row | Metal3, 2.0 | 243.2 | | 27.6 | C alone |
 | CLK, pin to dac_clkbuf | Metal4, 1.0 | 220 | 53 | 21.8 | R, half the C at each end |
 | RST_N, pin to dac_clkbuf | Metal4, 1.0 | 220 | | 22 | C alone |
 
