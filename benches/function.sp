@@ -12,11 +12,11 @@ Kalvi function: 64 codes at 100 MS/s against the endpoint line
 * (doc/design_notes.md, "Latch without a loop while transparent").
 xdut vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref iout kalvi_dac
 
-* The truncation error check is about four times looser than at ngspice's
+* The truncation error check is about three times looser than at ngspice's
 * default accuracy, because the error is sampled 9 ns after each edge, where
-* the output has settled. At 400 and 500 the run stopped with 'timestep too
+* the output has settled. At 300 to 500 runs stopped with 'timestep too
 * small' at IREF where the level shifters flip (doc/design_notes.md).
-.option trtol=300
+.option trtol=200
 .tran 20p 680n 0 1n
 .control
 set wr_singlescale

@@ -13,9 +13,10 @@ Kalvi power: codes alternating 0 and 255 at 100 MS/s, load and logic included
 xdut vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref iout kalvi_dac
 
 * The power is an average over six periods, so the truncation error check is
-* about four times looser than at ngspice's default accuracy. At 500 the run
-* stopped where the level shifters flip, and 300 ran through (doc/design_notes.md).
-.option trtol=300
+* about three times looser than at ngspice's default accuracy. Looser checks
+* stopped the function and sfdr decks where the level shifters flip
+* (doc/design_notes.md).
+.option trtol=200
 * six whole periods of steady alternation at the output
 .tran 20p 150n 0 1n
 * supply power in mW from behavioural sources, averaged by one plain measure

@@ -13,9 +13,9 @@ Kalvi sfdr: full-scale 5.47 MHz sine, 7 cycles in 128 samples at 100 MS/s
 xdut vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref iout kalvi_dac
 
 * A looser truncation error check than most decks, because this run sets the
-* length of CI. At 400 and 500 the function deck stopped where the level
-* shifters flip, so this deck keeps 300 as well (doc/design_notes.md).
-.option trtol=300
+* length of CI. At 300 this deck stopped where the level shifters flip
+* (doc/design_notes.md).
+.option trtol=200
 * Ten settling periods, then the 128-sample record. The step ceiling stays
 * under the 0.625 ns spacing at which the record is resampled.
 .tran 20p 1420n 0 500p

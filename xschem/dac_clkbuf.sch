@@ -37,7 +37,7 @@ C {lab_pin.sym} 1180 -30 0 1 {name=l14 lab=nand_mid}
 C {lab_pin.sym} 1180 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1180 0 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 220 0 0 {name=M5 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {M5: drives the 100u gate of M7} 100 270 0 0 0.2 0.2 {}
+T {M5: drives the 200u gate of M7} 100 270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 220 0 0 {name=l17 lab=clk_nand}
 C {lab_pin.sym} 220 190 0 1 {name=l18 lab=VDDD}
 C {lab_pin.sym} 220 250 0 1 {name=l19 lab=clk_gate}
@@ -49,25 +49,25 @@ C {lab_pin.sym} 540 190 0 1 {name=l22 lab=clk_gate}
 C {lab_pin.sym} 540 250 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 540 220 0 1 {name=l24 lab=VSS}
 T {level shifter} 100 440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 560 0 0 {name=M7 l=0.45u w=100u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {M7: pulls shift_n down from 1.08 V of gate drive (ss), its edge closes the latches} 100 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 560 0 0 {name=M7 l=0.45u w=200u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M7: pulls shift_n down from 1.08 V of gate drive (ss), its edge closes the latches; 200u, because at 100u the 16u M10 held it off at VDDA 3.63 V (ss, -20 C) and the latches closed 1.25 ns after CLK, 0.12 ns before new data} 100 610 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 560 0 0 {name=l25 lab=clk_gate}
 C {lab_pin.sym} 220 530 0 1 {name=l26 lab=shift_n}
 C {lab_pin.sym} 220 590 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 220 560 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 560 0 0 {name=M8 l=0.45u w=100u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {M8: as M7, starts the edge that opens the latches} 420 610 0 0 0.2 0.2 {}
+T {M8: 100u, starts the edge that opens the latches} 420 610 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 560 0 0 {name=l29 lab=clk_nand}
 C {lab_pin.sym} 540 530 0 1 {name=l30 lab=shift}
 C {lab_pin.sym} 540 590 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 540 560 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 560 0 0 {name=M9 l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {M9: 8u sets the opening edge of both lines; at 16u it held off M7 at VDDA 3.63 V with 1.08 V of gate drive (ss, -20 C), so the latches closed 1.25 ns after CLK and new data came 0.12 ns later; at 8u they close at 0.86 ns and the margin is 0.50 ns} 740 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 560 0 0 {name=M9 l=0.45u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M9: sets the opening edge of both lines; at 24u (with M11 at 80u) M7 barely overrides it and the latches closed 0.73 ns later at ss_hot, and at 8u the slower opening edge let the rising latch output lead again (step undershoot 19 mV at ss_cold)} 740 610 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 560 0 0 {name=l33 lab=shift_n}
 C {lab_pin.sym} 860 530 0 1 {name=l34 lab=VDDA}
 C {lab_pin.sym} 860 590 0 1 {name=l35 lab=shift}
 C {lab_pin.sym} 860 560 0 1 {name=l36 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1160 560 0 0 {name=M10 l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 560 0 0 {name=M10 l=0.45u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {M10: as M9} 1060 610 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1140 560 0 0 {name=l37 lab=shift}
 C {lab_pin.sym} 1180 530 0 1 {name=l38 lab=VDDA}

@@ -600,14 +600,21 @@ With the fast level shifter, `make crossings` read a hold margin of 0.12 ns
 at the shifter crossing (ss, -20 C, VDDA 3.63 V, VDDD 1.08 V), where the old
 driver had kept 0.98 ns. The clock buffer's own level shifter closes the
 latches when M7, with 1.08 V of gate drive, pulls shift_n down against the
-cross-coupled M10, and at 3.63 V a 16u M10 held it off, so the latches closed
-1.25 ns after the CLK edge against 0.36 ns at the hold corner. M9 and M10
-are now 8u. By hand, on the decks of that run, the latches then close at
-0.86 ns and the margin is 0.50 ns at the shifter crossing, 0.47 ns at the
-hold corner and 0.82 ns at ss_hot, and the carry glitch at ss_cold fell from
-4.43 to 4.28 pV s. The weaker M10 opens the latches later at ss_hot (1.20 ns
-after the falling edge against 1.14 ns), which only widens the logic's setup
-window.
+cross-coupled M10, and at 3.63 V the 16u M10 held it off, so the latches
+closed 1.25 ns after the CLK edge against 0.36 ns at the hold corner.
+
+We first made M9 and M10 8u. By hand, on the decks of that run, the latches
+then closed at 0.86 ns and the margin was 0.50 ns, but the weaker M10 also
+slowed the opening edge, and in the clean-clone CI run of 7f15bd3 the
+latches' rising outputs led again: the ss_cold step undershot 19.0 mV
+(step_edges, at most 14) and VOFF drooped 56.1 mV at ff_hot (voff_droop, at
+most 50). M9 and M10 are back at 16u, and M7 is 200u instead of 100u, which
+speeds the closing edge alone. By hand on the same decks the margin is then
+0.47 ns at the shifter crossing, 0.55 ns at ss_cold, 0.45 ns at the hold
+corner and 0.48 ns at ff_hot, and the step undershoot 13.9 mV, too close to
+its 14 mV. The feedthrough capacitors of the switch pairs went from 0.94 to
+1.1 fF a unit, which took the undershoot to 11.8 mV with the carry glitch at
+4.50 pV s at ss_cold, 3.36 at tt and 2.79 at ff_hot.
 
 ## Switch pairs sized to weight, and a low gate swing
 
@@ -690,10 +697,16 @@ replaced by an ideal source the stop stayed, and with the bias replaced by
 ideal VBP and VBC sources it stayed too, with IOUT named instead, so IREF is
 only the node that ngspice names and the cause lies in the drivers' flip,
 which we did not trace further. At trtol=400 the function deck ran past
-41.3 ns but stopped at 401 ns at tt and 372 ns at ss_cold. At trtol=300 the
-function deck ran through at all three corners (346, 358 and 324 s of CPU at
-tt, ss_cold and ff_hot, single runs by hand) with err_lsb within 0.005 LSB
-of the runs at 200, so the function, power and sfdr decks now run at 300.
+41.3 ns but stopped at 401 ns at tt and 372 ns at ss_cold. At trtol=300 it
+ran through at all three corners by hand (346, 358 and 324 s of CPU), but in
+the clean-clone CI run of 7f15bd3 the function deck stopped at 341 ns and the
+sfdr deck at 391 ns, both at tt. On that function deck, cut at 350 ns,
+pivrel=1e-2 stopped at the same point and Sparse 1.3 at 321 ns, while
+trtol=200 and 150 ran through (192 and 214 s of CPU against 177 s to the
+stop at 300). The function, power and sfdr decks now run at trtol=200, at
+which the three function corners, power and sfdr had run through in single
+`signoff sim` runs of the same design (err_lsb 0.054, 0.038 and 0.074 LSB,
+sfdr 58.98 dBc, 839 s of CPU for sfdr).
 
 ## Wire loads typed by a script
 

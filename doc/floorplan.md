@@ -48,7 +48,7 @@ lowest bus, runs from (70, 248.4) to (326.4, 643.8).
 | kalvi_logic | 128.2 | 0 | 140 | 140 | DIE_AREA of flow/config.mk, centred on the array |
 | T and B channel | 76.6 | 140 | 243.2 | 10 | 19 tracks on Metal3 |
 | dac_clkbuf | 174.2 | 150 | 48 | 30 | centred under slot 9 (x 198.2) |
-| dac_voff | 230 | 150 | 60 | 30 | replica and follower only, its 95 pF of decoupling (21,600 um2 of hv gate) has no place yet |
+| dac_voff | 230 | 150 | 60 | 30 | replica and follower only, its 140 pF of decoupling (31,800 um2 of hv gate) has no place yet |
 | switch row | 76.6 | 184 | 243.2 | 62 | 19 slots of 12.8 um, slot k holds driver k and switch pair k |
 | dac_array | 70 | 248.4 | 256.4 | 395.4 | units from (92, 284) to (304.4, 636.8) |
 | dac_bias | 128.2 | 647.8 | 140 | 80 | two 60 x 60 um cmim decoupling capacitors |
@@ -132,15 +132,18 @@ inputs and run sideways 7.8 um for every slot between the line and the
 middle, so B0 and T14 (slots 0 and 18) are the longest at 118 um and T5
 (slot 9) the shortest.
 
-The clock lines are fed at slot 9 and should be one segment of R and C
-between neighbouring slots, with a tap node for each latch. That line was
-built, and the operating point of the converter (the hold deck's netlist,
-which every whole-converter bench shares) then failed at the hold corner and
-at tt, so kalvi_core holds each clock line as one node
-with its 26 fF (riser and row) and no resistance (doc/design_notes.md). The
-benches therefore see no clock skew. By hand, the Elmore delay from slot 9 to
-an end slot, with about 25 fF of latch gate at each tap, is 1.5 ps, and the
-riser adds about 4 ps to every latch.
+The clock lines are fed at slot 9, with one segment of R and C between
+neighbouring slots and a tap node for each latch, and each driver's CKA and
+CKAB pins sit on its own taps. The benches read the closing skew over the
+nineteen taps: 0.56 to 0.78 ps over the corners and crossings (hold and
+function benches, schematic blocks), under the 1.6 ps that the Elmore sum
+gave with the old drivers' 10u write tails on every tap. The same line fed
+at slot 0 gives 2.40 ps at tt.
+
+VOFF runs along the row to the nineteen gate stages and is taken as a
+capacitance alone, because it is a DC rail on its own 140 pF. That holds only
+while the decoupling sits close to the row, which the plan does not place
+yet; at 2 um of Metal3 the 243 um run is about 12.5 ohm.
 
 A line is taken as a capacitance alone where its resistance cannot matter.
 VBP and VBC are DC nodes on 5.4 pF of decoupling in the bias. IOUT and IOUTB
