@@ -1,10 +1,12 @@
 Kalvi inl: segment currents against the output voltage at the mid trim code
 .include $ROOT/spice/kalvi_core.spice
 
-* supplies and reference ramp up from zero, since each run starts without an operating point
-vdda vdda 0 pwl(0 0 20n {vdd})
-vddd vddd 0 pwl(0 0 20n {vddd})
-iref 0 iref pwl(0 0 20n 100u)
+* Supplies and reference ramp up from zero, since each run starts without an
+* operating point. Over 20 ns the power-up stopped two ss_cold samples about
+* 5 ns in with 'timestep too small' at IREF (doc/design_notes.md).
+vdda vdda 0 pwl(0 0 50n {vdd})
+vddd vddd 0 pwl(0 0 50n {vddd})
+iref 0 iref pwl(0 0 50n 100u)
 rirefsource iref 0 100meg
 cirefsource iref 0 2p
 
@@ -30,7 +32,7 @@ rrst vddd rst_n 100
 * because a power-up at code 0 stopped four of twenty ss_cold samples with
 * 'timestep too small' at IREF (doc/design_notes.md).
 .param step_at=6400n
-vbits bits 0 pwl(0 0 20n {vddd} {step_at} {vddd} {step_at+0.1n} 0)
+vbits bits 0 pwl(0 0 50n {vddd} {step_at} {vddd} {step_at+0.1n} 0)
 rtherm0 bits t0 100
 rtherm1 bits t1 100
 rtherm2 bits t2 100

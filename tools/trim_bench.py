@@ -40,7 +40,9 @@ def header(temp=None, vdd=None, vddd=None):
 
 
 HOLD_NS = 300
-RAMP_NS = 20
+# with 20 ns the power-up stopped some runs about 5 ns in with 'timestep too
+# small' at IREF (doc/design_notes.md)
+RAMP_NS = 50
 SETTLE_NS = 1300
 CEILING_NS = 50
 

@@ -708,6 +708,19 @@ which the three function corners, power and sfdr had run through in single
 `signoff sim` runs of the same design (err_lsb 0.054, 0.038 and 0.074 LSB,
 sfdr 58.98 dBc, 839 s of CPU for sfdr).
 
+## Power-up of the inl and trim decks
+
+The inl and trim decks start from zero with uic and ramp the supplies and
+IREF up. In the clean-clone CI run of fe4e65d, with the supplies ramped over
+20 ns, two ss_cold samples of the inl deck and the trim searches at tt and
+ss_cold stopped 4.7 to 5.6 ns into the ramp with 'timestep too small' at
+IREF. The earlier drivers had met the same stop on two ss_cold samples (see
+"Whole-converter benches crawl at ss_cold"). On the trim search at tt,
+pivrel=1e-2 and gmin=1e-10 stopped at the same point and the clock buffer's
+old 100u M7 at 6.1 ns, while Sparse 1.3 and a 50 ns ramp ran through. Both
+decks now ramp over 50 ns, with which both inl samples and the ss_cold
+search ran through too (runs by hand cut at 150 and 200 ns).
+
 ## Wire loads typed by a script
 
 The floor plan's wire loads were 190 hand-typed lines of R and C. They are
