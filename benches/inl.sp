@@ -1,12 +1,13 @@
 Kalvi inl: segment currents against the output voltage at the mid trim code
 .include $ROOT/spice/kalvi_core.spice
 
-* Supplies and reference ramp up from zero, since each run starts without an
-* operating point. Over 20 ns the power-up stopped two ss_cold samples about
-* 5 ns in with 'timestep too small' at IREF (doc/design_notes.md).
-vdda vdda 0 pwl(0 0 50n {vdd})
-vddd vddd 0 pwl(0 0 50n {vddd})
-iref 0 iref pwl(0 0 50n 100u)
+* The run starts from its DC operating point, which plain Newton reaches with
+* every latch transparent (CLK low). A power-up from zero with ramped supplies
+* stopped some ss_cold samples a few ns in with 'timestep too small' at IREF
+* (doc/design_notes.md).
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iref 0 iref 100u
 rirefsource iref 0 100meg
 cirefsource iref 0 2p
 
@@ -32,7 +33,7 @@ rrst vddd rst_n 100
 * because a power-up at code 0 stopped four of twenty ss_cold samples with
 * 'timestep too small' at IREF (doc/design_notes.md).
 .param step_at=6400n
-vbits bits 0 pwl(0 0 50n {vddd} {step_at} {vddd} {step_at+0.1n} 0)
+vbits bits 0 pwl(0 {vddd} {step_at} {vddd} {step_at+0.1n} 0)
 rtherm0 bits t0 100
 rtherm1 bits t1 100
 rtherm2 bits t2 100
@@ -57,8 +58,8 @@ rbinary3 bits b3 100
 * settled, so the output crosses its whole range in each state. One volt on
 * sweep stands for one ampere. Each ramp takes 5 us, so the 19 common-source
 * nodes draw under 0.01 LSB of charging current in all. The first ramp starts
-* at 1.3 us, because at ss, 85 C and low supplies the switch currents are
-* still 6% high at 300 ns and settle only after about 410 ns. The second
+* at 1.3 us, a wait kept from the earlier power-up from zero, after which the
+* switch currents at ss, 85 C and low supplies settled only by 410 ns. The second
 * starts 480 ns after the forced current moves to the code 0 range, about
 * fifteen bias-line time constants after the code change. The corner
 * 15 ns after the change puts a time point at the end of the model's step.
@@ -72,9 +73,7 @@ xdut vdda vddd 0 clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 
 * every point (each driver flip is a regenerative jump), so we measure each
 * switch pair's current against the output voltage with every segment on and
 * with every segment off, and solve the 256 codes from those curves. Both
-* states lie in one transient, which starts from zero with uic because the
-* operating point of a mismatch sample often fails gmin and source stepping,
-* and which pays for the power-up once.
+* states lie in one transient, which starts from the operating point once.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -84,7 +83,7 @@ save v(vdda) v(xdut.s4)
 * A 200 ns step ceiling leaves about 25 points a sweep. It moved the INL of
 * ss_cold sample 11 by 0.00002 LSB against 100 ns, and 100 ns moved tt
 * sample 1 by 0.0001 LSB against 20 ns.
-tran 200n 11900n 1290n 200n uic
+tran 200n 11900n 1290n 200n
 
 * the swept current passes zero, which is code 255 into the load, at 5675 ns
 * The extracted array renumbers its devices, so the unit headroom is read

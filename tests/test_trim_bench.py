@@ -37,7 +37,7 @@ def test_search_deck_reads_no_code_zero(monkeypatch, tmp_path):
     text = trim_bench.deck("search", HEADER, 1.2, [3, 2], read_zero=False, trtol=70)
     assert [line for line in text.splitlines() if line.startswith("echo")] == ["echo high 3 $&output",
                                                                                "echo high 2 $&output"]
-    assert "vcode code 0 pwl(0 0 50n 1.2 1650n 1.2 1651n 1.2)" in text
+    assert "vcode code 0 pwl(0 1.2 1650n 1.2 1651n 1.2)" in text
     assert ".option trtol=70" in text
 
 
@@ -89,6 +89,6 @@ def test_deck_holds_each_code_and_reads_code_zero_last(monkeypatch, tmp_path):
     text = trim_bench.deck("search", HEADER, 1.2, [3, 2])
     echoes = [line for line in text.splitlines() if line.startswith("echo")]
     assert echoes == ["echo high 3 $&output", "echo high 2 $&output", "echo low 2 $&output"]
-    assert "vtrim0 trimsource0 0 pwl(0 0 50n 1.2 1650n 1.2 1651n 0 1950n 0 1951n 0)" in text
-    assert "vtrim1 trimsource1 0 pwl(0 0 50n 1.2 1650n 1.2 1651n 1.2 1950n 1.2 1951n 1.2)" in text
+    assert "vtrim0 trimsource0 0 pwl(0 1.2 1650n 1.2 1651n 0 1950n 0 1951n 0)" in text
+    assert "vtrim1 trimsource1 0 pwl(0 1.2 1650n 1.2 1651n 1.2 1950n 1.2 1951n 1.2)" in text
     assert "rclk clksource clk 100" in text

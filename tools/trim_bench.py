@@ -40,9 +40,8 @@ def header(temp=None, vdd=None, vddd=None):
 
 
 HOLD_NS = 300
-# with 20 ns the power-up stopped some runs about 5 ns in with 'timestep too
-# small' at IREF (doc/design_notes.md)
-RAMP_NS = 50
+# idle span before the first state, from the earlier power-up from zero
+START_NS = 50
 SETTLE_NS = 1300
 CEILING_NS = 50
 
@@ -63,12 +62,12 @@ GRAY_ORDER = [code ^ (code >> 1) for code in range(16)]
 
 def state_end(index):
     """End of the hold of state INDEX; the first state also waits for the power-up to settle."""
-    return RAMP_NS + SETTLE_NS + (index + 1) * HOLD_NS
+    return START_NS + SETTLE_NS + (index + 1) * HOLD_NS
 
 
 def staircase(levels):
     """PWL points holding each level to the end of its state, with 1 ns edges."""
-    points = ["0 0", f"{RAMP_NS}n {levels[0]}"]
+    points = [f"0 {levels[0]}"]
     for index in range(1, len(levels)):
         start = state_end(index - 1)
         points += [f"{start}n {levels[index - 1]}", f"{start + 1}n {levels[index]}"]
@@ -78,10 +77,11 @@ def staircase(levels):
 def deck(title, model_header, vddd, trim_codes, read_zero=True, trtol=None):
     """A deck that prints the output at code 255 for each trim code, then at code 0 once.
 
-    One transient starts from zero with uic and ramped supplies, because the
-    operating point fails gmin and source stepping at some corners. The bias
-    settles for SETTLE_NS after the ramp (at ss, 85 C and low supplies it
-    needs about 410 ns). Each state is then held for HOLD_NS, about ten time
+    One transient starts from its DC operating point, which plain Newton
+    reaches with every latch transparent (a power-up from zero with ramped
+    supplies stopped at tt and ss_cold with 'timestep too small' at IREF).
+    The first state is held for SETTLE_NS more, a wait kept from that
+    power-up. Each state is then held for HOLD_NS, about ten time
     constants of the bias lines, and the output is read at the end of the hold.
     Code 0 leaves only leakage on IOUT (a few nV, moving by well under a nV
     with the trim code), so it is read once, at the last trim code, and only
@@ -93,9 +93,9 @@ def deck(title, model_header, vddd, trim_codes, read_zero=True, trtol=None):
     text = [title, model_header,
             f".include {os.environ['SIGNOFF_NETLIST']}",
             f".include {ROOT}/spice/kalvi_core.spice",
-            f"vdda vdda 0 pwl(0 0 {RAMP_NS}n {{vdd}})",
-            f"vddd vddd 0 pwl(0 0 {RAMP_NS}n {{vddd}})",
-            f"iref 0 iref pwl(0 0 {RAMP_NS}n 100u)",
+            "vdda vdda 0 {vdd}",
+            "vddd vddd 0 {vddd}",
+            "iref 0 iref 100u",
             "rirefsource iref 0 100meg",
             "cirefsource iref 0 2p",
             "vclk clksource 0 0",
@@ -113,7 +113,7 @@ def deck(title, model_header, vddd, trim_codes, read_zero=True, trtol=None):
              "xdut vdda vddd 0 clk rst_n " + " ".join(inputs) + " trim0 trim1 trim2 trim3 iref iout kalvi_core",
              *([f".option trtol={trtol}"] if trtol else []),
              ".control",
-             f"tran {CEILING_NS}n {stop}n 0 {CEILING_NS}n uic"]
+             f"tran {CEILING_NS}n {stop}n 0 {CEILING_NS}n"]
     for index, (code, state) in enumerate(states):
         text += [f"meas tran output find v(iout) at={state_end(index) - 1}n",
                  f"echo {state} {code} $&output"]

@@ -562,10 +562,9 @@ nodesets short of the answer itself. The logic alone needs gmin stepping
 too (201 iterations at the hold corner). We therefore keep dynamic gmin
 stepping, but every whole-converter bench starts with CLK low and RST_N low,
 so every latch is transparent and the solution it converges to is unique.
-Each deck says so in a comment. A power-up from zero with the supplies
-ramped (`tran uic`), as the inl deck does, reaches the same bias within
-0.01% and needs no stepping at all, but it costs about 300 ns of bias
-settling in every run.
+Each deck says so in a comment. The inl and trim decks, which hold no
+logic, reach their operating point by plain Newton (see "Power-up of the inl
+and trim decks").
 
 ## Level shifter fast, hold kept by the latch
 
@@ -710,16 +709,28 @@ sfdr 58.98 dBc, 839 s of CPU for sfdr).
 
 ## Power-up of the inl and trim decks
 
-The inl and trim decks start from zero with uic and ramp the supplies and
-IREF up. In the clean-clone CI run of fe4e65d, with the supplies ramped over
-20 ns, two ss_cold samples of the inl deck and the trim searches at tt and
-ss_cold stopped 4.7 to 5.6 ns into the ramp with 'timestep too small' at
-IREF. The earlier drivers had met the same stop on two ss_cold samples (see
-"Whole-converter benches crawl at ss_cold"). On the trim search at tt,
-pivrel=1e-2 and gmin=1e-10 stopped at the same point and the clock buffer's
-old 100u M7 at 6.1 ns, while Sparse 1.3 and a 50 ns ramp ran through. Both
-decks now ramp over 50 ns, with which both inl samples and the ss_cold
-search ran through too (runs by hand cut at 150 and 200 ns).
+The inl and trim decks started from zero with uic and ramped the supplies
+and IREF up over 20 ns, because with the old latches their operating point
+often failed gmin and source stepping. In the clean-clone CI run of fe4e65d
+two ss_cold samples of the inl deck and the trim searches at tt and ss_cold
+stopped 4.7 to 5.6 ns into the ramp with 'timestep too small' at IREF. A
+50 ns ramp let those through in runs by hand, but in the CI run of df82340
+three other ss_cold samples and every trim search stopped 9 to 14 ns in.
+On the trim search at tt the stop stayed with pivrel=1e-2, gmin=1e-10,
+Sparse 1.3, the VOFF block replaced by a source, the clock line shorted, or
+IREF held at zero until the supplies were up, and it went away with the
+nineteen drivers replaced by resistors, so the drivers' own power-up at
+0.5 to 0.9 V of VDDA is what Newton cannot follow. We did not trace it to a
+device.
+
+With the new latches, which are transparent with CLK low and have one
+solution, both decks now start from their DC operating point with the
+supplies at their levels, and plain Newton reaches it without gmin
+stepping. The inl deck at ss_cold then ran all twenty samples (inl
+0.0822 LSB at sample 11, as before) and the trim bench all fifteen runs at
+the three corners, in `signoff sim` runs of the same netlists. The waits
+that the power-up needed are kept, so the timings of the model bench and of
+the trim search did not change.
 
 ## Wire loads typed by a script
 
