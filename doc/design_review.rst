@@ -160,7 +160,7 @@ stays open until its run or test exists.
      - The rows glitch_budget (tt, ss_cold, ff_hot), step_edges (ss_cold),
        s_line_min and junction_bias (glitch run at three corners, step run
        at ss_cold) and voff_droop (three corners), all of the clean-clone
-       CI run named in the README.
+       CI run of 714956e named in the README.
    * - D2
      - The rsil dummy load is about 50 ohm at ss and 85 C, so at code 0
        IOUTB sits near 0.95 V and its on switch enters triode, and VBC
@@ -375,17 +375,19 @@ landing, and P11 to P15 faults of the work planned from it.
        draws them. The remaining gmin stepping comes from the kit's PSP
        models, which export no limiting, on every current-fed diode
        (doc/design_notes.md).
-     - Every whole-converter bench of the clean-clone CI run holds the
-       tapped line, and the row latch_skew (tt and the hold corner) reads
-       its skew.
+     - Every whole-converter bench of the clean-clone CI run of 714956e
+       holds the tapped line, and the rows latch_skew (hold corner) and
+       latch_skew_tt read its skew.
    * - D14
      - Setup is met by 78 ps, because the level shifters take 4.13 ns at
        ss_hot so that hold is met.
      - medium
      - A fast level shifter with a short inverter delay in front of the
        latch, and a clock buffer whose CKA and CKAB come from one node.
-     - The rows setup_slack (at least 0.5 ns at the slow corner) and
-       hold_margin (hold and ff_hot), and the four SDC rows.
+     - The rows setup_slack (2.88 ns against at least 0.5 ns at the slow
+       corner) and hold_margin (0.445 ns at the hold corner), and the four
+       SDC rows, in the CI run of 714956e; the hold margin at the
+       crossings in doc/crossings.md.
    * - D15
      - The floor plan's wire loads are 190 hand-typed lines.
      - low
@@ -397,7 +399,9 @@ landing, and P11 to P15 faults of the work planned from it.
        needs the drawn array and `make` does not draw it.
      - medium
      - `make` draws the array first.
-     - A fresh clone with an empty HOME, in the clean-clone CI run.
+     - `make` on a fresh clone of 714956e with only PATH and an empty HOME
+       built, drew the array and ran the function bench at tt (exit 0,
+       7 min 20 s).
    * - P11
      - Extraction renumbers devices, so once the switch row is a listed
        cell the inl, model and power benches read nothing.
@@ -429,6 +433,6 @@ landing, and P11 to P15 faults of the work planned from it.
        1.6 ps and an end-fed one 5.9 ps.
      - medium
      - A limit at twice the centre-fed figure.
-     - The row latch_skew at 1.5 ps (the centre-fed line reads at most
-       0.74 ps), and the planted fault clock_line_end_fed, which feeds the
-       line from slot 0 and must fail it.
+     - The rows latch_skew and latch_skew_tt at 1.5 ps (0.62 and 0.55 ps in
+       the CI run of 714956e), and the planted fault clock_line_end_fed,
+       which feeds the line from slot 0 and fails latch_skew with 2.46 ps.

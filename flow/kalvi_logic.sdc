@@ -46,9 +46,9 @@ set_load 0.030 [all_outputs]
 # NMOS one above 90% and the PMOS one below 10% of VDDA) before the latch
 # opens, so that every switch moves on the falling edge. The falling edge
 # comes as early as 45% of the period (CLK duty cycle 45 to 55%), and CKAB
-# rises through 0.40 V 1.13 ns after it at ss_hot (1.1364 ns). The slower
-# write gate settles 1.98 ns after its logic output crosses VDDD/2
-# (1.9738 ns).
+# rises through 0.40 V at least 1.13 ns after it at ss_hot (1.2022 ns). The
+# slower write gate settles at most 1.98 ns after its logic output crosses
+# VDDD/2 (1.9756 ns).
 set duty_min 0.45
 set latch_open 1.13
 set shifter_slow 1.98
@@ -56,10 +56,10 @@ set_output_delay -clock CLK -max \
     [expr {$clk_period - ($duty_min * $clk_period + $latch_open - $shifter_slow)}] [all_outputs]
 
 # Hold: the latch closes where CKA rises through CKAB, at most 0.445 ns after
-# the rising edge (0.4445 ns at ff_hot, 0.3603 ns at the hold corner), and
+# the rising edge (0.4102 ns at ff_hot, 0.3575 ns at the hold corner), and
 # the first write gate to turn on passes its threshold at least 0.663 ns
-# after its logic output crosses VDDD/2 (0.6631 ns at the hold corner,
-# 0.7458 ns at ff_hot). The outputs may change early only as far as still
+# after its logic output crosses VDDD/2 (0.6649 ns at the hold corner,
+# 0.7450 ns at ff_hot). The outputs may change early only as far as still
 # leaves the 0.3 ns that the hold_margin row asks for.
 set latch_close 0.445
 set shifter_fast 0.663

@@ -29,7 +29,7 @@ ahead of the rising one, so one switch of each pair is always on.
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
-d7c8344 on 2026-12-25 (8 cores, empty HOME, CI=true, a copy of the shared
+714956e on 2026-12-25 (8 cores, empty HOME, CI=true, a copy of the shared
 folder beside it), which ran `signoff run` on signoff/kalvi.toml and
 signoff/dac_array.toml. Both ended `SIGNOFF PASS`, and signoff/pending was
 empty. The array is simulated from its capacitance-only extraction in every
@@ -41,48 +41,61 @@ is the worst over the corners and samples that its row names.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_tt, sampled error against the endpoint line at 100 MS/s | at most 0.5 LSB | 0.030 LSB | tt | extracted array |
-| function, the same at every corner | at most 0.5 LSB | 0.044 LSB | ff_hot | extracted array |
+| function_tt, sampled error against the endpoint line at 100 MS/s | at most 0.5 LSB | 0.054 LSB | tt | extracted array |
+| function, the same at every corner | at most 0.5 LSB | 0.074 LSB | ff_hot | extracted array |
 | inl, mid trim code, 20 mismatch samples a corner | at most 1 LSB | 0.082 LSB | ss_cold sample 11 | extracted array |
-| dnl, the same runs | at most 0.5 LSB | 0.052 LSB | ss_cold sample 11 | extracted array |
-| fs_trimmed, code chosen at 27 C and nominal supplies | at most 2 % | 0.34 % | ss_cold, -20 C, 2.97 V | extracted array |
+| dnl, the same runs | at most 0.5 LSB | 0.053 LSB | ss_cold sample 20 | extracted array |
+| fs_trimmed, code chosen at 27 C and nominal supplies | at most 2 % | 0.33 % | ss_cold, -20 C, 2.97 V | extracted array |
 | fs_untrimmed, mid trim code (no limit) | | 1.27 to 1.37 % | ss_cold, tt, ff_hot | extracted array |
-| settle, code 0 to 255 within 1.4 mV | at most 10 ns | 4.76 ns | ss_cold | extracted array |
-| step undershoot below code 0 / overshoot above the final value (no limit) | | 80.2 / 60.8 mV | ss_cold | extracted array |
+| settle, code 0 to 255 within 1.4 mV | at most 10 ns | 2.43 ns | ss_cold | extracted array |
+| step_edges, undershoot below code 0 or overshoot above the final value (project row) | at most 14 mV | 11.8 mV | ss_cold (undershoot) | extracted array |
 | sfdr, 5.47 MHz full-scale sine | at least 50 dBc | 59.0 dBc | tt | extracted array |
-| power at 100 MS/s with load and logic | at most 130 mW | 72.2 mW | tt | extracted array |
-| model_inl, model INL against transistor INL of the same seed | at most 0.2 LSB | 0.0013 LSB | tt sample 7 | model and extracted array |
+| power at 100 MS/s with load and logic | at most 130 mW | 72.7 mW | tt | extracted array |
+| model_inl, model INL against transistor INL of the same seed | at most 0.2 LSB | 0.0008 LSB | tt sample 7 | model and extracted array |
 | model_sfdr_20mhz, 20.04 MHz full-scale sine (stretch) | at least 55 dBc | 68.3 dBc | tt | model |
-| model_dnl, model DNL without mismatch (project row) | at most 0.5 LSB | 0.0007 LSB | tt | model |
+| model_dnl, model DNL without mismatch (project row) | at most 0.5 LSB | 0.00003 LSB | tt | model |
 | logic_bench, failures of the self-checking Icarus bench | 0 | 0 | | RTL and model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | RTL and model |
-| flow_setup / flow_hold, routed logic with 5% derate | at least 0 ns | 0.0775 / 0.108 ns | slow / fast | OpenROAD flow |
+| flow_setup / flow_hold, routed logic with 5% derate | at least 0 ns | 2.878 / 0.108 ns | slow / fast | OpenROAD flow |
+| setup_slack, the same setup slack (project row) | at least 0.5 ns | 2.878 ns | slow | OpenROAD flow |
 | flow_route, routing violations | 0 | 0 | | OpenROAD flow |
-| glitch at the major carry (no limit) | | 37.6 pV s | tt | extracted array |
-| output_noise, 1 kHz to 50 MHz at code 255, estimate from .noise (no limit) | | 63.1 uV | tt | extracted array |
-| reset, output with CLK stopped high on 255 | at most 1.4 mV | 0.00015 mV | ff_hot | extracted array |
-| trim_step_min / trim_step_max | 1.2 to 2.0 % | 1.591 / 1.611 % | ss_cold | extracted array |
-| hold_margin, latch closing to new data (project row) | at least 0.3 ns | 0.491 ns | hold (0.588 ns at ff_hot) | extracted array |
-| latch_open / shifter_slow, the SDC's setup delays (project rows) | at least 0.437 / at most 4.147 ns | 0.441 / 4.133 ns | ss_hot | extracted array |
-| latch_close / shifter_fast, the SDC's hold delays (project rows) | at most 0.497 / at least 0.849 ns | 0.4963 / 0.8495 ns | hold | extracted array |
+| glitch_budget, major carry against an ideal delayed 1 LSB step (project row) | at most 5 pV s | 4.50 pV s | ss_cold (3.36 at tt, 2.79 at ff_hot) | extracted array |
+| glitch, major carry from the CLK edge, delay included (stretch) | | 5.86 pV s | tt | extracted array |
+| s_line_min, lowest switch common-source line in the glitch and step runs (project rows) | at least 0 V | 1.26 V | ff_hot | extracted array |
+| junction_bias, largest drain-to-well forward bias of a switch, same runs (project rows) | at most 0.3 V | -0.57 V | ff_hot | extracted array |
+| voff_droop, move of VOFF on a full-scale edge (project row) | at most 50 mV | 43.9 mV | ff_hot | extracted array |
+| output_noise, 1 kHz to 50 MHz at code 255, estimate from .noise (no limit) | | 62.0 uV | tt | extracted array |
+| reset, output with CLK stopped high on 255 | at most 1.4 mV | 0.0030 mV | ff_hot | extracted array |
+| trim_step_min / trim_step_max | 1.2 to 2.0 % | 1.587 / 1.615 % | ss_cold | extracted array |
+| hold_margin, latch closing to new data (project row) | at least 0.3 ns | 0.445 ns | hold (0.478 ns at ff_hot) | extracted array |
+| latch_skew / latch_skew_tt, closing skew over the 19 clock taps (project rows) | at most 1.5 ps | 0.62 / 0.55 ps | hold / tt | extracted array, floor plan's clock line |
+| latch_open / shifter_slow, the SDC's setup delays (project rows) | at least 1.13 / at most 1.98 ns | 1.202 / 1.976 ns | ss_hot | extracted array |
+| latch_close / shifter_fast, the SDC's hold delays (project rows) | at most 0.445 / at least 0.663 ns | 0.410 / 0.665 ns | ff_hot / hold | extracted array |
 | segment_match in signoff/dac_array.toml (project row) | at most 0.9 % | 0.28 % | ss_cold sample 10 | extracted array |
 | array_area (no limit) | | 101,381 um2 | | drawn layout |
 
-signoff/dac_array.toml also holds zero DRC errors and an LVS match. Four
+The glitch_budget figure takes the impulse of each major carry against an
+ideal 1 LSB first-order step with the load's time constant, placed at the
+converter's own delay as read from the full-scale edge of the same run, so
+the 0.8 to 1.3 ns that the converter takes to move its output no longer
+counts as glitch. The locked stretch row glitch keeps the old figure, from
+the CLK edge, beside it.
+
+signoff/dac_array.toml also holds zero DRC errors and an LVS match. Five
 planted faults, each a patch in tests/faults/ that signoff applies to a copy,
 were all caught in the same run.
 
 | Fault | Slip | Caught by | Figure |
 |---|---|---|---|
 | trim_slices_swapped | TRIM2 and TRIM3 slices crossed in dac_bias | trim_step_min | -11.2 % |
-| b0_b1_lines_crossed | B0 and B1 switch pairs on each other's array lines in kalvi_core | model_dnl | 2.00 LSB (0.0007 LSB without the slip) |
+| b0_b1_lines_crossed | B0 and B1 switch pairs on each other's array lines, in spice/gen_core.py and kalvi_core | model_dnl | 2.00 LSB (0.00003 LSB without the slip) |
 | thermometer_off_by_one | thermometer compare off by one in rtl/kalvi_logic.sv | logic_bench | 1483 failures |
+| clock_line_end_fed | the latch clock risers landing on slot 0 instead of slot 9 | latch_skew | 2.46 ps (0.62 ps without the slip) |
 | bus_via_last_column | a bus via left out of the array layout | LVS of dac_array | 286 nets against 279 |
 
 The [datasheet](doc/datasheet.md) gives the figures as minimum, typical and
 maximum over the corners, the power split, the areas, the trim procedure and
-the model's use, with its plots. Its figures come from the earlier
-clean-clone run of 078c197 and were not brought up to this run.
+the model's use, with its plots, from the same run.
 
 ![INL and DNL of the 60 mismatch samples](doc/plots/inl.png)
 
@@ -184,6 +197,14 @@ truncation error tolerance (trtol), as the design notes explain, and the step
 bench also prints how far the output falls below code 0 and rises above its
 final value.
 
+Every bench starts from its DC operating point, with CLK low and, in the
+whole-converter benches, RST_N low, so every latch is transparent and the
+converter has one solution. The inl, trim and model decks, which hold no
+logic, reach it by plain Newton. With the logic, ngspice needs dynamic gmin
+stepping, because the kit's PSP models give Newton no limiting and a
+current-fed diode started from zero volts is thrown far off
+(doc/design_notes.md, "Latch without a loop while transparent").
+
 The inl bench holds all nineteen switch pairs on IOUT and then on IOUTB in one
 transient, and in each state ramps a current into the output over 5 us so
 that IOUT covers its range. The code change between the two states comes with
@@ -248,70 +269,59 @@ fast and hot at low supplies, the level shifters' worst case (ss, -20 C, VDDD
 1.08 V with VDDA 3.63 V), the latch hold race, slow devices at 85 C with low
 supplies, and fast and slow passives against slow and fast devices.
 `make crossings` runs them from crossings/kalvi_crossings.toml, which sits
-outside signoff/ so that CI does not. Every row is met at every crossing
-(schematic runs, doc/crossings.md). Two benches needed mending on the way:
-the hold margin first read 0.12 ns at the hold crossing, so the driver's
-level-shifter pull-ups were lengthened and the hold corner became a row of
-the project's own, and the inl bench's settling wait was too short at ss,
-85 C with low supplies.
+outside signoff/ so that CI does not. At commit 714956e every row is met at
+every crossing (schematic blocks with the extracted array, doc/crossings.md),
+and the smallest hold margin is 0.445 ns at the hold crossing. The new clock
+buffer first closed the latches too late at the level shifters' crossing
+(0.12 ns of hold margin), and its closing pull-down was widened.
 
 ## Run times
 
-The clean-clone `.ci/run` of d7c8344 on 2026-12-25 took 13 minutes 12 s of
-wall time (792 s) on 8 cores (AMD EPYC, under KVM). The shell that started
-`.ci/run` reported 5,194 s of user and 50 s of system CPU time for all of its
+The clean-clone `.ci/run` of 714956e on 2026-12-25 took 21 minutes 21 s of
+wall time (1,281 s) on 8 cores (AMD EPYC, under KVM). The shell that started
+`.ci/run` reported 6,505 s of user and 62 s of system CPU time for all of its
 children (the `times` builtin), which includes the build, the layout, the
-rule script, the 333 pytest tests, DRC, LVS and the extractions. The table
+rule script, the 422 pytest tests, DRC, LVS and the extractions. The table
 gives the CPU seconds of each bench, summed over its processes from /proc
-every 2 s, so each process is low by up to 2 s and one that lives less than
-2 s can be missed. The wall time is that of one run, from the first to the
-last sample of its processes. Every ngspice run is one thread.
+every second, so each process is low by up to a second and one that lives
+less than a second can be missed. Every ngspice run is one thread.
 
-| Bench | Runs | Wall time a run | CPU sum |
+| Bench | Runs | CPU a run | CPU sum |
 |---|---|---|---|
-| inl | 20 samples at each of 3 corners | 14 to 35 s | 1,016 s |
-| function | tt, ss_cold, ff_hot | 299 to 325 s | 869 s |
-| trim | 15 (3 corners, each at its own condition and the 4 temperature and supply extremes), each a search and a held run | 40 to 48 s | 633 s |
-| sfdr | tt | 638 s | 610 s |
-| model | 20 samples and the nominal run at tt | 14 to 18 s | 337 s |
-| hold | hold, ff_hot, ss_hot | 89 to 103 s | 282 s |
-| reset | tt, ss_cold, ff_hot | 91 to 99 s | 278 s |
-| step | ss_cold | 184 s | 162 s |
-| power | tt | 170 s | 148 s |
-| glitch | tt | 166 s | 144 s |
-| flow | once | 67 s | 50 s |
-| noise | tt | 22 s | 23 s |
-| model_sfdr | tt | 16 s | 16 s |
-| logic | once | under 2 s | not sampled |
-| fault trim_slices_swapped (trim_step_min) | its build, then tt, ss_cold, ff_hot | 101 s | 146 s |
-| fault b0_b1_lines_crossed (model_dnl) | its build, then tt | 26 s | 28 s |
-| fault thermometer_off_by_one (logic_bench) | once | under 2 s | 1 s |
-| dac_array: segments | 20 samples at each of 3 corners | 2 to 6 s | 126 s |
-| dac_array: LVS fault bus_via_last_column | once | 14 s | 14 s |
+| function | tt, ss_cold, ff_hot | 420 to 469 s | 1,339 s |
+| sfdr | tt | 990 s | 990 s |
+| inl | 20 samples at each of 3 corners | 11 to 17 s | 849 s |
+| trim | 15 (3 corners, each at its own condition and the 4 temperature and supply extremes), each a search and a held run | 47 to 54 s | 751 s |
+| glitch | tt, ss_cold, ff_hot | 121 to 144 s | 401 s |
+| reset | tt, ss_cold, ff_hot | 118 to 135 s | 374 s |
+| hold | hold, ff_hot, ss_hot | 108 to 126 s | 352 s |
+| model | 20 samples and the nominal run at tt | 15 to 20 s | 346 s |
+| power | tt | 232 s | 232 s |
+| step | ss_cold | 196 s | 196 s |
+| flow | once | 61 s | 61 s |
+| model_sfdr | tt | 20 s | 20 s |
+| noise | tt | 19 s | 19 s |
+| logic | once | 1 s | 1 s |
+| fault trim_slices_swapped (trim_step_min) | its build, then tt, ss_cold, ff_hot | | 109 s |
+| fault clock_line_end_fed (latch_skew) | its build, then the hold corner | | 101 s |
+| fault b0_b1_lines_crossed (model_dnl) | its build, then tt | | 22 s |
+| fault thermometer_off_by_one (logic_bench) | once | | 1 s |
+| dac_array: segments | 20 samples at each of 3 corners | 1 to 3 s | 103 s |
+| dac_array: LVS fault bus_via_last_column | once | | 14 s |
 
-The benches sum to 4,883 s, within the 5,000 s budget, and with DRC (31 s),
-the two cell extractions (24 s) and signoff's own processes (31 s) the
-sampled total is 4,969 s. The margin is thin, because the 2 s sampling can
-miss as much as 2 s of each of the roughly 250 bench processes, and the
-shell's children total of 5,244 s leaves at most about 280 s for the build,
-the layout and the tests. A 2-core machine of this speed would need at
-least 44 minutes (half the CPU time, if both cores were busy to the end),
-and one 2.3 times slower about 101 minutes, under the 120 minutes after
-which CI stops. Neither was run. The run of f7b9072 before these changes
-took 8,949 s in the same benches. A second clean-clone run, of 9b0f4c9
-(documents only), wrote both values.csv files equal byte for byte to these
-and took 13 minutes 53 s, and there the shell's children took 5,538 s of
-user and 51 s of system time, 7% more than above. Its benches were not
-sampled, but on such a run the bench sum may well pass 5,000 s.
-
-The cuts came from the four largest benches (doc/design_notes.md, "CI past
-its CPU budget"). The inl deck holds both of its sweeps in one transient
-that pays for the power-up once, the model bench reads its step inside that
-same transient, the trim search steps its codes in Gray order and reads
-code 255 alone, and the function, sfdr and power decks run a looser
-truncation error check. Signoff starts the runs in the order of the locked
-rows, which now list sfdr and function first, so the longest runs no longer
-end the spec stage alone.
+The benches sum to 6,280 s, against a budget of 5,500 s, and the wall time
+is 21 min 21 s against 20 minutes, so neither budget is met. The spec stage
+of signoff/kalvi.toml alone took 1,141 s of wall time, most of it the sfdr
+run, which starts first and ends last. Against the run of d7c8344 (4,883 s)
+the function, sfdr and power decks cost 1,060 s more, because they now run
+at trtol=200 instead of 500 (at 300 to 500 they stopped where the new level
+shifters flip, doc/design_notes.md), the glitch bench now runs at three
+corners (+260 s), and the hold bench and the clock-line fault add a run
+each. The inl deck now starts from its operating point rather than a
+power-up from zero, which took it from 1,016 s to 849 s. A 2-core machine of
+this speed would need at least 55 minutes (half the CPU time), and one 2.3
+times slower about 125 minutes, past the 120 minutes after which CI stops.
+Neither was run.
 
 ## Design documents
 

@@ -8,9 +8,8 @@ once at the crossings below. These runs are not part of CI:
 crossings/kalvi_crossings.toml defines the corners, reuses the benches of
 signoff/kalvi.toml and repeats the locked limits as its rows, and it sits
 outside signoff/, where CI runs every configuration. Every figure here comes
-from the schematic netlists (the runs were made before the array was drawn),
-except the one ss_hot_low inl run named below, with the logic as kit
-standard-cell transistors and without mismatch, so inl and dnl show the
+from the schematic blocks with the drawn array extracted, with the logic as
+kit standard-cell transistors and without mismatch, so inl and dnl show the
 systematic error alone.
 
 | Crossing | Process | Temperature | VDDA | VDDD | Resistors, capacitors | What it stresses |
@@ -35,82 +34,53 @@ that exercises it.
 
 ## Results
 
-The crossings were run by `make crossings`, which calls
-`signoff sim crossings/kalvi_crossings.toml inl reset hold trim -j 2 --out build/crossings`,
-at commit 2d600a2, a working commit that is not in the history: its
-changes were committed again, together with later ones, as 888f11c. The ss_hot_low crossing was added after that run and was
-run alone, with `--corner ss_hot_low -j 1 --out build/crossings_ss_hot`.
-Every row of the configuration is met at every crossing. In that run the
-inl bench gave no figure at ss_hot_low; the figure in the table comes from
-the later deck described under Failures.
+The crossings were run by `signoff sim crossings/kalvi_crossings.toml inl
+reset hold trim -j 5 --out build/crossings` (the command of `make crossings`
+with five cores instead of two) at commit 714956e, with the logic as kit
+standard-cell transistors, the drawn array extracted, the other blocks from
+schematic and no mismatch, so inl and dnl show the systematic error alone.
+Every row of the configuration is met at every crossing.
 
-| Crossing | inl (LSB) | dnl (LSB) | M1 / M2 margin (V) | reset (mV) | hold margin (ns) | trim steps (%) | fs_trimmed (%) | fs_untrimmed (%) |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold | 0.0032 | 0.0012 | 0.366 / 0.384 | 3.9e-7 | 0.961 | 1.5998 to 1.6005 | 0.333 | 1.274 |
-| ff_hot_low | 0.0033 | 0.0012 | 0.449 / 0.327 | 6.8e-5 | 0.940 | 1.5997 to 1.6006 | 0.271 | 1.337 |
-| shifter | 0.0060 | 0.0008 | 0.381 / 1.032 | 4.0e-7 | 0.982 | 1.5998 to 1.6005 | 0.297 | 1.312 |
-| hold | 0.0020 | 0.0007 | 0.369 / 0.568 | 8.3e-6 | 0.533 | 1.5997 to 1.6006 | 0.306 | 1.303 |
-| ss_hot_low | 0.0048 (later deck, extracted array) | 0.0025 (same run) | 0.439 / 0.143 | 1.9e-5 | 1.288 | 1.5998 to 1.6005 | 0.321 | 1.285 |
-| ff_hot_wcs | 0.0037 | 0.0006 | 0.466 / 0.973 | 1.7e-4 | 0.642 | 1.5997 to 1.6003 | 0.237 | 1.372 |
-| ss_cold_bcs | 0.0023 | 0.0012 | 0.366 / 0.384 | 5.8e-7 | 0.961 | 1.5998 to 1.6006 | 0.333 | 1.275 |
+| Crossing | inl (LSB) | dnl (LSB) | unit headroom (V) | reset (mV) | hold margin (ns) | latch skew (ps) | trim steps (%) | fs_trimmed (%) | fs_untrimmed (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 0.0013 | 0.00007 | 1.515 | 0.0025 | 0.552 | 0.60 | 1.5873 to 1.6147 | 0.334 | 1.274 |
+| ff_hot_low | 0.0033 | 0.00011 | 1.661 | 0.0026 | 0.637 | 0.68 | 1.5895 to 1.6121 | 0.272 | 1.338 |
+| shifter | 0.0008 | 0.00003 | 2.175 | 0.0029 | 0.469 | 0.57 | 1.5873 to 1.6147 | 0.297 | 1.313 |
+| hold | 0.0017 | 0.00006 | 1.677 | 0.0025 | 0.445 | 0.62 | 1.5895 to 1.6121 | 0.307 | 1.302 |
+| ss_hot_low | 0.0037 | 0.00021 | 1.501 | 0.0026 | 0.783 | 0.61 | 1.5873 to 1.6147 | 0.323 | 1.286 |
+| ff_hot_wcs | 0.0021 | 0.00007 | 2.321 | 0.0031 | 0.478 | 0.66 | 1.5879 to 1.6138 | 0.237 | 1.374 |
+| ss_cold_bcs | 0.0013 | 0.00007 | 1.515 | 0.0024 | 0.554 | 0.60 | 1.5891 to 1.6124 | 0.334 | 1.274 |
 
 The limits are those of the locked rows: inl at most 1 LSB, dnl at most
 0.5 LSB, reset at most 1.4 mV, hold margin at least 0.3 ns, trim steps 1.2 to
-2.0%, fs_trimmed at most 2%. The M1 and M2 margins are the inl bench's
-saturation margins of a unit cell at code 255. Every reset run reached
-0.709 V on code 255 before RST_N fell, so every latch flipped at every
-crossing. Trim code 7 was chosen everywhere.
+2.0%, fs_trimmed at most 2%. The unit headroom is the inl bench's voltage
+across M1 and M2 of segment T0 at code 255. The reset figure is now a few
+uV rather than well under one, because the off switches' gates sit at VOFF,
+about 0.2 V above their source, instead of VDDA. Trim code 7 was chosen
+everywhere.
 
-The smallest hold margin is at the hold crossing, as intended. The price of
-the slow level-shifter edge shows at ss_hot_low, where the new data reaches
-90% of VDDA 4.5 ns after the rising CLK edge, 0.5 ns before the latches open,
-and stands at 96% of VDDA when they do. At ss_cold and ff_hot_low it reaches
-90% after 3.5 ns. The smallest cascode margin (M2, 0.14 V) is also at
-ss_hot_low. The passive corners hardly move anything, since the kit's
-resistors and capacitors sit only in the bias decoupling and the dummy load:
-ss_cold_bcs differs from ss_cold by under 0.001 LSB and 0.001%.
+The smallest hold margin is at the hold crossing, as intended. The level
+shifters' crossing (ss, -20 C, VDDA 3.63 V, VDDD 1.08 V) comes next at
+0.469 ns. At ss_hot_low the slower write gate settles 1.98 ns after the logic
+output, 2.7 ns before the latches can open at 45% duty.
 
 ## Failures
 
-The first hold runs, with the driver's level-shifter pull-ups M5 and M6 at
-0.5u/1u, missed the hold margin row:
+The first run of the new drivers at the crossings, at a working commit with
+the clock buffer's M7 at 100u, read a hold margin of 0.121 ns at the shifter
+crossing, where the clock buffer's level shifter closed the latches 1.25 ns
+after CLK. M7 is now 200u (doc/design_notes.md, "Hold at the level shifters'
+crossing"). The same run's trim search at ss_cold_bcs stopped with
+'timestep too small' at IREF in its power-up ramp, and the inl and trim decks
+now start from their operating point instead (doc/design_notes.md, "Power-up
+of the inl and trim decks").
 
-| Command | Corner | margin_ns |
-|---|---|---|
-| `signoff sim signoff/kalvi.toml hold --corner hold` | hold | 0.121 |
-| `signoff sim signoff/kalvi.toml hold --corner ff_hot` | ff_hot | 0.247 |
-
-Those runs used the hold bench of the working commit 2d600a2 on the driver
-of commit 2ad9bbc. M5 and M6 are now 0.5u/2u (doc/design_notes.md, "Hold margin of
-the retiming latches"), and every crossing above was run with them. The hold
-corner and the hold_margin row (at hold and ff_hot) are kept in
-signoff/kalvi.toml.
-
-At ss_hot_low the inl post script refused the all-on sweep ("no single
-positive load resistance", worst residual 0.330 mV against 0.2 mV). The
-bench starts its sweep 300 ns into the run, but at this crossing the switch
-currents were still 6% high at 295 ns and settled only by about 410 ns, so
-the first points of the sweep carry charging current of the output node. The
-same deck with the sweep moved 1000 ns later, run by hand on the same
-netlist, gives 0.0042 LSB of inl and 0.0025 LSB of dnl. benches/inl.sp now
-starts its sweep at 1.3 us for every run. With that deck and the drawn array
-extracted, `signoff sim crossings/kalvi_crossings.toml inl --corner ss_hot_low`
-gives 0.0048 LSB of inl and 0.0025 LSB of dnl (52 CPU s), and the same deck
-at tt in signoff/kalvi.toml gives 0.0021 LSB and 0.0007 LSB (54 CPU s).
+Earlier, with the first drivers, the hold margin first read 0.121 ns at the
+hold corner and 0.247 ns at ff_hot, and the level-shifter pull-ups were
+lengthened, which this design undid (doc/design_notes.md, "Hold margin of
+the retiming latches" and "Level shifter fast, hold kept by the latch").
 
 ## Run times
 
-CPU seconds of each ngspice run, read from `ps` every 2 s while other
-simulations shared the 8 cores. The `make crossings` run took 2512 CPU
-seconds and 24 minutes of wall time on two cores, and the ss_hot_low run 318
-CPU seconds.
-
-| Crossing | inl | reset | hold | trim search | trim held |
-|---|---|---|---|---|---|
-| ss_cold | 26 | 88 | 92 | 163 | 27 |
-| ff_hot_low | 20 | 87 | 85 | 179 | 26 |
-| shifter | 25 | 104 | 102 | 172 | 27 |
-| hold | 19 | 101 | 97 | 184 | 25 |
-| ss_hot_low | 30 | 85 | 74 | 105 | 17 |
-| ff_hot_wcs | 21 | 88 | 94 | 177 | 26 |
-| ss_cold_bcs | 22 | 89 | 90 | 171 | 26 |
+The run took 6 min 23 s of wall time and 1,784 s of CPU time (user and
+system, the shell's `time`), with five runs at a time.

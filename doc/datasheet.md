@@ -12,39 +12,51 @@ on pins sets the full scale over +-12% in 1.6% steps.
 
 Every figure on this sheet names the run that made it and whether it comes
 from the transistor schematics, from the extracted layout of the unit array
-or from the real-number model. Run 078c197 on this sheet means the
-clean-clone `.ci/run` of commit 078c197 on 2026-12-24, which
-ran `signoff run` on signoff/kalvi.toml and signoff/dac_array.toml on
-8 cores and ended SIGNOFF PASS on both. The commits after it change
-documents only. In that run the unit array is simulated
+or from the real-number model. Run 714956e on this sheet means the
+clean-clone `.ci/run` of commit 714956e on 2026-12-25, which ran
+`signoff run` on signoff/kalvi.toml and signoff/dac_array.toml on 8 cores
+and ended SIGNOFF PASS on both. In that run the unit array is simulated
 from its capacitance-only extraction in every bench that holds it. The bias,
-clock buffer, drivers, switches and dummy load are schematics, and the logic
-runs as kit standard-cell transistors. Such a figure is marked "extracted
-array".
+VOFF rail, clock buffer, level shifters and latches, gate stages, switch
+pairs and dummy load are schematics with the floor plan's estimated wire
+loads (doc/floorplan.md), and the logic runs as kit standard-cell
+transistors. Such a figure is marked "extracted array", although signoff's
+own table calls it a schematic figure.
 
 ## Block diagram
 
 ```
-D[7:0] --> input register --> decoder --> output register ==19==> level shifters --> retiming latches --> switch pairs --+--> IOUT --> 37.5 ohm || 5 pF
-CLK -----------+-------------------------------+                   clock buffer (3.3 V) --+               ^              +--> IOUTB (dummy load)
-              (kalvi_logic, 1.2 V standard cells)                                                        |
-IREF, TRIM[3:0] --> bias mirror --> VBP, VBC --> 16 x 16 unit array ==19==================================+
+D[7:0] --> input register --> decoder --> output register ==19==> level shifters --> retiming latches --> gate stages --> switch pairs --+--> IOUT --> 37.5 ohm || 5 pF
+CLK -----------+-------------------------------+                   clock buffer (3.3 V) --+               VOFF rail --^         ^          +--> IOUTB (dummy load)
+              (kalvi_logic, 1.2 V standard cells)                                                                             |
+IREF, TRIM[3:0] --> bias mirror --> VBP, VBC --> 16 x 16 unit array ==19==============================================================+
 ```
 
 The logic registers D on the rising edge of CLK, decodes the upper nibble
 and registers the nineteen switch controls on the next rising edge. Each
 control is level shifted to 3.3 V and held in its own latch, which is
 transparent while CLK is low. All nineteen switch pairs move together on
-the falling edge of CLK, timed by one 3.3 V clock line, so the output
-follows D one and a half clock periods after the rising edge that took it.
-The complementary output IOUTB drives an on-chip dummy load matched to the
+the falling edge of CLK, timed by one 3.3 V clock line that is fed at the
+middle of the switch row and tapped at every latch, so the output follows D
+one and a half clock periods after the rising edge that took it. The
+complementary output IOUTB drives an on-chip dummy load matched to the
 external one, so the array sees the same load whatever the code.
+
+Each switch pair is sized to its weight, 3.75 um of sg13_hv_pmos for each
+unit it steers, so every pair runs at the same current density. Its gates
+do not swing the full 3.3 V. A gate stage of four hv NMOS a pair
+(spice/dac_gate.spice) pulls one gate to VSS and lets a follower lift the
+other to VOFF, an internal rail about 0.25 V above the switches' common
+source, and both gates move on the same latch edge. A MIM capacitor of
+about 1.1 fF a unit from each gate to the opposite drain returns the charge
+that the falling gate takes from the output. VOFF comes from a replica
+switch in spice/dac_voff.spice, decoupled by 140 pF of hv MOS gate.
 
 ## Pins
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| VDDA | supply | 3.3 V | array, switches, drivers, clock buffer, bias |
+| VDDA | supply | 3.3 V | array, switches, gate stages, VOFF rail, level shifters and latches, clock buffer, bias |
 | VDDD | supply | 1.2 V | logic and level-shifter inputs |
 | VSS | ground | 0 V | common ground and substrate |
 | CLK | input | 1.2 V CMOS | sample clock |
@@ -92,11 +104,11 @@ The untrimmed error is at the corner's own temperature and supply. Code
 0111b gives 0.6979 V at tt, 27 C and 3.3 V, so the trimmed error is a
 shortfall of 0.24% to 0.33% over all fifteen conditions, against the
 specification's 2%. The untrimmed excess is +1.27% to +1.37% over the same
-conditions. Both come from the trim bench of run 078c197 with the extracted
+conditions. Both come from the trim bench of run 714956e with the extracted
 array.
 
-The steps of the trim law are 1.5997% to 1.6003% at every corner (trim_step_min
-and trim_step_max, run 078c197, extracted array). The trim law at the three
+The steps of the trim law are 1.587% to 1.615% at every corner (trim_step_min
+and trim_step_max, run 714956e, extracted array). The trim law at the three
 corners is plotted below.
 
 ## Electrical characteristics
@@ -106,62 +118,76 @@ Over the recommended operating conditions, at the three corners tt (27 C,
 (fast devices, 85 C, 3.63 V, 1.32 V), with 100 uA at IREF, TRIM = 1000b
 unless the row says otherwise, and the 37.5 ohm, 5 pF load. Min and max are
 the extremes over the corners (and over the 20 mismatch samples a corner
-where the row has them). Unless named, every figure is from run 078c197.
+where the row has them). Every figure is from run 714956e.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Resolution | | | 8 | | bit | |
 | Update rate | | | | 100 | MS/s | |
-| Full-scale span | code 255 less code 0, TRIM = 1000b, nominal devices | 0.7088 | 0.7091 | 0.7095 | V | function bench, extracted array |
+| Full-scale span | code 255 less code 0, TRIM = 1000b, nominal devices | 0.7090 | 0.7092 | 0.7097 | V | function bench, extracted array |
 | Full-scale span over mismatch | the same, 20 samples a corner | 0.7038 | | 0.7137 | V | inl bench, extracted array |
 | Full-scale error, untrimmed | TRIM = 1000b, 15 supply and temperature conditions | +1.27 | +1.31 | +1.37 | % | trim bench, extracted array |
-| Full-scale error, trimmed | code chosen at 27 C and nominal supplies, held | -0.33 | -0.29 | -0.24 | % | trim bench, extracted array |
-| Trim step | every step of the 16 codes | 1.5997 | | 1.6003 | % | trim bench, extracted array |
+| Full-scale error, trimmed | code chosen at 27 C and nominal supplies, held | -0.33 | -0.30 | -0.24 | % | trim bench, extracted array |
+| Trim step | every step of the 16 codes | 1.587 | | 1.615 | % | trim bench, extracted array |
 | INL | 20 mismatch samples a corner, endpoint line | 0.033 | 0.056 | 0.082 | LSB | inl bench, extracted array |
-| DNL | the same runs | 0.020 | 0.033 | 0.052 | LSB | inl bench, extracted array |
-| Dynamic error | 64 updates at 100 MS/s (38 codes), each sampled 9 ns after the output edge, against the endpoint line | 0.030 | 0.033 | 0.044 | LSB | function bench, extracted array |
-| Settling time | code 0 to 255, within 1.4 mV (half an LSB), ss_cold | | | 4.70 | ns | step bench, extracted array |
-| Undershoot / overshoot | the same step | | | 81.3 / 60.5 | mV | step bench, extracted array |
-| Glitch impulse | major carry, 127 to 128 and back, tt | | 37.8 | | pV s | glitch bench, extracted array |
+| DNL | the same runs | 0.020 | 0.034 | 0.053 | LSB | inl bench, extracted array |
+| Dynamic error | 64 updates at 100 MS/s (38 codes), each sampled 9 ns after the output edge, against the endpoint line | 0.038 | 0.054 | 0.074 | LSB | function bench, extracted array |
+| Settling time | code 0 to 255, within 1.4 mV (half an LSB), ss_cold | | | 2.43 | ns | step bench, extracted array |
+| Undershoot / overshoot | the same step, below code 0 / above the final value | | | 11.8 / 2.1 | mV | step bench, extracted array |
+| Output delay | falling CLK edge to the output's move on the rising full-scale edge | 0.77 | 0.90 | 1.33 | ns | glitch bench, extracted array |
+| Glitch impulse | major carry, 127 to 128 and back, against an ideal 1 LSB step (37.5 ohm, 5.84 pF) placed at the output delay | 2.79 | 3.36 | 4.50 | pV s | glitch bench, extracted array |
+| Glitch impulse from the CLK edge | the same carries, integrated from the falling CLK edge, delay included | 5.03 | 5.86 | 8.37 | pV s | glitch bench, extracted array |
+| VOFF droop | largest move of VOFF on a full-scale edge | 25.7 | 32.5 | 43.9 | mV | glitch bench, extracted array |
+| Lowest switch common-source line | lowest of the 19 S lines, glitch runs and the ss_cold step | 1.26 | 1.34 | 1.43 | V | glitch and step benches, extracted array |
+| Switch junction bias | largest V(IOUT or IOUTB) - V(S) of any switch, the same runs | -0.73 | -0.65 | -0.57 | V | glitch and step benches, extracted array |
 | SFDR | 5.47 MHz full-scale sine, DC to 50 MHz, tt | | 59.0 | | dBc | sfdr bench, extracted array |
 | SFDR | 20.04 MHz full-scale sine, DC to 50 MHz, tt parameters | | 68.3 | | dBc | model_sfdr bench, model |
-| Output noise | 1 kHz to 50 MHz at code 255, tt, estimate | | 62.9 | | uV rms | noise bench (.noise), extracted array |
+| Output noise | 1 kHz to 50 MHz at code 255, tt, estimate | | 62.0 | | uV rms | noise bench (.noise), extracted array |
 | Output noise density | 1 MHz at code 255, tt, estimate | | 22.8 | | nV/rtHz | noise bench (.noise), extracted array |
-| Output noise | 1 kHz to 50 MHz at code 0, tt, estimate | | 5.27 | | uV rms | noise bench (.noise), extracted array |
-| Output after reset | RST_N asserted with CLK stopped high on code 255 | 0.000002 | 0.000005 | 0.00015 | mV | reset bench, extracted array |
-| Power | codes 0 and 255 alternating at 100 MS/s, loads included, tt | | 72.0 | | mW | power bench, extracted array |
+| Output noise | 1 kHz to 50 MHz at code 0, tt, estimate | | 5.57 | | uV rms | noise bench (.noise), extracted array |
+| Output after reset | RST_N asserted with CLK stopped high on code 255 | 0.0025 | 0.0027 | 0.0030 | mV | reset bench, extracted array |
+| Power | codes 0 and 255 alternating at 100 MS/s, loads included, tt | | 72.7 | | mW | power bench, extracted array |
 | Latency | rising CLK edge that registers D to the output step | | 1.5 | | CLK periods | logic bench, model |
 
 Typ is the tt figure, and for the rows with mismatch samples the median of
 the 20 tt samples. The rows with one condition were run at that condition
-only. The noise figures are small-signal estimates from a .noise analysis
-of the converter held at one code (Sparse 1.3 solver, not KLU). ngspice has
-no periodic noise analysis and its devices are silent in transient, so the
-switching of a clocked output is not in them. The 20 MHz SFDR comes from
-the model, which the inl and step runs at tt characterise. The ideal 8-bit
-quantiser gives 67.4 dBc on the same record.
+only. The glitch against the ideal step is the project's row glitch_budget
+(at most 5 pV s), and the figure from the CLK edge is the older measure,
+which counts the output delay as glitch and is kept as a stretch row at tt.
+The project also holds the step's undershoot and overshoot to 14 mV
+(step_edges), the VOFF droop to 50 mV, every S line above 0 V and the
+junction bias below 0.3 V. The noise figures are small-signal estimates from
+a .noise analysis of the converter held at one code (Sparse 1.3 solver, not
+KLU). ngspice has no periodic noise analysis and its devices are silent in
+transient, so the switching of a clocked output is not in them. The 20 MHz
+SFDR comes from the model, which the inl runs at tt characterise. The ideal
+8-bit quantiser gives 67.4 dBc on the same record (tests/test_model.py).
 
 ## Power
 
 At tt, with the code alternating between 0 and 255 at 100 MS/s, the
-converter draws 72.0 mW, 71.74 mW from VDDA and 0.27 mW from VDDD, against
+converter draws 72.66 mW, 72.38 mW from VDDA and 0.27 mW from VDDD, against
 the specification's 130 mW. The power bench (tools/power_bench.py, run
-078c197, extracted array) opens the converter down to its blocks and
+714956e, extracted array) opens the converter down to its blocks and
 averages each block's power over six clock periods. The array draws the same
 current at every code, because each unit is steered to IOUT or IOUTB and
-never turned off. The two loads take 13.3 mW at either end of the range and
-half that at mid scale. The block figures add to 72.1 mW, and the 0.1 mW
-above the total is supplied by the bench's own input sources.
+never turned off. The groups add to 72.47 mW, 0.19 mW under the total,
+because the floor plan's wire resistors belong to no group, less what the
+bench's own input sources supply. The S lines alone, which carry the whole
+array current, take about 0.28 mW (their resistance in kalvi_core times the
+square of each pair's current).
 
 | Block | Power at tt (mW) |
 |---|---|
-| External load on IOUT and dummy load on IOUTB | 13.31 |
-| Unit array | 37.01 |
-| Switch pairs | 12.54 |
-| Level shifters, latches and drivers (19) | 5.55 |
-| Clock buffer | 2.06 |
+| External load on IOUT and dummy load on IOUTB | 13.15 |
+| Unit array | 36.28 |
+| Switch pairs | 12.73 |
+| Gate stages (19) | 0.61 |
+| Level shifters and latches (19) | 2.12 |
+| VOFF rail | 3.60 |
+| Clock buffer | 2.36 |
 | Bias | 1.48 |
-| Logic (VDDD) | 0.17 |
+| Logic (VDDD) | 0.15 |
 
 ## Timing
 
@@ -175,43 +201,61 @@ that they change 0.1 ns to 2 ns after the rising edge at the pins.
 
 | Check | Figure | Corner | Source |
 |---|---|---|---|
-| Setup slack of the logic | 0.0775 ns | slow | flow, run 078c197 |
-| Hold slack of the logic | 0.108 ns | fast | flow, run 078c197 |
-| Route violations | 0 | | flow, run 078c197 |
-| Retiming latch hold margin | 0.533 ns (0.642 ns at ff_hot) | hold corner: ff, -20 C, VDDA 2.97 V, VDDD 1.32 V | hold bench, extracted array, run 078c197 |
+| Setup slack of the logic | 2.878 ns (at least 0.5 ns, setup_slack) | slow | flow, run 714956e |
+| Hold slack of the logic | 0.108 ns | fast | flow, run 714956e |
+| Route violations | 0 | | flow, run 714956e |
+| Retiming latch hold margin | 0.445 ns (0.478 ns at ff_hot) | hold corner: ff, -20 C, VDDA 2.97 V, VDDD 1.32 V | hold bench, extracted array, run 714956e |
+| Latch clock skew over the 19 taps | 0.62 ps (0.55 ps at tt, at most 0.66 ps over the six runs that print it) | hold corner | hold and function benches, extracted array, run 714956e |
 
 The flow's output constraints come from the level shifters and latches of
 the converter (flow/kalvi_logic.sdc), so its slacks hold only with the
-shifters that the constraints were read from. RST_N is asynchronous. While
-it is low the latches are transparent whatever CLK does, so the output goes
-to code 0 also with CLK stopped high.
+shifters that the constraints were read from. The hold bench checks the
+four delays the constraints rest on against the SDC's figures in the same
+run: latch_open 1.202 ns (at least 1.13) and shifter_slow 1.976 ns (at most
+1.98) at ss_hot, latch_close 0.410 ns at ff_hot (at most 0.445) and
+shifter_fast 0.665 ns at the hold corner (at least 0.663). The SDC holds
+an earlier run's figures rounded towards the safe side, so shifter_slow and
+shifter_fast pass by only 4 ps and 2 ps, and the circuit's margin is in the
+flow's slacks, which are computed with these figures.
+RST_N is asynchronous. While it is low the latches are transparent whatever
+CLK does, so the output goes to code 0 also with CLK stopped high.
 
 ## Area
 
 The unit array is drawn (layout/dac_array.tcl) and measures 256.4 um by
 395.4 um, 101,381 um2, of which the 16 x 16 units take 212.4 um by 352.8 um.
-The logic, placed and routed by the flow, holds 80 cells with 1,994 um2 of
-cell area in a 140 um by 140 um block (19,600 um2). The other blocks are not
-drawn yet, so the area of the whole core is an estimate, about 0.23 mm2. The
-estimate sums each schematic block's device area from the netlists that run
-078c197 built, taking each finger's width plus 1 um by its length plus
-0.62 um; this sum was worked out once outside CI, and its script is not in
-the repository. A drawn unit cell (231 um2) is 3.4 times the device area of
-its two transistors, so the other transistors are scaled by 3.4 and the
-resistors and MIM capacitors by 1.3.
+The logic, placed and routed by the flow of run 714956e, holds 80 cells with
+1,960 um2 of cell area in a 140 um by 140 um block (19,600 um2). The other
+blocks are not drawn yet, so the area of the whole core is an estimate,
+about 0.30 mm2. The estimate sums each schematic block's device area from
+the netlists that run 714956e built (build/xschem and the signoff netlists
+of dac_switch, dac_gate and dac_voff, with each pair's weight from
+build/generated/kalvi_core.spice), taking each finger's width plus 1 um by
+its length plus 0.62 um, with one more 0.62 um for each finger's diffusion
+end. This sum was worked out outside CI, and its script is not in the
+repository. A drawn unit cell (231 um2) is 3.4 times the device area of its
+two transistors, so the other transistors are scaled by 3.4 and the
+resistors and MIM capacitors by 1.3. The VOFF decoupling is a MOS
+capacitor, so we scale it by 1.3 as a capacitor rather than by 3.4.
 
 | Block | Device area (um2) | Estimated drawn area (um2) |
 |---|---|---|
 | Unit array | | 101,381 (drawn) |
-| 19 switch pairs | 3,078 | 10,500 |
-| 19 level shifters, latches and drivers | 3,306 | 11,200 |
-| Clock buffer | 714 | 2,400 |
+| 19 switch pairs (2,704 of transistors, 350 of MIM) | 3,054 | 9,600 |
+| 19 gate stages | 1,277 | 4,300 |
+| 19 level shifters and latches | 2,251 | 7,700 |
+| Clock buffer | 886 | 3,000 |
 | Bias transistors | 3,247 | 11,000 |
 | Bias filter capacitors (2 MIM, 60 um by 60 um) | 7,200 | 9,400 |
+| VOFF rail transistors and resistor | 821 | 2,800 |
+| VOFF decoupling (53 hv NMOS of 200 um by 3 um, 31,800 um2 of gate) | 42,571 | 55,300 |
 | Dummy load (rsil resistors and MIM capacitor) | 11,865 | 15,400 |
 | Logic | | 19,600 (flow block) |
-| Sum | | 180,900 |
-| With 25% for wiring between blocks and the supply ring | | 226,000 |
+| Sum | | 239,500 |
+| With 25% for wiring between blocks and the supply ring | | 299,000 |
+
+The factors 3.4 and 1.3 and the 25% for wiring are the estimate's own
+assumptions and come from no run.
 
 ## Real-number model
 
@@ -230,56 +274,77 @@ evaluated every STEP_NS (0.01 ns by default).
 Its parameters come from a text file given as PARAMETERS, one name and
 value a line.
 
-| Name | Meaning | Run 078c197, tt, no mismatch |
+| Name | Meaning | Run 714956e, tt, no mismatch |
 |---|---|---|
 | unit_current_a | current of one unit at mid scale | 74.16 uA |
-| unit_conductance_s | output conductance of one unit | 0.746 nS |
+| unit_conductance_s | output conductance of one unit | 1.175 nS |
 | mid_v | output voltage of the characterisation point | 0.350 V |
-| tau_s | output time constant | 0.637 ns |
+| tau_s | output time constant | 0.234 ns |
 | trim_code | trim code of the characterisation | 8 |
 | weight PAIR W | current of pair PAIR (B0 to B3, then T0 to T14) in units | 1, 2, 4, 8 and 16 within mismatch |
 
 The model bench (tools/model_bench.py) writes this file, kalvi_model.params,
 into each of its run folders under build/signoff/kalvi/spec/model/, from one
-ngspice session on the inl netlist with a code 0 to 255 step added.
-tests/logic/ideal_converter.params holds ideal figures. In run 078c197 the
-model's INL follows the transistors' INL of the same mismatch sample within
-0.0015 LSB over the 20 tt samples (model_inl, specification 0.2 LSB), with
-the model's own INL 0.032 to 0.078 LSB. The model keeps one time constant,
-fitted to the tail of the step, so it follows the settling of each update
-but not the undershoot and overshoot of the switching transient.
+ngspice session of the inl deck, whose code 255 to 0 step between its two
+sweeps gives the time constant. tests/logic/ideal_converter.params holds
+ideal figures. In run 714956e the model's INL follows the transistors' INL
+of the same mismatch sample within 0.00084 LSB over the 20 tt samples
+(model_inl, specification 0.2 LSB), with the model's own INL 0.032 to
+0.078 LSB. The model keeps one time constant, fitted to the tail of the
+step, so it follows the settling of each update but not the undershoot and
+overshoot of the switching transient.
 
 ## Limitations
 
 - Only the unit array is drawn. Its extraction holds capacitance only, so no
   bench sees the VDDA drop across the array. An estimate from the drawn
-  mesh (`make gradient`, schematic units, tt) puts the worst unit 0.85 mV
-  below VDDA and adds 0.007 LSB of INL with a 2 mV linear and 1 mV
-  quadratic threshold gradient.
-- The bias, clock buffer, level shifters, latches, switch pairs and dummy
-  load are schematics with estimated wire loads, and the logic runs as kit
-  standard-cell transistors without its routing.
-- The glitch impulse at the major carry is 37.8 pV s, several times what a
-  converter with balanced switch edges reaches. The falling gate of each
-  pair pulls charge from its common source node before the rising gate has
-  turned the other switch off (doc/design_notes.md, "Glitch at the major
-  carry"). The specification sets no limit on it.
-- The output undershoots code 0 by 81 mV on a full-scale step at ss_cold.
-  Settling, power, glitch, SFDR and noise were run at one condition each.
-- The logic's outputs meet setup with 78 ps to spare at the slow corner
-  (doc/design_notes.md, "Thin setup margin of the logic's outputs").
+  mesh (`make gradient`, schematic units, tt, outside CI and not rerun for
+  run 714956e) puts the worst unit 0.85 mV below VDDA and adds 0.007 LSB of
+  INL with a 2 mV linear and 1 mV quadratic threshold gradient.
+- The bias, VOFF rail, clock buffer, level shifters, latches, gate stages,
+  switch pairs and dummy load are schematics with estimated wire loads, and
+  the logic runs as kit standard-cell transistors without its routing.
+- The glitch impulse at the major carry is 4.50 pV s at ss_cold against the
+  ideal delayed step, within the project's 5 pV s but with only 10% to
+  spare. It follows how evenly the nineteen latches switch, which the gate
+  stages' padding of the small weights' latches sets (doc/design_notes.md,
+  "Switch pairs sized to weight, and a low gate swing"). The specification
+  sets no limit on it.
+- VOFF is checked on single full-scale edges only. Its follower recovers
+  slowly against the clock period, so under full-scale toggling at
+  100 MS/s VOFF sits lower than on one edge and the off switch's margin
+  shrinks. No bench runs that pattern (doc/design_notes.md, "VOFF rail").
+- The step's undershoot of 11.8 mV at ss_cold is within the project's 14 mV
+  by 2.2 mV. Settling, power, SFDR and noise were run at one condition each.
+- The function, power and sfdr decks run at a truncation error tolerance
+  (trtol) of 200, because at looser settings they stopped with "timestep
+  too small" where the level shifters flip, and the cause was not traced
+  (doc/design_notes.md).
 - The noise figures are estimates from .noise.
 - Full scale follows IREF, so the reference's own error adds to the
   full-scale error.
+- Run 714956e is over the project's run-time budget. Its benches took
+  6,280 s of CPU against 5,500 s, and the whole `.ci/run` 21 min 21 s of
+  wall time against 20 minutes (README, "Run times").
 
 ## Plots
 
 The plots are drawn by `make plots` (tools/plot_results.py) from the run
-folders of run 078c197, and the layout by `make layout-plot`.
+folders of run 714956e, and the layout picture by layout/plot_layout.py
+from the array that run 714956e drew.
 
-![INL and DNL of the 60 mismatch samples, extracted array](plots/inl.png)
-![Code 0 to 255 step at ss_cold, extracted array](plots/step.png)
-![5.47 MHz spectrum at tt, extracted array](plots/sfdr.png)
-![20.04 MHz spectrum on the model, tt parameters](plots/model_sfdr.png)
-![Trim law at the three corners, extracted array](plots/trim.png)
-![The drawn unit array](plots/dac_array_layout.png)
+![INL and DNL of the 60 mismatch samples, extracted array, run 714956e](plots/inl.png)
+
+The step plot shows the code 0 to 255 step at ss_cold and, below it, the
+error against the final value with the 1.4 mV settling band. The error
+panel is clipped at 10 mV, and the 11.8 mV undershoot below code 0 at the
+foot of the edge is too small to see on the upper panel's scale.
+
+![Code 0 to 255 step at ss_cold, extracted array, run 714956e](plots/step.png)
+![5.47 MHz spectrum at tt, extracted array, run 714956e](plots/sfdr.png)
+![20.04 MHz spectrum on the model, tt parameters, run 714956e](plots/model_sfdr.png)
+
+The trim laws of the three corners lie on top of each other at this scale.
+
+![Trim law at the three corners, extracted array, run 714956e](plots/trim.png)
+![The drawn unit array, run 714956e](plots/dac_array_layout.png)

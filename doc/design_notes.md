@@ -547,8 +547,9 @@ point at tt, ss_cold, ff_hot, ss_hot and the hold corner, and again with
 0.2 ohm in series with every supply and ground (dynamic gmin stepping each
 time, 176 to 564 iterations). The whole converter with the tapped line
 reaches it in every bench of signoff/kalvi.toml. The closing skew over the
-nineteen taps is 0.59 to 0.74 ps, under the 1.6 ps that the floor plan's
-Elmore estimate gave with the old drivers' 10u write tails on every tap.
+nineteen taps is 0.55 to 0.68 ps in the CI run of 714956e and at the
+crossings, under the 1.6 ps that the floor plan's Elmore estimate gave with
+the old drivers' 10u write tails on every tap.
 
 Plain Newton still does not find the operating point, and we traced why in
 small decks. The kit's PSP models are compiled Verilog-A that export no

@@ -135,10 +135,11 @@ middle, so B0 and T14 (slots 0 and 18) are the longest at 118 um and T5
 The clock lines are fed at slot 9, with one segment of R and C between
 neighbouring slots and a tap node for each latch, and each driver's CKA and
 CKAB pins sit on its own taps. The benches read the closing skew over the
-nineteen taps: 0.56 to 0.78 ps over the corners and crossings (hold and
-function benches, schematic blocks), under the 1.6 ps that the Elmore sum
-gave with the old drivers' 10u write tails on every tap. The same line fed
-at slot 0 gives 2.40 ps at tt.
+nineteen taps: 0.55 to 0.68 ps in the CI run of 714956e and at the
+crossings (hold and function benches, schematic blocks), under the 1.6 ps
+that the Elmore sum gave with the old drivers' 10u write tails on every tap. The same line fed
+at slot 0 gives 2.40 ps at tt (by hand) and 2.46 ps at the hold corner (the
+planted fault clock_line_end_fed).
 
 VOFF runs along the row to the nineteen gate stages and is taken as a
 capacitance alone, because it is a DC rail on its own 140 pF. That holds only
