@@ -542,7 +542,8 @@ its input and has one DC solution.
 
 With the latch clock lines tapped as the floor plan draws them (an 8.7 ohm
 riser to slot 9 and 1.32 ohm and 1.30 fF between neighbouring taps), a deck
-of the logic, the clock buffer and nineteen drivers reached its operating
+of the logic, the clock buffer and nineteen drivers (the first cut of the
+new cells) reached its operating
 point at tt, ss_cold, ff_hot, ss_hot and the hold corner, and again with
 0.2 ohm in series with every supply and ground (dynamic gmin stepping each
 time, 176 to 564 iterations). The whole converter with the tapped line
@@ -585,8 +586,10 @@ shifter_slow 1.11 ns at ss_hot but a hold margin of -0.23 ns at the hold
 corner, because CKAB passed 0.45 V only 0.84 ns after CLK while the data
 came at 0.27 ns. With pull-ups of 0.5u/1u the margin was 0.33 ns at the hold
 corner and 0.32 ns at ff_hot, with the data taken at the PMOS write gate
-(below). At 0.5u/1.2u it is 0.44 ns at both, and shifter_slow is 1.97 ns at
-ss_hot, so the flow's setup slack at the slow corner is 2.88 ns.
+(below). At 0.5u/1.2u it was 0.44 ns at both, and in the CI run of 714956e,
+with the clock buffer of "Hold at the level shifters' crossing", it is
+0.445 ns at the hold corner and 0.478 ns at ff_hot, shifter_slow is 1.98 ns
+at ss_hot, and the flow's setup slack at the slow corner is 2.88 ns.
 
 The latch's inputs now drive PMOS gates as well, and set_n falls about
 0.15 ns before shift rises, so the hold bench takes the data's arrival at
