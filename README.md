@@ -321,7 +321,12 @@ each. The inl deck now starts from its operating point rather than a
 power-up from zero, which took it from 1,016 s to 849 s. A 2-core machine of
 this speed would need at least 55 minutes (half the CPU time), and one 2.3
 times slower about 125 minutes, past the 120 minutes after which CI stops.
-Neither was run.
+Neither was run. A second clean-clone run, of d04a183 (documents, SDC
+comments and two row reasons changed since 714956e), wrote both values.csv
+files equal byte for byte to these and took 18 min 21 s of wall time, with
+5,912 s of user and 50 s of system time for the shell's children. Its
+benches were not sampled. The wall time of the two runs lies on both sides
+of 20 minutes, so that budget is not shown to hold.
 
 ## Design documents
 
