@@ -309,8 +309,9 @@ less than a second can be missed. Every ngspice run is one thread.
 | dac_array: segments | 20 samples at each of 3 corners | 1 to 3 s | 103 s |
 | dac_array: LVS fault bus_via_last_column | once | | 14 s |
 
-The benches sum to 6,280 s, against a budget of 5,500 s, and the wall time
-is 21 min 21 s against 20 minutes, so neither budget is met. The spec stage
+The benches sum to 6,280 s, against a budget of 5,500 s for this work and
+the plan's 6,000 s for a machine of this kind, and the wall time is 21 min
+21 s against 20 minutes, so none of these budgets is met. The spec stage
 of signoff/kalvi.toml alone took 1,141 s of wall time, most of it the sfdr
 run, which starts first and ends last. Against the run of d7c8344 (4,883 s)
 the function, sfdr and power decks cost 1,060 s more, because they now run
@@ -325,8 +326,12 @@ Neither was run. A second clean-clone run, of d04a183 (documents, SDC
 comments and two row reasons changed since 714956e), wrote both values.csv
 files equal byte for byte to these and took 18 min 21 s of wall time, with
 5,912 s of user and 50 s of system time for the shell's children. Its
-benches were not sampled. The wall time of the two runs lies on both sides
-of 20 minutes, so that budget is not shown to hold.
+benches were not sampled. A third, of 037bf64 (documents only since
+d04a183), made as CI makes it in a temporary folder with a temporary HOME,
+ended with both configurations SIGNOFF PASS, the same values.csv, and
+20 min 31 s of wall time with 6,252 s of user and 65 s of system time. The
+wall times of the three runs lie on both sides of 20 minutes, so that budget
+is not shown to hold.
 
 ## Design documents
 

@@ -597,6 +597,17 @@ the earlier of the NMOS write gate rising through 0.40 V and the PMOS write
 gate falling through VDDA - 0.40 V. The level was 0.45 V, but the hv NMOS
 passes 0.1 uA W/L at 0.42 V at ff, 85 C with 2.97 V across it.
 
+## Clock skew limit that an end-fed line passed
+
+The latch_skew row was first written with a 3 ps limit, from the floor
+plan's Elmore estimate of 1.6 ps for the line fed at slot 9 and 5.9 ps fed
+from an end, both with the old drivers' 10u write tails on every tap. The new
+latches load each tap less, and the same line with its risers moved to slot 0
+read 2.40 ps at tt (hold deck by hand), so a 3 ps row would have passed an
+end-fed line. The limit is now 1.5 ps, twice the worst centre-fed figure
+then seen (0.74 ps at ff_hot), and the planted fault clock_line_end_fed
+fails it with 2.46 ps at the hold corner.
+
 ## Hold at the level shifters' crossing
 
 With the fast level shifter, `make crossings` read a hold margin of 0.12 ns
