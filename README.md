@@ -331,7 +331,12 @@ d04a183), made as CI makes it in a temporary folder with a temporary HOME,
 ended with both configurations SIGNOFF PASS, the same values.csv, and
 20 min 31 s of wall time with 6,252 s of user and 65 s of system time. The
 wall times of the three runs lie on both sides of 20 minutes, so that budget
-is not shown to hold.
+is not shown to hold. Four attempts to cut the bench CPU time without
+weakening a check (a looser truncation check, a looser Newton test, a
+coarser hold ceiling and nodesets for the inl deck) are recorded in
+doc/design_notes.md ("Bench CPU time against the 5,500 s budget"), and none
+was kept. The cause of the 'timestep too small' stops that hold the
+whole-converter decks at trtol=200 is in the note before it.
 
 ## Design documents
 

@@ -722,6 +722,60 @@ which the three function corners, power and sfdr had run through in single
 `signoff sim` runs of the same design (err_lsb 0.054, 0.038 and 0.074 LSB,
 sfdr 58.98 dBc, 839 s of CPU for sfdr).
 
+## Why one failed time point ends the whole run
+
+The 'timestep too small' stops of the whole-converter decks follow one
+pattern. In a function deck at tt with trtol=1000 (a quick case that stops
+61.35 ns in, 42 s of CPU), the last accepted time point took every driver's
+`shift` node from -0.01 V to 2.3 V in one 180 ps step, the next point failed
+Newton, and ngspice then cut the step by eight twelve times down to 1.25e-21
+s, failing 101 iterations at each size (1,313 in all), and named IREF. Every
+node voltage at the last accepted point lay between -0.5 V and 3.4 V. A
+Newton failure at a step of 1e-21 s, where every capacitor pins its node, is
+not a property of the circuit. In ngspice's source (src/spicelib/analysis/
+dctran.c, src/maths/ni/niiter.c and src/osdi/osdiload.c of the ngspice
+repository) a rejected time point does not restore the last accepted
+solution: the next attempt starts Newton from the last iterate of the failed
+one. The built-in MOS models start a retried point from their own stored
+terminal voltages, but the OSDI models, which carry every kit MOS device
+here, read the node voltages of that failed iterate, and PSP has no
+limiting, so once one Newton solve diverges every smaller step starts from
+the same wrong point. IREF is only the first node that fails the check. With
+method=trap, trtol=1000 ran through at tt but stopped at ss_cold (500 ns)
+and ff_hot (51 ns), and trtol=500 stopped at all three corners (tt at
+571 ns). More iterations (itl4=100, which ngspice raises to at
+least 100 anyway), gmin=1e-10 with abstol=1e-10, and reltol=1e-3 all still
+stopped. We did not change ngspice, which is the tool's own.
+
+What keeps a deck running is therefore a step small enough that the first
+Newton solve at a level-shifter flip converges. At trtol=500 the function
+deck ran through at tt and ff_hot (4,344 time points at tt against about
+6,500 at 200) and stopped at ss_cold at 642 ns, and the sfdr deck stopped at
+1,211 ns, so trtol=200 stays.
+
+## Bench CPU time against the 5,500 s budget
+
+The benches of the quiet-switching design sum to 6,280 s in the clean-clone
+run of 714956e. Four ways to cut that were run by hand at tt and gave too
+little:
+
+| Attempt | Run | Result |
+|---|---|---|
+| trtol=500 in the function, sfdr and power decks | function at three corners, sfdr at tt | function at tt in 4,344 time points and 23,687 iterations against 6,476 and 29,925 at trtol=200, but ss_cold stopped at 642 ns and sfdr at 1,211 ns |
+| reltol=1e-3 with trtol=20, the same truncation check with a looser Newton test | function at three corners, sfdr, power, glitch and reset at tt | the same time points and figures (function 0.0543 LSB at tt, glitch_budget 3.359 pV s) with 4% to 6% fewer iterations, and sfdr took 846 s of CPU against 824 s for the deck as it stands, run at another time |
+| 200 ps step ceiling in the hold deck instead of 50 ps | hold corner | the figures of the CI run (hold margin 0.445 ns, skew 0.62 ps) in 114 s, within the 108 to 126 s that the CI run's hold runs took, because the truncation check sets the step at every edge |
+| nodesets on IREF, VNC, VBP, VBC and VOFF in the inl deck | tt sample 1 | dynamic gmin stepping still ran (329 iterations against 421) |
+
+A function period at tt takes about 80 accepted time points at trtol=200,
+27 of them in the first nanosecond after the rising edge (the logic and the
+level shifters) and 31 in the 1.5 ns after the falling edge (the latches,
+the switches and the output), and every Newton iteration costs about
+13.6 ms for the 2,378 kit devices, of which the logic's standard cells are
+958. The budget is not
+met with these decks. Cutting it further means fewer runs, fewer codes or
+the logic out of the transistor benches, and each of those weakens a check,
+so none was done.
+
 ## Power-up of the inl and trim decks
 
 The inl and trim decks started from zero with uic and ramped the supplies
