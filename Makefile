@@ -106,7 +106,7 @@ plots:
 clean:
 	rm -rf build
 
-# the inl, reset, hold and trim benches at the specification's crossings, outside CI (doc/crossings.md)
+# the inl, reset, hold, headroom and trim benches at the specification's crossings, outside CI (doc/crossings.md)
 .PHONY: crossings
 crossings: build layout
-	signoff sim crossings/kalvi_crossings.toml inl reset hold trim -j 2 --out build/crossings
+	signoff sim crossings/kalvi_crossings.toml inl reset hold headroom trim -j 2 --out build/crossings

@@ -66,7 +66,7 @@ rbinary3 bits b3 100
 vsweep sweep 0 pwl(0 -21m 1300n -21m 6300n 3m 6301n 0 {step_at+15n} 0 {step_at+20n} 0 {step_at+21n} -2m 6900n -2m 11900n 22m)
 bsweep 0 iout i = v(sweep)
 
-xdut vdda vddd 0 clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3
+xdut vdda vddd 0 0 clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3
 + trim0 trim1 trim2 trim3 iref iout kalvi_core
 
 * A sweep of all 256 codes through the drivers fails to converge at almost

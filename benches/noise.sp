@@ -50,7 +50,7 @@ rbinary1 bits b1 100
 rbinary2 bits b2 100
 rbinary3 bits b3 100
 
-xdut vdda vddd 0 clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3
+xdut vdda vddd 0 0 clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3
 + trim0 trim1 trim2 trim3 iref iout kalvi_core
 
 * The noise is integrated over the first Nyquist band at 100 MS/s. The load

@@ -10,7 +10,10 @@ Kalvi power: codes alternating 0 and 255 at 100 MS/s, load and logic included
 * transparent and has one solution. It takes dynamic gmin stepping, because
 * Newton cannot start the kit's current-fed diodes from zero volts
 * (doc/design_notes.md, "Latch without a loop while transparent").
-xdut vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref iout kalvi_dac
+* The supplies reach the die without the package here. With the package in,
+* the block power probes stopped the operating point or the first time point
+* (doc/design_notes.md), and its wires would add about 0.2 mW.
+xdut vdda vddd 0 0 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref iout kalvi_dac
 
 * The power is an average over six periods, so the truncation error check is
 * about three times looser than at ngspice's default accuracy. Looser checks

@@ -3,6 +3,7 @@ Kalvi reset: CLK stopped high on code 255, then RST_N asserted
 .include $ROOT/spice/kalvi_dac.spice
 .include $ROOT/spice/kalvi_core.spice
 .include $ROOT/benches/include/environment.inc
+.include $ROOT/benches/include/package.inc
 .include $ROOT/benches/stimuli/reset.inc
 
 * clock stops high after its rising edge at 60 ns, reset falls at 70 ns
@@ -16,7 +17,9 @@ rrst rstsource rst_n 100
 * transparent and has one solution. It takes dynamic gmin stepping, because
 * Newton cannot start the kit's current-fed diodes from zero volts
 * (doc/design_notes.md, "Latch without a loop while transparent").
-xdut vdda vddd 0 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref iout kalvi_dac
+* supplies and grounds through the package, the dummy load on its own ground pin
+xpackage vdda vddd vdda_die vddd_die vssa_die vssd_die vssl_die package
+xdut vdda_die vddd_die vssa_die vssd_die vssl_die clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 iref iout kalvi_dac
 
 .tran 20p 100n 0 1n
 .control

@@ -168,16 +168,24 @@ stays open until its run or test exists.
        saturation margin since the array was extracted.
      - high
      - An rppd dummy load, VBC from a replica, the project corner ss_hot.
-     - Open, apart from the corner. ss_hot is in signoff/kalvi.toml and the
-       hold bench runs there. The headroom bench and its row come with the
-       new dummy load and VBC replica.
+     - The row headroom (benches/headroom.sp, at least 0.15 V at ss_cold,
+       ss_hot and ff_hot, both outputs, TRIM 1111b and 1000b, on
+       schematic units whose devices can be probed) and the printed row
+       voff_above_s, in the clean-clone CI run named in the README; the
+       dummy load is rppd and VBC comes from an open-loop replica in
+       dac_bias. tests/test_headroom_measure.py covers the measurement.
    * - D3
      - Every supply and ground is ideal, while a full-scale edge draws about
        11 pC from VDDA in 0.5 ns, about 100 mV on 1 nH.
      - medium
      - A package model in every whole-converter bench, separate grounds,
        on-chip decoupling.
-     - Open. The bounce row comes with the package.
+     - The row bounce (glitch run at tt, ss_cold and ff_hot, at most 50 mV
+       peak to peak of the on-chip VDDA - VSSA), with the glitch, step,
+       function, sfdr, reset and hold benches through
+       benches/include/package.inc, in the clean-clone CI run named in the
+       README. The power bench keeps ideal supplies, because its block
+       probes stop the run with the package in (doc/design_notes.md).
    * - D4
      - CLK comes from a zero-impedance source in the inl, noise and trim
        benches, and only IOUT, IOUTB, CKA and CKAB carry a wire load, none
@@ -277,7 +285,8 @@ stays open until its run or test exists.
        decoupling.
      - high
      - The dummy load on its own ground pin VSSL, a bounce budget of 50 mV.
-     - Open. The bounce row comes with the package.
+     - The row bounce with the dummy load on VSSL in every packaged bench,
+       in the clean-clone CI run named in the README.
    * - P2
      - The 6,000 s CPU budget was already spent before the second revision
        adds its benches.
@@ -298,7 +307,10 @@ stays open until its run or test exists.
        its own threshold, so a switch row fails by construction at ff_hot.
      - medium
      - The headroom row on M1 and M2 with the switch allowed into triode.
-     - Open. The headroom row comes with the new dummy load.
+     - The row headroom, which reads M1 and M2 alone; the on switch's own
+       margin goes to the headroom run's log. The VOFF replica's resistor
+       was raised so that VOFF stays at least 0.2 V above the S node of a
+       switch in triode at 0.88 V of output (row voff_above_s, printed).
    * - P5
      - One shared register bank for three cores adds about 51 fF to the
        outer channels' outputs, against 78 ps of setup slack.
@@ -419,7 +431,11 @@ landing, and P11 to P15 faults of the work planned from it.
        about 80 mV peak to peak.
      - medium
      - Size for the ring, or damp it.
-     - Open, later work on the package and decoupling.
+     - spice/dac_decap.spice: 129 pF direct and 267 pF behind 2.4 ohm on
+       VDDA, sized from full glitch runs at three corners (doc/design_notes.md,
+       "Supply decoupling"); 300 pF without damping rang to 66 mV at
+       ff_hot. The row bounce in the clean-clone CI run named in the
+       README.
    * - P14
      - The glitch figure counts the converter's own 0.9 ns delay, about
        3 pV s at a 1 LSB carry, as glitch.

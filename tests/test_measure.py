@@ -78,9 +78,10 @@ def tap_columns(taps):
 
 
 def output_columns(record, line=0.6, voff=1.0):
-    """IOUTB, VOFF and the 19 switch lines of a glitch or step record, all flat but IOUTB."""
+    """IOUTB, VOFF, the die rails and the 19 switch lines of a glitch or step record, all flat but IOUTB."""
     flat = np.ones_like(record["time"])
-    columns = {"v(xdut.xcore.ioutb)": 0.7 - record["iout"], "v(xdut.xcore.voff)": voff * flat}
+    columns = {"v(xdut.xcore.ioutb)": 0.7 - record["iout"], "v(xdut.xcore.voff)": voff * flat,
+               "v(vdda_die)": 3.3 * flat, "v(vssa_die)": 0 * flat}
     columns.update({f"v(xdut.xcore.s{index}_switch)": line * flat for index in range(19)})
     return columns
 
@@ -888,10 +889,11 @@ def test_command_line_prints_step_excursions(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(figures) == ["settle_ns", "final_v", "span_v", "undershoot_mv", "overshoot_mv", "edge_mv",
-                             "s_line_min_v", "junction_bias_v", "voff_droop_mv"]
+                             "s_line_min_v", "junction_bias_v", "voff_droop_mv", "bounce_mv"]
     assert float(figures["undershoot_mv"]) == pytest.approx(80, abs=0.3)
     assert float(figures["overshoot_mv"]) == pytest.approx(60, abs=0.3)
     assert float(figures["edge_mv"]) == pytest.approx(80, abs=0.3)
+    assert float(figures["bounce_mv"]) == pytest.approx(0, abs=1e-9)
 
 
 def test_command_line_fails_on_frozen_step(tmp_path):
@@ -1317,10 +1319,11 @@ def test_shifters_need_nineteen_drivers():
 
 # hold bench files
 
-def write_hold_record(path, record, vdda=HIGH, vddd=LOGIC):
+def write_hold_record(path, record, vdda=HIGH, vddd=LOGIC, vssa=0.0, vssd=0.0):
     time, clk, taps, drivers = record
-    columns = {"time": time, "v(clk)": clk, "v(vdda)": np.full_like(time, vdda),
-               "v(vddd)": np.full_like(time, vddd)}
+    columns = {"time": time, "v(clk)": clk}
+    for name, level in (("vdda", vdda), ("vddd", vddd), ("vssa", vssa), ("vssd", vssd)):
+        columns[f"v({name}_die)"] = level + np.zeros_like(time)
     columns.update(tap_columns(taps))
     for index, (name, (data, *gates)) in enumerate(zip(km.DRIVER_INPUTS, drivers)):
         columns[f"v(xdut.{name})"] = data
@@ -1362,7 +1365,8 @@ def test_hold_command_line_prints_every_figure(tmp_path):
 
 @pytest.mark.parametrize("name", ["v(xdut.xcore.xdriver18.shift_n)", "v(xdut.xcore.xdriver3.set_n)",
                                   "v(xdut.xcore.xdriver12.reset_n)", "v(xdut.xcore.cka_tap0)",
-                                  "v(xdut.xcore.ckab_tap7)", "v(vdda)"])
+                                  "v(xdut.xcore.ckab_tap7)", "v(vdda_die)", "v(vddd_die)",
+                                  "v(vssa_die)", "v(vssd_die)"])
 def test_hold_command_line_fails_on_lost_column(tmp_path, name):
     write_hold_record(tmp_path / "hold.dat", hold_record())
     drop_column(tmp_path / "hold.dat", name)
@@ -1370,6 +1374,34 @@ def test_hold_command_line_fails_on_lost_column(tmp_path, name):
     assert result.returncode == 1
     assert result.stdout == ""
     assert name in result.stderr
+
+
+def read_figures(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def test_hold_command_line_takes_the_die_against_its_own_grounds(tmp_path):
+    # Both grounds bounce, and every node on the die moves with its own ground.
+    # The same record with the bounce taken off every node must read the same.
+    time, clk, taps, drivers = record = hold_record(fall={9: 0.33 * NANO}, rise={4: 0.9 * NANO})
+    analog = 0.2 + 0.1 * np.sin(2 * np.pi * time / (7 * NANO))
+    logic = 0.15 * np.sin(2 * np.pi * time / (3 * NANO))
+    bounced = (time, clk, [(cka + analog, ckab + analog) for cka, ckab in taps],
+               [(data + logic, *(gate + analog for gate in gates)) for data, *gates in drivers])
+
+    write_hold_record(tmp_path / "hold.dat", record)
+    clean = read_figures(run_script("hold", tmp_path))
+    write_hold_record(tmp_path / "hold.dat", bounced, vdda=HIGH + analog, vddd=LOGIC + logic,
+                      vssa=analog, vssd=logic)
+    moved = read_figures(run_script("hold", tmp_path))
+    assert list(moved) == list(clean)
+    for name, value in clean.items():
+        assert moved[name] == pytest.approx(value, abs=0.01 if name.endswith("_ps") else 1e-5), name
+
+    # taken against the board ground, the same bounce moves the margin
+    board = km.measure_hold(time, clk, HIGH + analog, bounced[2], bounced[3])
+    assert abs(board["margin_ns"] - clean["margin_ns"]) > 0.02
 
 
 def test_hold_command_line_gives_each_driver_its_own_tap(tmp_path):

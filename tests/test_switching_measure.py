@@ -24,6 +24,7 @@ LOGIC = 1.2
 LSB = 0.7 / 255
 DELAY = 0.9e-9
 TAU = 37.5 * 5.84e-12
+VDDA = 3.3
 NANO = 1e-9
 PICO = 1e-12
 
@@ -41,8 +42,8 @@ def switching_record(codes, delays=None, tail=PERIOD, line=0.6, voff=1.0):
     """A first-order converter with the load's TAU, fed one code a clock period.
 
     Code k starts to reach the output DELAY after the k-th falling CLK edge,
-    or DELAYS[k] after it. IOUTB is the complement of IOUT, and VOFF and the
-    19 switch lines are flat.
+    or DELAYS[k] after it. IOUTB is the complement of IOUT, and VOFF, the
+    19 switch lines and the die's VDDA and VSSA are flat.
     """
     delays = delays or {}
     count = len(codes)
@@ -69,7 +70,8 @@ def switching_record(codes, delays=None, tail=PERIOD, line=0.6, voff=1.0):
         value = levels[index] + (value - levels[index]) * math.exp(-(end - begin) / TAU)
     flat = np.ones_like(time)
     return {"time": time, "clk": clk, "iout": iout, "ioutb": 0.7 - iout, "voff": voff * flat,
-            "lines": [line * flat for _ in range(km.SWITCHES)], "falling": falling}
+            "vdda": VDDA * flat, "vssa": 0 * flat, "lines": [line * flat for _ in range(km.SWITCHES)],
+            "rising": rising, "falling": falling}
 
 
 def triangle(record, centre, width, height):
@@ -92,7 +94,7 @@ def impulse_of(record):
 
 def lines_of(record):
     return sm.measure_switch_lines(record["time"], record["clk"], record["iout"], record["ioutb"],
-                                   record["lines"])
+                                   record["lines"], record["vssa"])
 
 
 def droop_of(record):
@@ -245,6 +247,23 @@ def test_junction_bias_leaves_out_the_reset():
     assert lines_of(record)["junction_bias_v"] == pytest.approx(0.1, abs=1e-6)
 
 
+def test_s_line_min_is_taken_against_the_substrate():
+    # line 3 dips to 0.2 V while VSSA on the die rises to 0.25 V
+    record = glitch_record()
+    record["lines"][3] = record["lines"][3] + dip(record, 47 * NANO, 0.2)
+    record["vssa"] = record["vssa"] + triangle(record, 47 * NANO, 1 * NANO, 0.25)
+    figures = lines_of(record)
+    assert figures["s_line_min_v"] == pytest.approx(-0.05, abs=1e-6)
+    assert figures["junction_bias_v"] == pytest.approx(0.7 - 0.2, abs=1e-6)
+
+
+def test_s_line_min_follows_a_substrate_offset():
+    record = glitch_record()
+    record["lines"] = [line + 0.15 for line in record["lines"]]
+    record["vssa"] = record["vssa"] + 0.15
+    assert lines_of(record)["s_line_min_v"] == pytest.approx(0.6, abs=1e-6)
+
+
 def test_switch_lines_need_nineteen():
     record = glitch_record()
     record["lines"] = record["lines"][:18]
@@ -293,6 +312,110 @@ def test_voff_droop_without_a_full_scale_edge_fails():
     record = switching_record([127, 127, 128, 128, 127, 127])
     with pytest.raises(km.MeasurementError, match="full scale"):
         droop_of(record)
+
+
+def figures_of(record):
+    return sm.switching_figures(record["time"], record["iout"], record["clk"], record["ioutb"],
+                                record["voff"], record["vssa"], record["lines"])
+
+
+@pytest.mark.parametrize("rails, droop", [(("voff",), 30.0), (("vssa",), 30.0), (("voff", "vssa"), 0.0)])
+def test_voff_droop_is_taken_against_vssa(rails, droop):
+    record = glitch_record()
+    for rail in rails:
+        record[rail] = record[rail] + voff_dip(record, FULL_SCALE_UP, 30e-3)
+    assert figures_of(record)["voff_droop_mv"] == pytest.approx(droop, abs=1e-3)
+
+
+# supply bounce
+
+RING = 1 * NANO
+
+
+def ring(record, start, peak_to_peak, cycles=3):
+    """CYCLES periods of a sine of RING period from START, peaks on the time grid."""
+    since = record["time"] - start
+    inside = (since >= 0) & (since <= cycles * RING)
+    return np.where(inside, 0.5 * peak_to_peak * np.sin(2 * np.pi * since / RING), 0.0)
+
+
+def bounce_of(record, carries=True):
+    return sm.measure_bounce(record["time"], record["iout"], record["clk"], record["vdda"], record["vssa"],
+                             carries)["bounce_mv"]
+
+
+def test_bounce_of_flat_rails_is_zero():
+    assert bounce_of(glitch_record()) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("event", [FULL_SCALE_UP, FULL_SCALE_DOWN, RISING_CARRY, FALLING_CARRY])
+@pytest.mark.parametrize("where", ["after rising", "after falling", "before next rising"])
+def test_bounce_reads_a_ring_anywhere_in_the_event_period(event, where):
+    record = glitch_record()
+    start = {"after rising": record["rising"][event] + 0.2 * NANO,
+             "after falling": record["falling"][event] + 0.5 * NANO,
+             "before next rising": record["rising"][event + 1] - 3.2 * NANO}[where]
+    record["vdda"] = record["vdda"] + ring(record, start, 60e-3)
+    assert bounce_of(record) == pytest.approx(60.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("rails, bounce", [(("vdda",), 60.0), (("vssa",), 60.0), (("vdda", "vssa"), 0.0)])
+def test_bounce_is_vdda_less_vssa(rails, bounce):
+    # a ring on both rails moves the die in common mode and is no bounce
+    record = glitch_record()
+    start = record["falling"][FULL_SCALE_DOWN] + 0.5 * NANO
+    for rail in rails:
+        record[rail] = record[rail] + ring(record, start, 60e-3)
+    assert bounce_of(record) == pytest.approx(bounce, abs=1e-3)
+
+
+@pytest.mark.parametrize("events", [(FULL_SCALE_UP, FALLING_CARRY), (RISING_CARRY, FULL_SCALE_DOWN)])
+@pytest.mark.parametrize("sizes", [(45e-3, 70e-3), (70e-3, 45e-3)])
+def test_bounce_picks_worst_event_in_either_order(events, sizes):
+    record = glitch_record()
+    for event, size in zip(events, sizes):
+        record["vdda"] = record["vdda"] + ring(record, record["falling"][event] + 0.5 * NANO, size)
+    assert bounce_of(record) == pytest.approx(70.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("start", [8 * NANO, 42 * NANO, 75.5 * NANO, 205 * NANO],
+                         ids=["reset", "flat period", "half-scale edge", "after the last carry"])
+def test_bounce_outside_every_event_period_is_left_out(start):
+    record = glitch_record()
+    record["vdda"] = record["vdda"] + ring(record, start, 150e-3)
+    record["vdda"] = record["vdda"] + ring(record, record["falling"][RISING_CARRY] + 0.5 * NANO, 20e-3)
+    assert bounce_of(record) == pytest.approx(20.0, abs=1e-3)
+
+
+def test_bounce_without_carries_reads_the_full_scale_edges_alone():
+    record = glitch_record()
+    record["vdda"] = record["vdda"] + ring(record, record["falling"][FULL_SCALE_UP] + 0.5 * NANO, 30e-3)
+    record["vdda"] = record["vdda"] + ring(record, record["falling"][FALLING_CARRY] + 0.5 * NANO, 80e-3)
+    assert bounce_of(record, carries=False) == pytest.approx(30.0, abs=1e-3)
+    assert bounce_of(record) == pytest.approx(80.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("carries", [True, False])
+def test_bounce_without_a_full_scale_edge_fails(carries):
+    record = switching_record([127, 127, 128, 128, 127, 127])
+    record["vdda"] = record["vdda"] + ring(record, 46 * NANO, 60e-3)
+    with pytest.raises(km.MeasurementError, match="moves by full scale, so the supply bounce"):
+        bounce_of(record, carries)
+
+
+def test_bounce_without_a_carry_fails():
+    record = switching_record([0, 255, 255, 0, 0])
+    with pytest.raises(km.MeasurementError, match="0.5 to 2 LSB"):
+        bounce_of(record)
+
+
+def test_bounce_of_an_edge_without_a_rising_clk_edge_ahead_fails():
+    record = glitch_record()
+    keep = record["time"] >= record["rising"][FULL_SCALE_UP] + 1 * NANO
+    cut = {name: value[keep] if isinstance(value, np.ndarray) and value.shape == keep.shape else value
+           for name, value in record.items()}
+    with pytest.raises(km.MeasurementError, match="no rising CLK edge comes ahead"):
+        bounce_of(cut)
 
 
 # latch skew
@@ -386,7 +509,8 @@ def test_clock_taps_pair_each_cka_with_its_own_ckab():
 
 def write_switching_record(path, record):
     columns = {"time": record["time"], "v(iout)": record["iout"], "v(clk)": record["clk"],
-               "v(xdut.xcore.ioutb)": record["ioutb"], "v(xdut.xcore.voff)": record["voff"]}
+               "v(xdut.xcore.ioutb)": record["ioutb"], "v(xdut.xcore.voff)": record["voff"],
+               "v(vdda_die)": record["vdda"], "v(vssa_die)": record["vssa"]}
     for index, line in enumerate(record["lines"]):
         columns[f"v(xdut.xcore.s{index}_switch)"] = line
     header = " " + " ".join(f"{name:<15}" for name in columns)
@@ -406,12 +530,13 @@ def test_glitch_command_line_prints_every_figure(tmp_path):
     record["ioutb"] = np.full_like(record["time"], 0.88)
     record["lines"][8] = record["lines"][8] + dip(record, 71 * NANO, 0.45)
     record["voff"] += voff_dip(record, FULL_SCALE_DOWN, 35e-3)
+    record["vssa"] = record["vssa"] + ring(record, record["falling"][RISING_CARRY] + 0.5 * NANO, 55e-3)
     write_switching_record(tmp_path / "glitch.dat", record)
 
     result, figures = run_script("glitch", tmp_path)
     assert result.returncode == 0, result.stderr
     assert list(figures) == ["glitch_pvs", "glitch_edges", "delay_ns", "impulse_pvs", "s_line_min_v",
-                             "junction_bias_v", "voff_droop_mv"]
+                             "junction_bias_v", "voff_droop_mv", "bounce_mv"]
     old = km.measure_glitch(record["time"], record["iout"], record["clk"])
     assert figures["glitch_pvs"] == pytest.approx(old["glitch_pvs"], rel=1e-5)
     assert figures["glitch_edges"] == old["glitch_edges"] == 6
@@ -420,6 +545,7 @@ def test_glitch_command_line_prints_every_figure(tmp_path):
     assert figures["s_line_min_v"] == pytest.approx(0.45, abs=1e-6)
     assert figures["junction_bias_v"] == pytest.approx(0.43, abs=1e-6)
     assert figures["voff_droop_mv"] == pytest.approx(35.0, abs=1e-3)
+    assert figures["bounce_mv"] == pytest.approx(55.0, abs=1e-3)
 
 
 STEP_CODES = [0] * 5 + [255]
@@ -439,12 +565,15 @@ def test_step_command_line_prints_every_figure(tmp_path, undershoot, overshoot):
     record["iout"] += triangle(record, record["edge"] + 5 * NANO, 1 * NANO, overshoot)
     record["lines"][0] = record["lines"][0] + dip(record, record["edge"] + 20 * NANO, 0.52)
     record["voff"] += voff_dip(record, len(STEP_CODES) - 1, 12e-3, after=40 * NANO)
+    # the clock stops low after the step, so its period runs to the end of the record
+    record["vdda"] = record["vdda"] + ring(record, record["edge"] + 200 * NANO, 48e-3)
+    record["vdda"] = record["vdda"] + ring(record, record["falling"][-2] + 0.5 * NANO, 90e-3)
     write_switching_record(tmp_path / "step.dat", record)
 
     result, figures = run_script("step", tmp_path)
     assert result.returncode == 0, result.stderr
     assert list(figures) == ["settle_ns", "final_v", "span_v", "undershoot_mv", "overshoot_mv", "edge_mv",
-                             "s_line_min_v", "junction_bias_v", "voff_droop_mv"]
+                             "s_line_min_v", "junction_bias_v", "voff_droop_mv", "bounce_mv"]
     old = km.measure_step(record["time"], record["iout"], record["clk"])
     for name, value in old.items():
         assert figures[name] == pytest.approx(value, rel=1e-5, abs=1e-6)
@@ -454,6 +583,49 @@ def test_step_command_line_prints_every_figure(tmp_path, undershoot, overshoot):
     assert figures["s_line_min_v"] == pytest.approx(0.52, abs=1e-6)
     assert figures["junction_bias_v"] == pytest.approx(0.7 - 0.52, abs=1e-6)
     assert figures["voff_droop_mv"] == pytest.approx(12.0, abs=1e-3)
+    assert figures["bounce_mv"] == pytest.approx(48.0, abs=1e-3)
+
+
+def test_step_file_without_a_full_scale_step_fails(tmp_path):
+    write_switching_record(tmp_path / "step.dat", switching_record([0] * 5 + [128], tail=300e-9))
+    result, _ = run_script("step", tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("step: ")
+
+
+def drop_column(path, name):
+    lines = path.read_text().splitlines()
+    dropped = lines[0].split().index(name)
+    kept = [" ".join(word for index, word in enumerate(line.split()) if index != dropped)
+            for line in lines]
+    path.write_text("\n".join(kept) + "\n")
+
+
+@pytest.mark.parametrize("bench", ["glitch", "step"])
+@pytest.mark.parametrize("name", ["v(vdda_die)", "v(vssa_die)"])
+def test_file_without_a_die_rail_fails(tmp_path, bench, name):
+    record = glitch_record() if bench == "glitch" else step_record()
+    write_switching_record(tmp_path / f"{bench}.dat", record)
+    drop_column(tmp_path / f"{bench}.dat", name)
+    result, _ = run_script(bench, tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith(f"{bench}: ") and f"column {name} is missing" in result.stderr
+
+
+def test_file_with_a_garbled_die_rail_fails(tmp_path):
+    write_switching_record(tmp_path / "glitch.dat", glitch_record())
+    lines = (tmp_path / "glitch.dat").read_text().splitlines()
+    position = lines[0].split().index("v(vssa_die)")
+    fields = lines[500].split()
+    fields[position] = fields[position].replace("e", "x")
+    lines[500] = " ".join(fields)
+    (tmp_path / "glitch.dat").write_text("\n".join(lines) + "\n")
+    result, _ = run_script("glitch", tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "line 501 is not numeric" in result.stderr
 
 
 def test_glitch_file_of_the_old_columns_fails(tmp_path):
@@ -486,6 +658,24 @@ def test_bad_case_file_fails_on_the_command_line(case, tmp_path):
     assert result.stdout == ""
     expected = {"missing_column": "is missing", "garbled": "not numeric", "truncated": "fields"}[fault]
     assert result.stderr.startswith(f"{bench}: ") and expected in result.stderr
+    if fault == "missing_column":
+        lost = absent_columns(case)
+        assert f"column {lost[0]} is missing" in result.stderr
+
+
+BENCH_COLUMNS = {"glitch": sm.OUTPUT_COLUMNS, "step": sm.OUTPUT_COLUMNS, "hold": sm.hold_columns(),
+                 "function": ["v(iout)", "v(clk)"] + km.DATA_BITS + sm.CLOCK_TAPS}
+
+
+def absent_columns(case):
+    names = case.read_text().split("\n", 1)[0].split()
+    return [name for name in BENCH_COLUMNS[case.stem.split("_", 1)[0]] if name not in names]
+
+
+@pytest.mark.parametrize("case", CASE_FILES, ids=[case.stem for case in CASE_FILES])
+def test_case_files_hold_every_column_but_their_own_fault(case):
+    lost = absent_columns(case)
+    assert len(lost) == (1 if case.stem.endswith("missing_column") else 0), lost
 
 
 def test_case_files_cover_every_switching_bench():
@@ -502,10 +692,19 @@ def test_case_files_lose_one_of_the_new_columns():
         assert new, bench
 
 
+@pytest.mark.parametrize("bench", ["glitch", "step"])
+def test_output_columns_follow_the_bench_decks(bench):
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    written = next(line for line in deck if line.startswith(f"wrdata {bench}.dat")).split()[2:]
+    saved = next(line for line in deck if line.startswith("save v(iout)")).split()[1:]
+    assert written == saved == sm.OUTPUT_COLUMNS
+
+
 def test_hold_columns_follow_the_bench_deck():
     deck = (ROOT / "benches" / "hold.sp").read_text().splitlines()
     written = next(line for line in deck if line.startswith("wrdata hold.dat")).split()[2:]
     assert sm.hold_columns() == written
+    assert written[:5] == ["v(clk)", "v(vdda_die)", "v(vddd_die)", "v(vssa_die)", "v(vssd_die)"]
     assert written[-5:] == ["v(xdut.t14)", "v(xdut.xcore.xdriver18.shift)", "v(xdut.xcore.xdriver18.shift_n)",
                             "v(xdut.xcore.xdriver18.set_n)", "v(xdut.xcore.xdriver18.reset_n)"]
 

@@ -17,7 +17,8 @@ TAU = 37.5 * 5.84e-12
 # Columns
 
 SWITCH_LINES = [f"v(xdut.xcore.s{index}_switch)" for index in range(SWITCHES)]
-OUTPUT_COLUMNS = ["v(iout)", "v(clk)", "v(xdut.xcore.ioutb)", "v(xdut.xcore.voff)"] + SWITCH_LINES
+OUTPUT_COLUMNS = (["v(iout)", "v(clk)", "v(xdut.xcore.ioutb)", "v(xdut.xcore.voff)"]
+                  + ["v(vdda_die)", "v(vssa_die)"] + SWITCH_LINES)
 CLOCK_TAPS = ([f"v(xdut.xcore.cka_tap{index})" for index in range(SWITCHES)]
               + [f"v(xdut.xcore.ckab_tap{index})" for index in range(SWITCHES)])
 
@@ -31,7 +32,7 @@ DRIVER_GATES = ["shift", "shift_n", "set_n", "reset_n"]
 
 
 def hold_columns():
-    names = ["v(clk)", "v(vdda)", "v(vddd)"] + CLOCK_TAPS
+    names = ["v(clk)", "v(vdda_die)", "v(vddd_die)", "v(vssa_die)", "v(vssd_die)"] + CLOCK_TAPS
     for index, name in enumerate(DRIVER_INPUTS):
         names += [f"v(xdut.{name})"]
         names += [f"v(xdut.xcore.xdriver{index}.{gate})" for gate in DRIVER_GATES]
@@ -93,12 +94,12 @@ def measure_impulse(time, iout, clk, delay, settled=1 * NS, window=5 * NS, tau=T
 
 # Switch lines and VOFF
 
-def measure_switch_lines(time, clk, iout, ioutb, lines):
-    """Lowest switch line, and the largest forward bias of a switch's drain-to-well junction.
+def measure_switch_lines(time, clk, iout, ioutb, lines, substrate):
+    """Lowest switch line against the substrate, and the largest forward bias of a drain-to-well junction.
 
-    A switch's well is its S line and its drains are IOUT and IOUTB. Both
-    figures are taken from the first rising CLK edge on, since the record
-    opens with the operating point and the reset.
+    A switch's well is its S line, its drains are IOUT and IOUTB, and the
+    substrate is VSSA. Both figures are taken from the first rising CLK edge
+    on, since the record opens with the operating point and the reset.
     """
     if len(lines) != SWITCHES:
         raise MeasurementError(f"the record holds {len(lines)} switch lines, not {SWITCHES}")
@@ -108,7 +109,7 @@ def measure_switch_lines(time, clk, iout, ioutb, lines):
     start = rising[0]
 
     drain = np.maximum(iout, ioutb)
-    lowest = min(clip_record(time, line, start, time[-1])[1].min() for line in lines)
+    lowest = min(clip_record(time, line - substrate, start, time[-1])[1].min() for line in lines)
     bias = max(clip_record(time, drain - line, start, time[-1])[1].max() for line in lines)
     return {"s_line_min_v": lowest, "junction_bias_v": bias}
 
@@ -127,10 +128,46 @@ def measure_voff_droop(time, iout, clk, voff, settled=1 * NS):
     return {"voff_droop_mv": worst * 1e3}
 
 
-def switching_figures(time, iout, clk, ioutb, voff, lines):
-    figures = measure_switch_lines(time, clk, iout, ioutb, lines)
-    figures.update(measure_voff_droop(time, iout, clk, voff))
+def switching_figures(time, iout, clk, ioutb, voff, vssa, lines):
+    figures = measure_switch_lines(time, clk, iout, ioutb, lines, vssa)
+    figures.update(measure_voff_droop(time, iout, clk, voff - vssa))
     return figures
+
+
+# Supply bounce
+
+def event_period(time, rising, edge):
+    """The clock period holding the output edge at the falling CLK edge EDGE.
+
+    It runs from the rising CLK edge before EDGE to the next rising edge, or
+    to the end of the record.
+    """
+    earlier = rising[rising < edge]
+    if not len(earlier):
+        raise MeasurementError(f"no rising CLK edge comes ahead of the output edge at {edge / NS:.3f} ns")
+    later = rising[rising > edge]
+    return earlier[-1], later[0] if len(later) else time[-1]
+
+
+def measure_bounce(time, iout, clk, vdda, vssa, carries=True):
+    """Worst peak-to-peak of VDDA less VSSA on the die over the clock periods of the output events.
+
+    The events are the full-scale output edges and, with CARRIES, the one-LSB
+    edges of the major carry.
+    """
+    rising, falling, _ = clock_edges(time, clk)
+    edges = full_scale_edges(time, iout, falling)
+    if not edges:
+        raise MeasurementError("no output edge moves by full scale, so the supply bounce cannot be read")
+    if carries:
+        edges += carry_edges(time, iout, falling)
+
+    supply = vdda - vssa
+    worst = 0.0
+    for edge, _, _, _ in edges:
+        _, values = clip_record(time, supply, *event_period(time, rising, edge))
+        worst = max(worst, values.max() - values.min())
+    return {"bounce_mv": worst * 1e3}
 
 
 # Latch clock
@@ -144,29 +181,39 @@ def measure_latch_skew(time, clk, taps):
 # Benches
 
 def bench_glitch(table):
-    time, iout, clk, ioutb, voff, *lines = transient_columns(table, *OUTPUT_COLUMNS)
+    time, iout, clk, ioutb, voff, vdda, vssa, *lines = transient_columns(table, *OUTPUT_COLUMNS)
     figures = measure_glitch(time, iout, clk)
     delay = converter_delay(time, iout, clk)
     figures["delay_ns"] = delay / NS
     figures.update(measure_impulse(time, iout, clk, delay))
-    figures.update(switching_figures(time, iout, clk, ioutb, voff, lines))
+    figures.update(switching_figures(time, iout, clk, ioutb, voff, vssa, lines))
+    figures.update(measure_bounce(time, iout, clk, vdda, vssa))
     return figures
 
 
 def bench_step(table):
-    time, iout, clk, ioutb, voff, *lines = transient_columns(table, *OUTPUT_COLUMNS)
+    time, iout, clk, ioutb, voff, vdda, vssa, *lines = transient_columns(table, *OUTPUT_COLUMNS)
     figures = measure_step(time, iout, clk)
     figures["edge_mv"] = max(figures["undershoot_mv"], figures["overshoot_mv"])
-    figures.update(switching_figures(time, iout, clk, ioutb, voff, lines))
+    figures.update(switching_figures(time, iout, clk, ioutb, voff, vssa, lines))
+    figures.update(measure_bounce(time, iout, clk, vdda, vssa, carries=False))
     return figures
 
 
 def bench_hold(table):
-    time, clk, vdda, vddd, *columns = transient_columns(table, *hold_columns())
-    taps = clock_taps(columns[:2 * SWITCHES])
+    time, clk, vdda, vddd, vssa, vssd, *columns = transient_columns(table, *hold_columns())
+
+    # The record holds every node against the board ground. The latch clocks and
+    # write gates are taken against VSSA and the logic inputs against VSSD, so the
+    # thresholds stay on the rails they switch between when the grounds bounce.
+    taps = [(cka - vssa, ckab - vssa) for cka, ckab in clock_taps(columns[:2 * SWITCHES])]
     width = 1 + len(DRIVER_GATES)
-    drivers = [tuple(columns[2 * SWITCHES + width * index:2 * SWITCHES + width * (index + 1)])
-               for index in range(SWITCHES)]
+    drivers = []
+    for index in range(SWITCHES):
+        data, *gates = columns[2 * SWITCHES + width * index:2 * SWITCHES + width * (index + 1)]
+        drivers.append((data - vssd, *(gate - vssa for gate in gates)))
+    vdda, vddd = vdda - vssa, vddd - vssd
+
     figures = measure_hold(time, clk, vdda, taps, drivers)
     figures.update(measure_latch_timing(time, clk, taps))
     figures.update(measure_shifters(time, vdda, vddd, drivers))

@@ -110,7 +110,7 @@ def deck(title, model_header, vddd, trim_codes, read_zero=True, trtol=None):
     stop = state_end(len(states) - 1)
     text += ["rload iout 0 37.5",
              "cload iout 0 5p",
-             "xdut vdda vddd 0 clk rst_n " + " ".join(inputs) + " trim0 trim1 trim2 trim3 iref iout kalvi_core",
+             "xdut vdda vddd 0 0 clk rst_n " + " ".join(inputs) + " trim0 trim1 trim2 trim3 iref iout kalvi_core",
              *([f".option trtol={trtol}"] if trtol else []),
              ".control",
              f"tran {CEILING_NS}n {stop}n 0 {CEILING_NS}n"]

@@ -307,31 +307,71 @@ C {lab_pin.sym} 4980 1340 0 0 {name=l189 lab=TRIMN3}
 C {lab_pin.sym} 5020 1310 2 0 {name=l190 lab=EN3}
 C {lab_pin.sym} 5020 1370 2 0 {name=l191 lab=VSS}
 C {lab_pin.sym} 5020 1340 2 0 {name=l192 lab=VSS}
-T {Cascode gate bias} -200 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MBC l=2.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MBC: 1.5u/2.4u at 23.5 uA sets VBC so that M1 keeps about 0.77 V} 60 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 400 0 0 {name=l193 lab=VBC}
-C {lab_pin.sym} 20 370 2 0 {name=l194 lab=VDDA}
-C {lab_pin.sym} 20 430 2 0 {name=l195 lab=VBC}
-C {lab_pin.sym} 20 400 2 0 {name=l196 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNX l=4u w=3u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-T {MNX: 4 units, 23.5 uA for the VBC diode} 60 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 600 0 0 {name=l197 lab=IREF}
-C {lab_pin.sym} 20 570 2 0 {name=l198 lab=VBC}
-C {lab_pin.sym} 20 630 2 0 {name=l199 lab=VSS}
-C {lab_pin.sym} 20 600 2 0 {name=l200 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 400 0 0 {name=MPY l=2.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MPY: copy of MBC, 23.5 uA into MNC} 760 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 680 400 0 0 {name=l201 lab=VBC}
-C {lab_pin.sym} 720 370 2 0 {name=l202 lab=VDDA}
-C {lab_pin.sym} 720 430 2 0 {name=l203 lab=VNC}
-C {lab_pin.sym} 720 400 2 0 {name=l204 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 600 0 0 {name=MNC l=3u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MNC: 2u/3u puts VNC near 1.45 V, about 0.5 V across the mirror units} 760 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 680 600 0 0 {name=l205 lab=VNC}
-C {lab_pin.sym} 720 570 2 0 {name=l206 lab=VNC}
-C {lab_pin.sym} 720 630 2 0 {name=l207 lab=VSS}
-C {lab_pin.sym} 720 600 2 0 {name=l208 lab=VSS}
+T {Cascode gate replica} -1400 220 0 0 0.3 0.3 {}
+T {VBC holds every M1 at its own Vdsat plus the drop across RM, with no loop. FOLLOW sits one M1 Vdsat below VDDA and XREP one RM drop lower.} -1400 260 0 0 0.2 0.2 {}
+T {MBC, a copy of M2, puts VBC one M2 VSG below XREP, so every unit holds its X node at XREP.} -1400 290 0 0 0.2 0.2 {}
+T {PMOS reference} -1400 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1400 500 0 0 {name=MPR l=2u w=36u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MPR: 36u/2u diode at 24 uA. Its copies have a Vdsat of 0.2 to 0.26 V, so MPA stays saturated with its drain} -1340 540 0 0 0.2 0.2 {}
+T {only one M1 Vdsat below VDDA. L = 2u keeps the copy in MPA within 1% though its drain sits far from this one} -1340 570 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1420 500 0 0 {name=l300 lab=PREF}
+C {lab_pin.sym} -1380 470 2 0 {name=l301 lab=VDDA}
+C {lab_pin.sym} -1380 530 2 0 {name=l302 lab=PREF}
+C {lab_pin.sym} -1380 500 2 0 {name=l303 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 500 0 0 {name=MPY l=2u w=36u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MPY: copy of MPR into MNC, the current MNC had before, so VNC and the trim law stay put} -640 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} -720 500 0 0 {name=l304 lab=PREF}
+C {lab_pin.sym} -680 470 2 0 {name=l305 lab=VDDA}
+C {lab_pin.sym} -680 530 2 0 {name=l306 lab=VNC}
+C {lab_pin.sym} -680 500 2 0 {name=l307 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MPA l=2u w=36u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+T {MPA: five copies of MPR, 120 uA into FOLLOW, 83 uA of it for the replica and 37 uA for MFA.} 60 540 0 0 0.2 0.2 {}
+T {It keeps 0.19 V or more above its Vdsat} 60 570 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 500 0 0 {name=l308 lab=PREF}
+C {lab_pin.sym} 20 470 2 0 {name=l309 lab=VDDA}
+C {lab_pin.sym} 20 530 2 0 {name=l310 lab=FOLLOW}
+C {lab_pin.sym} 20 500 2 0 {name=l311 lab=VDDA}
+T {Follower and replica} -1400 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1400 860 0 0 {name=MFA l=1.5u w=18u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
+T {MFA: three copies of M1 at 12 uA each, about a seventh of the M1 density at TRIM 15. Its VSG then sits one M1 Vdsat} -1340 900 0 0 0.2 0.2 {}
+T {below the VSG of M1, within 12 mV at every corner, so FOLLOW sits one Vdsat below VDDA.} -1340 930 0 0 0.2 0.2 {}
+T {Body on its source, because M1 has no body bias} -1340 960 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1420 860 0 0 {name=l312 lab=VBP}
+C {lab_pin.sym} -1380 830 2 0 {name=l313 lab=FOLLOW}
+C {lab_pin.sym} -1380 890 2 0 {name=l314 lab=VSS}
+C {lab_pin.sym} -1380 860 2 0 {name=l315 lab=FOLLOW}
+C {sg13g2_pr/rppd.sym} -700 860 0 0 {name=RM w=2u l=18.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RM: 2.43 kohm carries the replica current, and its 0.2 V is the margin above Vdsat.} -640 900 0 0 0.2 0.2 {}
+T {The kit corners move it by about 10%, 20 mV. 2u wide for a small width spread} -640 930 0 0 0.2 0.2 {}
+C {lab_pin.sym} -700 830 0 0 {name=l316 lab=FOLLOW}
+C {lab_pin.sym} -700 890 0 0 {name=l317 lab=XREP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 860 0 0 {name=MBC l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MBC: copy of M2 as a diode at the unit current, source at the X level and body on VDDA,} 60 900 0 0 0.2 0.2 {}
+T {so its VSG is that of M2 with the same body effect} 60 930 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 860 0 0 {name=l318 lab=VBC}
+C {lab_pin.sym} 20 830 2 0 {name=l319 lab=XREP}
+C {lab_pin.sym} 20 890 2 0 {name=l320 lab=VBC}
+C {lab_pin.sym} 20 860 2 0 {name=l321 lab=VDDA}
+T {Sinks} -1400 1060 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1400 1220 0 0 {name=MNX l=4u w=3u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+T {MNX: 4 units, 24 uA for the PMOS reference} -1340 1260 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1420 1220 0 0 {name=l322 lab=IREF}
+C {lab_pin.sym} -1380 1190 2 0 {name=l323 lab=PREF}
+C {lab_pin.sym} -1380 1250 2 0 {name=l324 lab=VSS}
+C {lab_pin.sym} -1380 1220 2 0 {name=l325 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -700 1220 0 0 {name=MNS l=4u w=3u ng=1 m=14 model=sg13_hv_nmos spiceprefix=X}
+T {MNS: 14 units, 83 uA, the unit current at TRIM 15, where headroom is least. At TRIM 1000b MBC runs 12% denser} -640 1260 0 0 0.2 0.2 {}
+T {than M2 and M1 gains 8 to 11 mV of margin} -640 1290 0 0 0.2 0.2 {}
+C {lab_pin.sym} -720 1220 0 0 {name=l326 lab=IREF}
+C {lab_pin.sym} -680 1190 2 0 {name=l327 lab=VBC}
+C {lab_pin.sym} -680 1250 2 0 {name=l328 lab=VSS}
+C {lab_pin.sym} -680 1220 2 0 {name=l329 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1220 0 0 {name=MNC l=3u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MNC: 2u/3u puts VNC near 1.45 V, about 0.5 V across the mirror units} 60 1260 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 1220 0 0 {name=l330 lab=VNC}
+C {lab_pin.sym} 20 1190 2 0 {name=l331 lab=VNC}
+C {lab_pin.sym} 20 1250 2 0 {name=l332 lab=VSS}
+C {lab_pin.sym} 20 1220 2 0 {name=l333 lab=VSS}
 T {Master, unit cells} 5600 -380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -200 0 0 {name=MM0A l=1.5u w=18u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {master source, same as unit M1} 5660 -160 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ nineteen switch pairs therefore move together on the falling edge of CLK,
 timed by one 3.3 V clock line fed from the middle of the switch row, and the
 delay from D to IOUT is one and a half clock periods. Each switch pair is
 sized to its weight (3.75 um a unit), and its gate stage swings the gates
-between VSS and VOFF, an internal rail about 0.25 V above the switches'
+between VSSA and VOFF, an internal rail about 0.27 V above the switches'
 common source, rather than the full 3.3 V. The falling gate of a pair moves
 ahead of the rising one, so one switch of each pair is always on.
 
@@ -101,7 +101,8 @@ the model's use, with its plots, from the same run.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Every
 item that is not met or not built stands in [signoff/pending](signoff/pending)
-with its reason, and the list is empty now.
+with its reason. It holds one row now, glitch_budget at ss_cold, which the
+package lifted over its limit (doc/design_notes.md, "Supply decoupling").
 
 ## Building and testing
 
@@ -197,6 +198,16 @@ truncation error tolerance (trtol), as the design notes explain, and the step
 bench also prints how far the output falls below code 0 and rises above its
 final value.
 
+The whole-converter benches except power reach their supplies and grounds
+through benches/include/package.inc: a bond wire of 1 nH and 0.2 ohm and a
+0.5 pF pad on each of VDDA, VDDD, VSSA, VSSD and VSSL, with the board's
+supplies and its ground as ideal sources. The converter has three grounds,
+joined only on the board: VSSA for the analog blocks and the substrate, VSSD
+for the logic, and VSSL for the dummy load alone. The power bench keeps ideal
+supplies, because its block probes stopped the run with the package in
+(doc/design_notes.md, "Power probes with the package"). IOUT and the logic
+inputs reach the die without a package model.
+
 Every bench starts from its DC operating point, with CLK low and, in the
 whole-converter benches, RST_N low, so every latch is transparent and the
 converter has one solution. The inl, trim and model decks, which hold no
@@ -240,8 +251,19 @@ an ideal 1 LSB first-order step (37.5 ohm with 5.84 pF) placed at that delay,
 which the row glitch_budget holds. The old figure, which counted the delay as
 glitch, stays beside it for the locked stretch row. The glitch and step
 benches also print the lowest of the nineteen switch common-source lines, the
-largest forward bias of any switch's drain-to-well junction and the largest
-move of VOFF on a full-scale edge.
+largest forward bias of any switch's drain-to-well junction, the largest
+move of VOFF on a full-scale edge and the peak to peak of the on-chip VDDA -
+VSSA in the clock period of each full-scale edge and carry (bounce). The S
+lines and VOFF are read against the on-chip VSSA, which is the substrate.
+
+The headroom bench (benches/headroom.sp) holds the bias, schematic units and
+their switch pairs at full scale into each load, IOUT at code 255 and IOUTB
+at code 0, at TRIM 1111b and 1000b, from one operating point with two copies
+of the bias. It prints the smallest Vds - Vdsat of a unit's M1 and M2, which
+the row headroom holds to 0.15 V at ss_cold, ss_hot and ff_hot, and how far
+VOFF sits above the S node of an on switch. The on switch's own Vds - Vdsat
+goes to the run's log only, since above about 0.75 V of output the switch is
+in triode by design.
 
 Five more benches are commands. The power bench (tools/power_bench.py) runs
 benches/power.sp with the converter opened down to its blocks and prints each

@@ -45,12 +45,21 @@ external one, so the array sees the same load whatever the code.
 Each switch pair is sized to its weight, 3.75 um of sg13_hv_pmos for each
 unit it steers, so every pair runs at the same current density. Its gates
 do not swing the full 3.3 V. A gate stage of four hv NMOS a pair
-(spice/dac_gate.spice) pulls one gate to VSS and lets a follower lift the
-other to VOFF, an internal rail about 0.25 V above the switches' common
+(spice/dac_gate.spice) pulls one gate to VSSA and lets a follower lift the
+other to VOFF, an internal rail about 0.27 V above the switches' common
 source, and both gates move on the same latch edge. A MIM capacitor of
 about 1.1 fF a unit from each gate to the opposite drain returns the charge
 that the falling gate takes from the output. VOFF comes from a replica
 switch in spice/dac_voff.spice, decoupled by 140 pF of hv MOS gate.
+
+The dummy load is the kit's rppd (37.5 ohm at tt, 170 ppm/K) with a 5 pF MIM
+capacitor, on a ground pin of its own (VSSL), so it follows the external
+load over process and temperature and its 18.7 mA step never crosses the
+analog ground. VBC comes from an open-loop replica in the bias that holds
+each unit's M1 about 0.2 V above its Vdsat at every corner. On chip, 396 pF
+decouple VDDA from VSSA (129 pF direct, the rest behind 2.4 ohm, which
+damps the ring of the bond wires) and 60 pF decouple VDDD from VSSD
+(spice/dac_decap.spice). The three grounds must be joined on the board.
 
 ## Pins
 
@@ -58,7 +67,9 @@ switch in spice/dac_voff.spice, decoupled by 140 pF of hv MOS gate.
 |---|---|---|---|
 | VDDA | supply | 3.3 V | array, switches, gate stages, VOFF rail, level shifters and latches, clock buffer, bias |
 | VDDD | supply | 1.2 V | logic and level-shifter inputs |
-| VSS | ground | 0 V | common ground and substrate |
+| VSSA | ground | 0 V | analog ground and substrate: array, switches, gate stages, VOFF rail, level shifters and latches, clock buffer, bias |
+| VSSD | ground | 0 V | logic ground |
+| VSSL | ground | 0 V | return of the on-chip dummy load alone (18.7 mA at code 0, none at code 255) |
 | CLK | input | 1.2 V CMOS | sample clock |
 | RST_N | input | 1.2 V CMOS | asynchronous reset, active low; forces code 0 at the output, also with CLK stopped high |
 | D[7:0] | input | 1.2 V CMOS | straight binary code, registered on the rising edge of CLK |
@@ -227,7 +238,7 @@ The unit array is drawn (layout/dac_array.tcl) and measures 256.4 um by
 The logic, placed and routed by the flow of run 714956e, holds 80 cells with
 1,960 um2 of cell area in a 140 um by 140 um block (19,600 um2). The other
 blocks are not drawn yet, so the area of the whole core is an estimate,
-about 0.30 mm2. The estimate sums each schematic block's device area from
+about 0.47 mm2, of which the supply and VOFF decoupling take 0.20 mm2. The estimate sums each schematic block's device area from
 the netlists that run 714956e built (build/xschem and the signoff netlists
 of dac_switch, dac_gate and dac_voff, with each pair's weight from
 build/generated/kalvi_core.spice), taking each finger's width plus 1 um by
@@ -236,7 +247,10 @@ end. This sum was worked out outside CI, and its script is not in the
 repository. A drawn unit cell (231 um2) is 3.4 times the device area of its
 two transistors, so the other transistors are scaled by 3.4 and the
 resistors and MIM capacitors by 1.3. The VOFF decoupling is a MOS
-capacitor, so we scale it by 1.3 as a capacitor rather than by 3.4.
+capacitor, so we scale it by 1.3 as a capacitor rather than by 3.4, and
+so is the supply decoupling. The rows for the bias, the dummy load and the
+supply decoupling were worked out by hand from the netlists of this
+revision, the others are those of run 714956e.
 
 | Block | Device area (um2) | Estimated drawn area (um2) |
 |---|---|---|
@@ -245,14 +259,15 @@ capacitor, so we scale it by 1.3 as a capacitor rather than by 3.4.
 | 19 gate stages | 1,277 | 4,300 |
 | 19 level shifters and latches | 2,251 | 7,700 |
 | Clock buffer | 886 | 3,000 |
-| Bias transistors | 3,247 | 11,000 |
+| Bias transistors, with the VBC replica | 4,350 | 14,800 |
 | Bias filter capacitors (2 MIM, 60 um by 60 um) | 7,200 | 9,400 |
 | VOFF rail transistors and resistor | 821 | 2,800 |
 | VOFF decoupling (53 hv NMOS of 200 um by 3 um, 31,800 um2 of gate) | 42,571 | 55,300 |
-| Dummy load (rsil resistors and MIM capacitor) | 11,865 | 15,400 |
+| Dummy load (rppd resistors and MIM capacitor) | 4,231 | 5,500 |
+| Supply decoupling (273 hv NMOS of 100 um by 3 um, 81,900 um2 of gate; its MIM drawn over them) | 109,640 | 142,500 |
 | Logic | | 19,600 (flow block) |
-| Sum | | 239,500 |
-| With 25% for wiring between blocks and the supply ring | | 299,000 |
+| Sum | | 375,900 |
+| With 25% for wiring between blocks and the supply ring | | 469,900 |
 
 The factors 3.4 and 1.3 and the 25% for wiring are the estimate's own
 assumptions and come from no run.

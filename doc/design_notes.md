@@ -815,3 +815,101 @@ line).
 `make` ran the function bench at tt, which needs the drawn array, but did
 not draw it, so on a fresh clone it stopped at once. It now draws the array
 first.
+
+## Headroom of the unit at ss, 85 C
+
+With the rsil dummy load (50.4 ohm at ss, 85 C against 37.5 ohm at tt) and
+VBC taken from a fixed diode ratio in the bias, the cascode M2 of a unit kept
+only 0.042 V above Vdsat on the IOUTB side and 0.097 V on the IOUT side at
+ss_hot and TRIM 15, with VBC at 0.437 V (headroom deck with the old cells).
+A sweep of VBC for exactly 0.2 V of margin on M1 gave VBC from 0.706 to
+1.631 V over the corners, VBC - VBP from -0.67 to -0.84 V, and TRIM 15
+against 1000b moved it by 55 to 75 mV, so no fixed ratio from VBP or IREF
+holds the margin. The dummy load is now rppd (37.50 ohm at tt, 41.56 at
+ss_hot, 33.64 at the hold corner, 18.7 mA), and VBC comes from an open-loop
+replica: three copies of M1 as followers from VBP at 12 uA each put a node
+one M1 Vdsat below VDDA (within 12 mV at every corner; 4 uA left it 0.10 to
+0.15 V high and 20 uA 0.08 V low), 2.43 kohm of rppd takes 0.2 V off it, and
+a copy of M2 as a diode sets VBC one M2 VSG lower. The smallest M1 or M2
+margin is then 0.171 V (hold corner) to 0.213 V (ss_hot) over both outputs
+and both trims, and the full scale at tt and TRIM 1000b moved by +0.011%.
+Nodesets on VBP, VNC, VBC and the new reference let plain Newton reach the
+bias's operating point at tt but not at every corner, so they were not kept.
+
+The replica that sets VOFF left VOFF only 0.180 V above the S node of an on
+switch draining into 0.88 V at ff_hot and TRIM 15, where the switch is in
+triode. Its resistor went from 3.4 to 3.66 kohm, which gives 0.203 to
+0.292 V over the corners and lifts VOFF by about 20 mV.
+
+## Power probes with the package
+
+With the package in benches/power.sp, the power bench's block probes
+(`.probe p(...)` on every block instance) stopped the run: with all of them
+the operating point was reached by gmin stepping and the transient's first
+time point then failed ('Timestep too small; initial timepoint', node
+xarray:power), and with the probes of the drivers and gate stages alone the
+operating point itself failed (singular matrix at a probe's branch, then
+'Transient op failed'). The same deck without probes ran, and so did the
+probes of the array alone, of the load alone, of the switches alone and of
+the logic, VOFF, clock buffer and bias together, each with the package in
+(30 ns cuts at tt). We did not trace it further. The power bench therefore
+keeps ideal supplies, on which its probes run as before. The package's
+wires would add about 0.2 mW of loss to the 73 mW.
+
+## Simulation cost of the package
+
+The bond wires ring with the on-chip capacitance they see, and the
+truncation error check then holds a short time step through every ring. In
+the glitch deck at tt with the first, undamped decoupling (140 pF on VDDA
+and about 1.5 pF of thin gate on VDDD), the package took the run from 1,922
+to 5,594 time points (305 s of CPU). With the VDDD and VSSD wires replaced
+by 1 mohm it took 3,632, with the VDDA and VSSA wires replaced 5,288, and
+with the VSSL wire replaced or damped by 10 pF and 10 ohm to VSSA about
+4,950, so most of the cost came from the logic supply ringing at about
+3 GHz with a Q near 90 and from the dummy load's ground, which sees only its
+pad and wires. The pad capacitance to the board ground or to VSSA made no
+difference (5,594 and 5,377 points).
+
+With the final decoupling (spice/dac_decap.spice: 396 pF on VDDA, part of it
+behind 2.4 ohm, and 60 pF of hv gate on VDDD) the same deck took 4,072 time
+points (188 s), and with the VDDD bank split into 15 cells direct and 40
+behind about 13 ohm of rppd, plus 10 pF and 10 ohm from VSSL to VSSA, 3,990
+(196 s, runs by hand at tt on the same netlists). The split and the snubber
+were not kept, since they gained 2%. A whole-converter deck with the package
+therefore costs about twice its old time, and the ring that the truncation
+check follows is the damped one of the bond wires against the decoupling.
+
+## Supply decoupling
+
+The first decoupling, 140 pF of hv gate on VDDA and 3 pF of thin gate on
+VDDD, gave 55, 46 and 64 mV peak to peak of VDDA - VSSA at tt, ss_cold and
+ff_hot in the glitch run with the package, and 26 to 41 mV even in periods
+with no code change, while VDDD rang by up to 318 mV. The charge is larger
+than the plan's 4.5 pC: the latch clock draws about 3.4 pC at each of its
+two edges a period, and a full-scale period draws 12.8 pC from VDDA against
+6.9 pC in an idle one (tt, from the run's supply current). More capacitance
+alone did not help: 200 pF without damping gave 47 mV at tt and 57 mV at
+ff_hot, and 300 pF 66 mV at ff_hot, because the package's resonance then
+falls near 200 MHz, where the clock's charge arrives every 5 ns. A bank of
+100 pF direct and 200 pF behind 2 ohm gave 40.6 mV at tt. We kept 129 pF
+direct and 170 pF of hv gate with 97 pF of MIM behind 2.4 ohm of rppd, near
+the square root of L/C, which holds the worst period to 33.6, 27.3 and 39.9
+mV at tt, ss_cold and ff_hot (glitch runs on a copy of the project, read by
+hand over each clock period). The kit's hv MOS model puts about 35 ohm of
+gate resistance on every instance, so the direct bank is 98 small cells
+(0.36 ohm) and the damping comes from the rppd. VDDD takes 60 pF of hv gate,
+which holds it to 33 mV at ff_hot; thin gate would take a third of the area
+but leaks about 2 uA at 1.2 V. The decoupling is 81,900 um2 of hv gate with
+the MIM drawn over it. The sizing used a replay of the core's supply
+currents from the first runs into the package and trial banks, which came
+within about 3 mV of the full runs at tt and ff_hot and 5 mV low at
+ss_cold; every figure above is from a full run.
+
+With the package the glitch impulse at ss_cold rose from 4.50 to 5.60 pV s
+(6.73 with the first decoupling), against 4.88 and 4.38 pV s at tt and
+ff_hot. Splitting the VDDD bank into 15 cells direct and 40 behind about
+13 ohm, with 10 pF and 10 ohm from VSSL to VSSA, gave 5.49 pV s at ss_cold
+(by hand, same netlists), so the decoupling is not what holds the row. The
+row glitch_budget stays in signoff/pending with these three attempts. Not
+tried yet: the share of the 0.84 pF of IOUT pad and protection, which sits
+on the bouncing VSSA, and of the gate stages, which switch against it.

@@ -32,7 +32,7 @@ equal what the script writes.
        |            +------------------+                |
        |            |   kalvi_logic    |                |
        |            |   140 x 140 um   |                |
-   0.0 +------------+------------------+----------------+   D[7:0], CLK, RST_N, VDDD, VSS
+   0.0 +------------+------------------+----------------+   D[7:0], CLK, RST_N, VDDD, VSSD
        0                                            330.4  x (um)
 ```
 
@@ -48,12 +48,13 @@ lowest bus, runs from (70, 248.4) to (326.4, 643.8).
 | kalvi_logic | 128.2 | 0 | 140 | 140 | DIE_AREA of flow/config.mk, centred on the array |
 | T and B channel | 76.6 | 140 | 243.2 | 10 | 19 tracks on Metal3 |
 | dac_clkbuf | 174.2 | 150 | 48 | 30 | centred under slot 9 (x 198.2) |
-| dac_voff | 230 | 150 | 60 | 30 | replica and follower only, its 140 pF of decoupling (31,800 um2 of hv gate) has no place yet |
+| dac_voff | 230 | 150 | 60 | 30 | replica and follower; its 140 pF of decoupling sits in the decoupling column |
 | switch row | 76.6 | 184 | 243.2 | 62 | 19 slots of 12.8 um, slot k holds driver k and switch pair k |
 | dac_array | 70 | 248.4 | 256.4 | 395.4 | units from (92, 284) to (304.4, 636.8) |
 | dac_bias | 128.2 | 647.8 | 140 | 80 | two 60 x 60 um cmim decoupling capacitors |
 | dac_load | 0 | 250 | 64 | 290 | four rsil strips of 10 x 213.4 um and a 57.7 x 57.7 um cmim |
-| converter | 0 | 0 | 330.4 | 731.8 | 0.242 mm2 |
+| decoupling column | 340.4 | 0 | 200 | 731.8 | VOFF's 140 pF (31,800 um2 of hv gate) at the bottom, y 150 to 250, beside the switch row; dac_decap above it (81,900 um2 of hv gate, the cmim over it) |
+| converter | 0 | 0 | 540.4 | 731.8 | 0.395 mm2 |
 
 The switch row's slot pitch is 12.8 um, which is eight of the array's 1.6 um
 bus pitches, and slot k sits under the column span of bus Sk. Inside a slot,
@@ -72,8 +73,9 @@ The OUT and OUTB buses run along the row on TopMetal1, 10 um wide, over the
 switch pairs. OUT continues to the IOUT pin on the right edge, and OUTB turns
 up at the left end into the dummy load.
 
-The converter is 0.242 mm2, against the 0.15 mm2 that the architecture
-budgets. The array alone is 0.101 mm2, and the strips beside the logic (about
+The converter is 0.395 mm2 with its decoupling column (0.242 mm2 without),
+against the 0.15 mm2 that the architecture budgets. The decoupling alone is
+0.114 mm2 of hv gate. The array alone is 0.101 mm2, and the strips beside the logic (about
 50 um each side) are empty.
 
 ## Pins
@@ -83,11 +85,12 @@ budgets. The array alone is 0.101 mm2, and the strips beside the logic (about
 | D[7:0] | bottom | x 150 to 250, under the logic | the flow's own pins |
 | CLK | bottom | x 120 | Metal4 |
 | RST_N | bottom | x 112 | Metal4 |
-| VDDD, VSS | bottom | either side of the logic | TopMetal1 |
+| VDDD, VSSD | bottom | either side of the logic | TopMetal1 |
 | IOUT | right | y 222 to 232 | TopMetal1 |
 | IREF, TRIM[3:0] | top | x 150 to 250, above the bias | Metal4 |
 | VDDA | top | x 70 to 82 and 314.4 to 326.4, the array's feed bars carried up | TopMetal1 |
-| VSS | top | beside each VDDA pin | TopMetal1 |
+| VSSA | top | beside each VDDA pin | TopMetal1 |
+| VSSL | left | y 380 to 410, at the middle of the dummy load | TopMetal1 |
 
 The logic's outputs T0 to T14 and B0 to B3 are taken on its top edge in slot
 order (B0 leftmost), 5 um apart and centred on x 198.2. The flow places its
@@ -124,6 +127,8 @@ level). Each R below includes its vias.
 | CKA, CKAB riser, buffer to slot 9 | Metal4, 2.0 | 24 | 8.7 | 2.6 | R, half the C at each end |
 | CKA, CKAB along the row | Metal3, 1.0 | 12.8 a segment, 230.4 in all | 1.32 a segment | 1.30 a segment | R, half the C at each end, a tap for each latch |
 | VOFF along the row | Metal3, 2.0 | 243.2 | | 27.6 | C alone |
+| VOFF, row end to its decoupling | Metal3, 4.0 | 40 | 1.0 | 2.3 | not in the netlist, the decoupling is lumped with dac_voff |
+| VDDA, VSSA, VDDD, VSSD to dac_decap | TopMetal1, 20 | 100 | 0.1 | 13 | not in the netlist, under the bank's own 0.36 ohm of gate resistance |
 | CLK, pin to dac_clkbuf | Metal4, 1.0 | 220 | 53 | 21.8 | R, half the C at each end |
 | RST_N, pin to dac_clkbuf | Metal4, 1.0 | 220 | | 22 | C alone |
 
@@ -142,9 +147,20 @@ at slot 0 gives 2.40 ps at tt (by hand) and 2.46 ps at the hold corner (the
 planted fault clock_line_end_fed).
 
 VOFF runs along the row to the nineteen gate stages and is taken as a
-capacitance alone, because it is a DC rail on its own 140 pF. That holds only
-while the decoupling sits close to the row, which the plan does not place
-yet; at 2 um of Metal3 the 243 um run is about 12.5 ohm.
+capacitance alone, because it is a DC rail on its own 140 pF. Its decoupling
+sits at the bottom of the decoupling column, 40 um from the right end of the
+row, so the strap to it adds about 1 ohm, which the netlist leaves out; at
+2 um of Metal3 the 243 um run along the row is about 12.5 ohm.
+
+The supply decoupling (spice/dac_decap.spice) fills the rest of the column,
+with its straps on TopMetal1 to the VDDA and VSSA pins at the top and to the
+VDDD and VSSD pins at the bottom. The grounds meet only on the board: VSSA
+holds every substrate tap, VSSD returns the logic, and VSSL, on the left
+edge beside the dummy load, carries the dummy's 18.7 mA alone and keeps off
+the substrate. The kit's standard cells tap the substrate from their own
+ground rail, so the logic as the flow places it joins VSSD to the substrate,
+and the drawn core must settle that (its own rows of taps on VSSA, or the
+logic in an isolated well) before LVS can tell the grounds apart.
 
 A line is taken as a capacitance alone where its resistance cannot matter.
 VBP and VBC are DC nodes on 5.4 pF of decoupling in the bias. IOUT and IOUTB
