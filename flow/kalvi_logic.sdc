@@ -39,27 +39,27 @@ set_load 0.030 [all_outputs]
 # from `signoff sim signoff/kalvi.toml hold --corner ss_hot` (ss, 85 C, VDDA
 # 2.97 V, VDDD 1.08 V), `--corner hold` (ff, -20 C, VDDA 2.97 V, VDDD
 # 1.32 V) and `--corner ff_hot`, logic and drivers from schematic, array
-# extracted, with the estimated wire loads and the tapped latch clock line,
-# and rounded towards the safe side.
+# extracted, with the estimated wire loads, the tapped latch clock line and
+# the supplies through the package, and rounded towards the safe side.
 
 # Setup: new data must have settled at both write gates of the latch (the
 # NMOS one above 90% and the PMOS one below 10% of VDDA) before the latch
 # opens, so that every switch moves on the falling edge. The falling edge
 # comes as early as 45% of the period (CLK duty cycle 45 to 55%), and CKAB
-# rises through 0.40 V at least 1.13 ns after it at ss_hot (1.2022 ns). The
-# slower write gate settles at most 1.98 ns after its logic output crosses
-# VDDD/2 (1.9756 ns).
+# rises through 0.40 V at least 1.13 ns after it at ss_hot (1.2073 ns). The
+# slower write gate settles at most 2.00 ns after its logic output crosses
+# VDDD/2 (1.9943 ns; 1.9756 ns before the package).
 set duty_min 0.45
 set latch_open 1.13
-set shifter_slow 1.98
+set shifter_slow 2.00
 set_output_delay -clock CLK -max \
     [expr {$clk_period - ($duty_min * $clk_period + $latch_open - $shifter_slow)}] [all_outputs]
 
 # Hold: the latch closes where CKA rises through CKAB, at most 0.445 ns after
-# the rising edge (0.4102 ns at ff_hot, 0.3575 ns at the hold corner), and
+# the rising edge (0.4288 ns at ff_hot, 0.3769 ns at the hold corner), and
 # the first write gate to turn on passes its threshold at least 0.663 ns
-# after its logic output crosses VDDD/2 (0.6649 ns at the hold corner,
-# 0.7450 ns at ff_hot). The outputs may change early only as far as still
+# after its logic output crosses VDDD/2 (0.6837 ns at the hold corner,
+# 0.7607 ns at ff_hot). The outputs may change early only as far as still
 # leaves the 0.3 ns that the hold_margin row asks for.
 set latch_close 0.445
 set shifter_fast 0.663

@@ -35,34 +35,39 @@ that exercises it.
 ## Results
 
 The crossings were run by `signoff sim crossings/kalvi_crossings.toml inl
-reset hold trim -j 5 --out build/crossings` (the command of `make crossings`
-with five cores instead of two) at commit 714956e, with the logic as kit
-standard-cell transistors, the drawn array extracted, the other blocks from
-schematic and no mismatch, so inl and dnl show the systematic error alone.
-Every row of the configuration is met at every crossing.
+reset hold headroom trim -j 3 --out build/crossings` (the command of `make
+crossings` with three cores instead of two) on the netlists of commit
+f00f670, with the logic as kit standard-cell transistors, the drawn array
+extracted, the other blocks from schematic and no mismatch, so inl and dnl
+show the systematic error alone. The reset and hold benches run through the
+package (benches/include/package.inc). Every row of the configuration is met
+at every crossing.
 
-| Crossing | inl (LSB) | dnl (LSB) | unit headroom (V) | reset (mV) | hold margin (ns) | latch skew (ps) | trim steps (%) | fs_trimmed (%) | fs_untrimmed (%) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 0.0013 | 0.00007 | 1.515 | 0.0025 | 0.552 | 0.60 | 1.5873 to 1.6147 | 0.334 | 1.274 |
-| ff_hot_low | 0.0033 | 0.00011 | 1.661 | 0.0026 | 0.637 | 0.68 | 1.5895 to 1.6121 | 0.272 | 1.338 |
-| shifter | 0.0008 | 0.00003 | 2.175 | 0.0029 | 0.469 | 0.57 | 1.5873 to 1.6147 | 0.297 | 1.313 |
-| hold | 0.0017 | 0.00006 | 1.677 | 0.0025 | 0.445 | 0.62 | 1.5895 to 1.6121 | 0.307 | 1.302 |
-| ss_hot_low | 0.0037 | 0.00021 | 1.501 | 0.0026 | 0.783 | 0.61 | 1.5873 to 1.6147 | 0.323 | 1.286 |
-| ff_hot_wcs | 0.0021 | 0.00007 | 2.321 | 0.0031 | 0.478 | 0.66 | 1.5879 to 1.6138 | 0.237 | 1.374 |
-| ss_cold_bcs | 0.0013 | 0.00007 | 1.515 | 0.0024 | 0.554 | 0.60 | 1.5891 to 1.6124 | 0.334 | 1.274 |
+| Crossing | inl (LSB) | dnl (LSB) | unit headroom (V) | M1, M2 margin (V) | reset (mV) | hold margin (ns) | latch skew (ps) | trim steps (%) | fs_trimmed (%) | fs_untrimmed (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 0.0016 | 0.00010 | 1.515 | 0.211 | 0.0025 | 0.551 | 0.63 | 1.5725 to 1.6277 | 0.333 | 1.277 |
+| ff_hot_low | 0.0044 | 0.00018 | 1.661 | 0.175 | 0.0026 | 0.638 | 0.70 | 1.5816 to 1.6199 | 0.271 | 1.342 |
+| shifter | 0.0010 | 0.00005 | 2.175 | 0.223 | 0.0029 | 0.469 | 0.60 | 1.5725 to 1.6277 | 0.287 | 1.323 |
+| hold | 0.0023 | 0.00010 | 1.677 | 0.171 | 0.0025 | 0.448 | 0.65 | 1.5816 to 1.6199 | 0.297 | 1.312 |
+| ss_hot_low | 0.0039 | 0.00023 | 1.501 | 0.213 | 0.0026 | 0.782 | 0.64 | 1.5725 to 1.6277 | 0.326 | 1.287 |
+| ff_hot_wcs | 0.0027 | 0.00008 | 2.321 | 0.224 | 0.0031 | 0.477 | 0.70 | 1.5757 to 1.6254 | 0.233 | 1.382 |
+| ss_cold_bcs | 0.0018 | 0.00012 | 1.515 | 0.174 | 0.0024 | 0.551 | 0.63 | 1.5780 to 1.6218 | 0.331 | 1.278 |
 
 The limits are those of the locked rows: inl at most 1 LSB, dnl at most
 0.5 LSB, reset at most 1.4 mV, hold margin at least 0.3 ns, trim steps 1.2 to
-2.0%, fs_trimmed at most 2%. The unit headroom is the inl bench's voltage
-across M1 and M2 of segment T0 at code 255. The reset figure is now a few
-uV rather than well under one, because the off switches' gates sit at VOFF,
-about 0.2 V above their source, instead of VDDA. Trim code 7 was chosen
+2.0%, fs_trimmed at most 2%, and the project's headroom row, at least
+0.15 V for the smaller of a unit's M1 and M2 margins over both outputs and
+TRIM 1111b and 1000b. The unit headroom is the inl bench's voltage across
+M1 and M2 of segment T0 at code 255. VOFF sits 0.209 to 0.272 V above the S
+node of an on switch, least at ff_hot_low. Trim code 7 was chosen
 everywhere.
 
-The smallest hold margin is at the hold crossing, as intended. The level
-shifters' crossing (ss, -20 C, VDDA 3.63 V, VDDD 1.08 V) comes next at
-0.469 ns. At ss_hot_low the slower write gate settles 1.98 ns after the logic
-output, 2.7 ns before the latches can open at 45% duty.
+The smallest hold margin is at the hold crossing, as intended, and the
+level shifters' crossing (ss, -20 C, VDDA 3.63 V, VDDD 1.08 V) comes next at
+0.469 ns. At ss_hot_low, which has the conditions of the ss_hot corner, the
+slower write gate settles 1.994 ns after the logic output, over the 1.98 ns
+that flow/kalvi_logic.sdc assumed, so the SDC now takes 2.00 ns; the package moved it from 1.976 ns. The
+smallest M1 or M2 margin, 0.171 V, is at the hold crossing.
 
 ## Failures
 
@@ -82,5 +87,6 @@ the retiming latches" and "Level shifter fast, hold kept by the latch").
 
 ## Run times
 
-The run took 6 min 23 s of wall time and 1,784 s of CPU time (user and
-system, the shell's `time`), with five runs at a time.
+The run took 30 min 6 s of wall time and 4,356 s of CPU time (user and
+system, the shell's `time`), with three runs at a time, while other runs
+shared the machine.
