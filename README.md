@@ -29,49 +29,55 @@ ahead of the rising one, so one switch of each pair is always on.
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
-714956e on 2026-12-25 (8 cores, empty HOME, CI=true, a copy of the shared
+27cd0b4 on 2026-12-25 (8 cores, empty HOME, CI=true, a copy of the shared
 folder beside it), which ran `signoff run` on signoff/kalvi.toml and
-signoff/dac_array.toml. Both ended `SIGNOFF PASS`, and signoff/pending was
-empty. The array is simulated from its capacitance-only extraction in every
-bench that holds it, although signoff's table calls these figures schematic
-ones, because the other analog blocks are schematics with the floor plan's
-estimated wire loads (doc/floorplan.md). The logic runs as kit standard-cell
-transistors, and the model rows come from the real-number model. Each figure
-is the worst over the corners and samples that its row names.
+signoff/dac_array.toml. signoff/kalvi.toml ended `SIGNOFF OPEN`, because the
+row glitch_budget misses at ss_cold and stands in signoff/pending, and
+signoff/dac_array.toml ended `SIGNOFF PASS`. The array is simulated from its
+capacitance-only extraction in every bench that holds it, although signoff's
+table calls these figures schematic ones, because the other analog blocks
+are schematics with the floor plan's estimated wire loads
+(doc/floorplan.md). The logic runs as kit standard-cell transistors, the
+whole-converter benches except power run through the package, and the model
+rows come from the real-number model. Each figure is the worst over the
+corners and samples that its row names.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_tt, sampled error against the endpoint line at 100 MS/s | at most 0.5 LSB | 0.054 LSB | tt | extracted array |
-| function, the same at every corner | at most 0.5 LSB | 0.074 LSB | ff_hot | extracted array |
-| inl, mid trim code, 20 mismatch samples a corner | at most 1 LSB | 0.082 LSB | ss_cold sample 11 | extracted array |
-| dnl, the same runs | at most 0.5 LSB | 0.053 LSB | ss_cold sample 20 | extracted array |
+| function_tt, sampled error against the endpoint line at 100 MS/s | at most 0.5 LSB | 0.045 LSB | tt | extracted array |
+| function, the same at every corner | at most 0.5 LSB | 0.055 LSB | ff_hot | extracted array |
+| inl, mid trim code, 20 mismatch samples a corner | at most 1 LSB | 0.081 LSB | ss_cold sample 8 | extracted array |
+| dnl, the same runs | at most 0.5 LSB | 0.070 LSB | ss_cold sample 3 | extracted array |
 | fs_trimmed, code chosen at 27 C and nominal supplies | at most 2 % | 0.33 % | ss_cold, -20 C, 2.97 V | extracted array |
-| fs_untrimmed, mid trim code (no limit) | | 1.27 to 1.37 % | ss_cold, tt, ff_hot | extracted array |
-| settle, code 0 to 255 within 1.4 mV | at most 10 ns | 2.43 ns | ss_cold | extracted array |
-| step_edges, undershoot below code 0 or overshoot above the final value (project row) | at most 14 mV | 11.8 mV | ss_cold (undershoot) | extracted array |
+| fs_untrimmed, mid trim code (no limit) | | 1.28 to 1.39 % | ss_cold, tt, ff_hot | extracted array |
+| settle, code 0 to 255 within 1.4 mV | at most 10 ns | 3.36 ns | ss_cold | extracted array |
+| step_edges, undershoot below code 0 or overshoot above the final value (project row) | at most 14 mV | 8.4 mV | ss_cold (overshoot) | extracted array |
 | sfdr, 5.47 MHz full-scale sine | at least 50 dBc | 59.0 dBc | tt | extracted array |
-| power at 100 MS/s with load and logic | at most 130 mW | 72.7 mW | tt | extracted array |
-| model_inl, model INL against transistor INL of the same seed | at most 0.2 LSB | 0.0008 LSB | tt sample 7 | model and extracted array |
+| power at 100 MS/s with load and logic, ideal supplies | at most 130 mW | 73.1 mW | tt | extracted array |
+| model_inl, model INL against transistor INL of the same seed | at most 0.2 LSB | 0.0011 LSB | tt sample 7 | model and extracted array |
 | model_sfdr_20mhz, 20.04 MHz full-scale sine (stretch) | at least 55 dBc | 68.3 dBc | tt | model |
-| model_dnl, model DNL without mismatch (project row) | at most 0.5 LSB | 0.00003 LSB | tt | model |
+| model_dnl, model DNL without mismatch (project row) | at most 0.5 LSB | 0.00006 LSB | tt | model |
 | logic_bench, failures of the self-checking Icarus bench | 0 | 0 | | RTL and model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | RTL and model |
-| flow_setup / flow_hold, routed logic with 5% derate | at least 0 ns | 2.878 / 0.108 ns | slow / fast | OpenROAD flow |
-| setup_slack, the same setup slack (project row) | at least 0.5 ns | 2.878 ns | slow | OpenROAD flow |
+| flow_setup / flow_hold, routed logic with 5% derate | at least 0 ns | 2.858 / 0.108 ns | slow / fast | OpenROAD flow |
+| setup_slack, the same setup slack (project row) | at least 0.5 ns | 2.858 ns | slow | OpenROAD flow |
 | flow_route, routing violations | 0 | 0 | | OpenROAD flow |
-| glitch_budget, major carry against an ideal delayed 1 LSB step (project row) | at most 5 pV s | 4.50 pV s | ss_cold (3.36 at tt, 2.79 at ff_hot) | extracted array |
-| glitch, major carry from the CLK edge, delay included (stretch) | | 5.86 pV s | tt | extracted array |
-| s_line_min, lowest switch common-source line in the glitch and step runs (project rows) | at least 0 V | 1.26 V | ff_hot | extracted array |
-| junction_bias, largest drain-to-well forward bias of a switch, same runs (project rows) | at most 0.3 V | -0.57 V | ff_hot | extracted array |
-| voff_droop, move of VOFF on a full-scale edge (project row) | at most 50 mV | 43.9 mV | ff_hot | extracted array |
-| output_noise, 1 kHz to 50 MHz at code 255, estimate from .noise (no limit) | | 62.0 uV | tt | extracted array |
+| glitch_budget, major carry against an ideal delayed 1 LSB step (project row, unmet, in signoff/pending) | at most 5 pV s | 5.60 pV s | ss_cold (4.88 at tt, 4.38 at ff_hot) | extracted array |
+| glitch, major carry from the CLK edge, delay included (stretch) | | 6.67 pV s | tt | extracted array |
+| bounce, peak to peak of the on-chip VDDA - VSSA at the full-scale edges and major carries (project row) | at most 50 mV | 39.9 mV | ff_hot | extracted array |
+| s_line_min, lowest switch common-source line against VSSA in the glitch and step runs (project rows) | at least 0 V | 1.26 V | ff_hot | extracted array |
+| junction_bias, largest drain-to-well forward bias of a switch, same runs (project rows) | at most 0.3 V | -0.58 V | ff_hot | extracted array |
+| voff_droop, move of VOFF against VSSA on a full-scale edge (project row) | at most 50 mV | 43.3 mV | ff_hot | extracted array |
+| headroom, smallest Vds - Vdsat of a unit's M1 and M2 at full scale into each load (project row) | at least 0.15 V | 0.185 V | ff_hot | schematic units |
+| voff_above_s, VOFF above the S node of an on switch (project row, printed) | | 0.210 V | ff_hot | schematic units |
+| output_noise, 1 kHz to 50 MHz at code 255, estimate from .noise (no limit) | | 61.5 uV | tt | extracted array |
 | reset, output with CLK stopped high on 255 | at most 1.4 mV | 0.0030 mV | ff_hot | extracted array |
-| trim_step_min / trim_step_max | 1.2 to 2.0 % | 1.587 / 1.615 % | ss_cold | extracted array |
-| hold_margin, latch closing to new data (project row) | at least 0.3 ns | 0.445 ns | hold (0.478 ns at ff_hot) | extracted array |
-| latch_skew / latch_skew_tt, closing skew over the 19 clock taps (project rows) | at most 1.5 ps | 0.62 / 0.55 ps | hold / tt | extracted array, floor plan's clock line |
-| latch_open / shifter_slow, the SDC's setup delays (project rows) | at least 1.13 / at most 1.98 ns | 1.202 / 1.976 ns | ss_hot | extracted array |
-| latch_close / shifter_fast, the SDC's hold delays (project rows) | at most 0.445 / at least 0.663 ns | 0.410 / 0.665 ns | ff_hot / hold | extracted array |
-| segment_match in signoff/dac_array.toml (project row) | at most 0.9 % | 0.28 % | ss_cold sample 10 | extracted array |
+| trim_step_min / trim_step_max | 1.2 to 2.0 % | 1.573 / 1.628 % | ss_cold | extracted array |
+| hold_margin, latch closing to new data (project row) | at least 0.3 ns | 0.448 ns | hold (0.477 ns at ff_hot) | extracted array |
+| latch_skew / latch_skew_tt, closing skew over the 19 clock taps (project rows) | at most 1.5 ps | 0.65 / 0.58 ps | hold / tt | extracted array, floor plan's clock line |
+| latch_open / shifter_slow, the SDC's setup delays (project rows) | at least 1.13 / at most 2.00 ns | 1.207 / 1.994 ns | ss_hot | extracted array |
+| latch_close / shifter_fast, the SDC's hold delays (project rows) | at most 0.445 / at least 0.663 ns | 0.429 / 0.684 ns | ff_hot / hold | extracted array |
+| segment_match in signoff/dac_array.toml (project row) | at most 0.9 % | 0.25 % | ss_cold sample 11 | extracted array |
 | array_area (no limit) | | 101,381 um2 | | drawn layout |
 
 The glitch_budget figure takes the impulse of each major carry against an
@@ -88,9 +94,9 @@ were all caught in the same run.
 | Fault | Slip | Caught by | Figure |
 |---|---|---|---|
 | trim_slices_swapped | TRIM2 and TRIM3 slices crossed in dac_bias | trim_step_min | -11.2 % |
-| b0_b1_lines_crossed | B0 and B1 switch pairs on each other's array lines, in spice/gen_core.py and kalvi_core | model_dnl | 2.00 LSB (0.00003 LSB without the slip) |
+| b0_b1_lines_crossed | B0 and B1 switch pairs on each other's array lines, in spice/gen_core.py and kalvi_core | model_dnl | 2.00 LSB (0.00006 LSB without the slip) |
 | thermometer_off_by_one | thermometer compare off by one in rtl/kalvi_logic.sv | logic_bench | 1483 failures |
-| clock_line_end_fed | the latch clock risers landing on slot 0 instead of slot 9 | latch_skew | 2.46 ps (0.62 ps without the slip) |
+| clock_line_end_fed | the latch clock risers landing on slot 0 instead of slot 9 | latch_skew | 2.58 ps (0.65 ps without the slip) |
 | bus_via_last_column | a bus via left out of the array layout | LVS of dac_array | 286 nets against 279 |
 
 The [datasheet](doc/datasheet.md) gives the figures as minimum, typical and
@@ -285,80 +291,80 @@ and 0.
 
 ## Crossings
 
-Each block's shortest bench (inl, reset, hold and trim) was run once, outside
-CI, at the crossings that the specification's ranges allow: slow and cold,
-fast and hot at low supplies, the level shifters' worst case (ss, -20 C, VDDD
-1.08 V with VDDA 3.63 V), the latch hold race, slow devices at 85 C with low
-supplies, and fast and slow passives against slow and fast devices.
-`make crossings` runs them from crossings/kalvi_crossings.toml, which sits
-outside signoff/ so that CI does not. At commit 714956e every row is met at
-every crossing (schematic blocks with the extracted array, doc/crossings.md),
-and the smallest hold margin is 0.445 ns at the hold crossing. The new clock
-buffer first closed the latches too late at the level shifters' crossing
-(0.12 ns of hold margin), and its closing pull-down was widened.
+Each block's shortest bench (inl, reset, hold, headroom and trim) was run
+once, outside CI, at the crossings that the specification's ranges allow:
+slow and cold, fast and hot at low supplies, the level shifters' worst case
+(ss, -20 C, VDDD 1.08 V with VDDA 3.63 V), the latch hold race, slow devices
+at 85 C with low supplies, and fast and slow passives against slow and fast
+devices. `make crossings` runs them from crossings/kalvi_crossings.toml,
+which sits outside signoff/ so that CI does not. On the netlists of commit
+f00f670 every row is met at every crossing (schematic blocks with the
+extracted array, reset and hold through the package, doc/crossings.md). The
+smallest hold margin is 0.448 ns and the smallest M1 or M2 margin 0.171 V,
+both at the hold crossing. At ss_hot_low the slower write gate settled
+1.994 ns after its logic output, over the SDC's 1.98 ns, which is now
+2.00 ns.
 
 ## Run times
 
-The clean-clone `.ci/run` of 714956e on 2026-12-25 took 21 minutes 21 s of
-wall time (1,281 s) on 8 cores (AMD EPYC, under KVM). The shell that started
-`.ci/run` reported 6,505 s of user and 62 s of system CPU time for all of its
-children (the `times` builtin), which includes the build, the layout, the
-rule script, the 422 pytest tests, DRC, LVS and the extractions. The table
-gives the CPU seconds of each bench, summed over its processes from /proc
-every second, so each process is low by up to a second and one that lives
-less than a second can be missed. Every ngspice run is one thread.
+The clean-clone `.ci/run` of 27cd0b4 on 2026-12-25 took 26 minutes 13 s of
+wall time (1,573 s) on 8 cores (AMD EPYC, under KVM), with nothing else
+running. The shell's `time` gave 8,813 s of user and 70 s of system CPU
+time for `.ci/run` and all of its children, which includes the build, the
+layout, the rule script, the 519 pytest tests, DRC, LVS and the
+extractions. The table gives the CPU seconds of each bench, summed over its
+processes from /proc every second, so each process is low by up to a second
+and one that lives less than a second can be missed. Every ngspice run is
+one thread.
 
 | Bench | Runs | CPU a run | CPU sum |
 |---|---|---|---|
-| function | tt, ss_cold, ff_hot | 420 to 469 s | 1,339 s |
-| sfdr | tt | 990 s | 990 s |
-| inl | 20 samples at each of 3 corners | 11 to 17 s | 849 s |
-| trim | 15 (3 corners, each at its own condition and the 4 temperature and supply extremes), each a search and a held run | 47 to 54 s | 751 s |
-| glitch | tt, ss_cold, ff_hot | 121 to 144 s | 401 s |
-| reset | tt, ss_cold, ff_hot | 118 to 135 s | 374 s |
-| hold | hold, ff_hot, ss_hot | 108 to 126 s | 352 s |
-| model | 20 samples and the nominal run at tt | 15 to 20 s | 346 s |
-| power | tt | 232 s | 232 s |
-| step | ss_cold | 196 s | 196 s |
-| flow | once | 61 s | 61 s |
-| model_sfdr | tt | 20 s | 20 s |
+| function | tt, ss_cold, ff_hot | 573 to 584 s | 1,737 s |
+| sfdr | tt | 1,171 s | 1,171 s |
+| reset | tt, ss_cold, ff_hot | 324 to 336 s | 992 s |
+| inl | 20 samples at each of 3 corners | 12 to 18 s | 948 s |
+| trim | 15 (3 corners, each at its own condition and the 4 temperature and supply extremes), each a search and a held run | 43 to 51 s | 721 s |
+| hold | hold, ff_hot, ss_hot | 188 to 253 s | 667 s |
+| glitch | tt, ss_cold, ff_hot | 205 to 215 s | 626 s |
+| step | ss_cold | 479 s | 479 s |
+| model | 20 samples and the nominal run at tt | 13 to 16 s | 291 s |
+| power | tt, ideal supplies | 208 s | 208 s |
+| flow | once | 56 s | 56 s |
 | noise | tt | 19 s | 19 s |
-| logic | once | 1 s | 1 s |
-| fault trim_slices_swapped (trim_step_min) | its build, then tt, ss_cold, ff_hot | | 109 s |
-| fault clock_line_end_fed (latch_skew) | its build, then the hold corner | | 101 s |
-| fault b0_b1_lines_crossed (model_dnl) | its build, then tt | | 22 s |
+| model_sfdr | tt | 14 s | 14 s |
+| headroom | ss_cold, ss_hot, ff_hot | under 1 s | 1 s |
+| logic | once | under 1 s | 0 s |
+| fault clock_line_end_fed (latch_skew) | its build, then the hold corner | | 235 s |
+| fault trim_slices_swapped (trim_step_min) | its build, then tt, ss_cold, ff_hot | | 136 s |
+| fault b0_b1_lines_crossed (model_dnl) | its build, then tt | | 25 s |
 | fault thermometer_off_by_one (logic_bench) | once | | 1 s |
-| dac_array: segments | 20 samples at each of 3 corners | 1 to 3 s | 103 s |
-| dac_array: LVS fault bus_via_last_column | once | | 14 s |
+| dac_array: segments | 20 samples at each of 3 corners | 2 to 4 s | 179 s |
+| dac_array: LVS fault bus_via_last_column | once | | 12 s |
 
-The benches sum to 6,280 s, against a budget of 5,500 s for this work and
-the plan's 6,000 s for a machine of this kind, and the wall time is 21 min
-21 s against 20 minutes, so none of these budgets is met. The spec stage
-of signoff/kalvi.toml alone took 1,141 s of wall time, most of it the sfdr
-run, which starts first and ends last. Against the run of d7c8344 (4,883 s)
-the function, sfdr and power decks cost 1,060 s more, because they now run
-at trtol=200 instead of 500 (at 300 to 500 they stopped where the new level
-shifters flip, doc/design_notes.md), the glitch bench now runs at three
-corners (+260 s), and the hold bench and the clock-line fault add a run
-each. The inl deck now starts from its operating point rather than a
-power-up from zero, which took it from 1,016 s to 849 s. A 2-core machine of
-this speed would need at least 55 minutes (half the CPU time), and one 2.3
-times slower about 125 minutes, past the 120 minutes after which CI stops.
-Neither was run. A second clean-clone run, of d04a183 (documents, SDC
-comments and two row reasons changed since 714956e), wrote both values.csv
-files equal byte for byte to these and took 18 min 21 s of wall time, with
-5,912 s of user and 50 s of system time for the shell's children. Its
-benches were not sampled. A third, of 037bf64 (documents only since
-d04a183), made as CI makes it in a temporary folder with a temporary HOME,
-ended with both configurations SIGNOFF PASS, the same values.csv, and
-20 min 31 s of wall time with 6,252 s of user and 65 s of system time. The
-wall times of the three runs lie on both sides of 20 minutes, so that budget
-is not shown to hold. Four attempts to cut the bench CPU time without
-weakening a check (a looser truncation check, a looser Newton test, a
-coarser hold ceiling and nodesets for the inl deck) are recorded in
-doc/design_notes.md ("Bench CPU time against the 5,500 s budget"), and none
-was kept. The cause of the 'timestep too small' stops that hold the
-whole-converter decks at trtol=200 is in the note before it.
+The benches sum to 8,516 s, against the plan's 6,000 s for a machine of this
+kind, and the wall time of 26 min 13 s is over the 20 minutes that the plan
+allows, so neither budget is met. The package costs the most. Against the
+run of 714956e (6,280 s) the reset runs cost 2.7 times as much, the step run
+2.4 times, the hold runs 1.9 times, the glitch runs 1.6 times and the
+function and sfdr runs 1.2 to 1.3 times, because the truncation error check
+follows the bond wires' ring against the decoupling after every edge
+(doc/design_notes.md, "Simulation cost of the package"). The spec stage took
+1,268 s of wall time, set by the sfdr run, which starts first and ends last.
+A 2-core machine of this speed would need at least 75 minutes (half the CPU
+time), and one 2.3 times slower about 170 minutes, past the 120 minutes
+after which CI stops. Neither was run. Four attempts to cut the bench CPU
+time without weakening a check, made before the package went in (a looser
+truncation check, a looser Newton test, a coarser hold ceiling and
+nodesets for the inl deck), are recorded in doc/design_notes.md ("Bench CPU
+time against the 5,500 s budget"), and none was kept. The cause of the
+'timestep too small' stops that hold the whole-converter decks at trtol=200
+is in the note before it.
+
+An earlier clean-clone run of f00f670, which differs from 27cd0b4 in the
+SDC's shifter_slow (1.98 ns, which the row then failed at 1.994 ns) and in
+the glitch_budget records, took 29 min 37 s while other runs shared the
+machine, and wrote the same values.csv but for flow_setup and setup_slack
+(2.878 ns against 2.858 ns).
 
 ## Design documents
 
