@@ -910,6 +910,9 @@ With the package the glitch impulse at ss_cold rose from 4.50 to 5.60 pV s
 ff_hot. Splitting the VDDD bank into 15 cells direct and 40 behind about
 13 ohm, with 10 pF and 10 ohm from VSSL to VSSA, gave 5.49 pV s at ss_cold
 (by hand, same netlists), so the decoupling is not what holds the row. The
-row glitch_budget stays in signoff/pending with these three attempts. Not
-tried yet: the share of the 0.84 pF of IOUT pad and protection, which sits
-on the bouncing VSSA, and of the gate stages, which switch against it.
+row glitch_budget stays in signoff/pending with these three attempts. As a
+diagnosis, not a design change, the same ss_cold deck with the 0.84 pF of
+IOUT pad and protection taken to the board's ground instead of the on-chip
+VSSA gave 5.28 pV s, so that coupling carries about 0.3 pV s of the rise and
+the rest comes from elsewhere, the gate stages switching against the
+bouncing VSSA being the next suspect.

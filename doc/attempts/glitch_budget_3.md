@@ -12,5 +12,5 @@ Showed: glitch_budget 5.49 pV s at ss_cold, against 5.60 pV s without the
 change, and bounce 26.7 mV against 27.3 mV.
 
 Kept: nothing, since the gain is 2%. The decoupling does not hold the row.
-Not tried yet: the 0.84 pF of IOUT pad and protection on the bouncing VSSA,
-and the gate stages, which switch against it.
+A later diagnosis (doc/design_notes.md, "Supply decoupling") put about
+0.3 pV s on the 0.84 pF of IOUT pad and protection on the bouncing VSSA.
