@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import kalvi_measure as km  # noqa: E402
 import switching_measure as sm  # noqa: E402
+from test_measure import drop_column  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "switching"
 SCRIPT = ROOT / "tools" / "kalvi_measure.py"
@@ -592,14 +593,6 @@ def test_step_file_without_a_full_scale_step_fails(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert result.stderr.startswith("step: ")
-
-
-def drop_column(path, name):
-    lines = path.read_text().splitlines()
-    dropped = lines[0].split().index(name)
-    kept = [" ".join(word for index, word in enumerate(line.split()) if index != dropped)
-            for line in lines]
-    path.write_text("\n".join(kept) + "\n")
 
 
 @pytest.mark.parametrize("bench", ["glitch", "step"])
